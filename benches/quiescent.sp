@@ -1,0 +1,77 @@
+* quiescent: LO running, no RF, a settled window of 20 LO periods
+.include ip/mote_quad.sp
+.include benches/board.sp
+.param flo=2.438e9 tw={20/flo} t1=60n
+.csparam flo={flo}
+.csparam t1={t1}
+.csparam tw={tw}
+.csparam vsup={vdd}
+
+* SUPPLIES
+Vlna s_lna 0 {vdd}
+Vmix s_mix 0 {vdd}
+Vlo s_lo 0 {vdd}
+Vbias s_bias 0 {vdd}
+Xf1 s_lna vdd_lna supply_feed
+Xf2 s_mix vdd_mix supply_feed
+Xf3 s_lo vdd_lo supply_feed
+Xf4 s_bias vdd_bias supply_feed
+
+* SOURCES AND LOADS
+Rs rf_b 0 50
+Xlg rf_b rfin board_lg
+Xlo lop lon 0 lo_src flo={flo}
+Xiref iref 0 iref_src
+Ven en 0 {vdd}
+Xload ifp ifn 0 if_load
+
+xdut rfin lop lon ifp ifn iref en vdd_lna vdd_mix vdd_lo vdd_bias 0 mote_quad
+
+.save v(ifp) v(ifn) v(rf_b) v(xdut.xcore.bp) v(xdut.xcore.bn) v(xdut.xcore.cp) v(xdut.xcore.cn)
+.save i(vlna) i(vmix) i(vlo) i(vbias)
+.control
+op
+let vds3 = @n.xdut.xcore.xm3.nsg13_lv_nmos[vds]
+let vds4 = @n.xdut.xcore.xm4.nsg13_lv_nmos[vds]
+let sat3 = @n.xdut.xcore.xm3.nsg13_lv_nmos[vdss]
+let sat4 = @n.xdut.xcore.xm4.nsg13_lv_nmos[vdss]
+let m3 = vds3 - sat3
+let m4 = vds4 - sat4
+let cg_sat_margin_mv = 500*(m3 + m4 - abs(m3 - m4))
+print cg_sat_margin_mv
+
+let tstop = t1 + tw + 0.1n
+tran 5p $&tstop 0 5p
+let t2 = t1 + tw
+let t0 = t1 - tw
+let itot = -(i(vlna) + i(vmix) + i(vlo) + i(vbias))
+meas tran iavg avg itot from=$&t1 to=$&t2
+let power_mw = 1000*iavg*vsup
+let vifd = v(ifp) - v(ifn)
+meas tran ofs avg vifd from=$&t1 to=$&t2
+meas tran ofs0 avg vifd from=$&t0 to=$&t1
+let if_offset_mv = 1000*ofs
+let if_offset_drift_mv = 1000*(ofs - ofs0)
+meas tran vbp avg v(xdut.xcore.bp) from=$&t1 to=$&t2
+meas tran vbn avg v(xdut.xcore.bn) from=$&t1 to=$&t2
+meas tran vbp0 avg v(xdut.xcore.bp) from=$&t0 to=$&t1
+let vb_max_v = (vbp + vbn + abs(vbp - vbn))/2
+let vb_drift_mv = 1000*(vbp - vbp0)
+let vbc1 = v(xdut.xcore.bp) - v(xdut.xcore.cp)
+let vbc2 = v(xdut.xcore.bn) - v(xdut.xcore.cn)
+let vbc3 = v(xdut.xcore.bn) - v(xdut.xcore.cp)
+let vbc4 = v(xdut.xcore.bp) - v(xdut.xcore.cn)
+meas tran vbc1m max vbc1 from=$&t1 to=$&t2
+meas tran vbc2m max vbc2 from=$&t1 to=$&t2
+meas tran vbc3m max vbc3 from=$&t1 to=$&t2
+meas tran vbc4m max vbc4 from=$&t1 to=$&t2
+let vbc12 = (vbc1m + vbc2m + abs(vbc1m - vbc2m))/2
+let vbc34 = (vbc3m + vbc4m + abs(vbc3m - vbc4m))/2
+let vbc_max_v = (vbc12 + vbc34 + abs(vbc12 - vbc34))/2
+print power_mw vb_max_v vb_drift_mv vbc_max_v if_offset_mv if_offset_drift_mv
+print flo t1 tw > quiescent.params
+set wr_singlescale
+set wr_vecnames
+wrdata quiescent.dat v(rf_b)
+.endc
+.end

@@ -1,0 +1,39 @@
+s11: input reflection at the board side of Lg, worst of 11 points from 2.400 to 2.4835 GHz, LO static
+.include ip/mote_quad.sp
+.include benches/board.sp
+
+* SUPPLIES
+Vlna s_lna 0 {vdd}
+Vmix s_mix 0 {vdd}
+Vlo s_lo 0 {vdd}
+Vbias s_bias 0 {vdd}
+Xf1 s_lna vdd_lna supply_feed
+Xf2 s_mix vdd_mix supply_feed
+Xf3 s_lo vdd_lo supply_feed
+Xf4 s_bias vdd_bias supply_feed
+
+* SOURCES AND LOADS
+* 50 ohm port, 1 V EMF
+Vrf rf_s 0 dc 0 ac 1
+Rs rf_s rf_b 50
+Xlg rf_b rfin board_lg
+Xlo lop lon 0 lo_static
+Xiref iref 0 iref_src
+Ven en 0 {vdd}
+Xload ifp ifn 0 if_load
+
+xdut rfin lop lon ifp ifn iref en vdd_lna vdd_mix vdd_lo vdd_bias 0 mote_quad
+
+.control
+op
+let i_lna_ma = -i(Vlna)*1e3
+echo "i_lna_ma = $&i_lna_ma"
+ac lin 11 2.4e9 2.4835e9
+let zin = v(rf_b)/(-i(Vrf))
+let gamma = (zin-50)/(zin+50)
+let s11_db = db(gamma)
+print frequency s11_db
+let s11_max = vecmax(s11_db)
+echo "s11_max_db = $&s11_max"
+.endc
+.end

@@ -1,0 +1,17 @@
+.include pad_rf.sp
+.include lna.sp
+.include xfmr.sp
+.include mixer_core.sp
+.include bias.sp
+
+.subckt mote_quad rfin lop lon ifp ifn iref en vdd_lna vdd_mix vdd_lo vdd_bias vss
+Xpad rfin pad vdd_lna vss pad_rf
+Xlna pad lna_out ib_lna vdd_lna vss lna
+Xxfmr lna_out vdd_lna sp sn vss xfmr
+Xcore sp sn ifp ifn lop lon vg_cg vbq vbq ib_lo en_mix vdd_mix vdd_lo vss mixer_core
+Xbias iref en ib_lna vg_cg vbq ib_lo en_mix vdd_bias vss bias
+Csp sp vss 30f      $ wire estimate, secondary to core
+Csn sn vss 30f      $ wire estimate, secondary to core
+Cvbq vbq vss 50f    $ wire estimate, bias to core
+Cvg vg_cg vss 50f   $ wire estimate, bias to core
+.ends mote_quad

@@ -1,0 +1,171 @@
+"""Figures of the transient benches, from the files their decks write in SIGNOFF_DIR."""
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure import fourier
+from measure.settle import worst_settle
+
+_NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def read_table(path):
+    """A file written by ngspice's wrdata with wr_vecnames and wr_singlescale: {name: array}."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} was not written")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise ValueError(f"{path} holds no data rows")
+    names = lines[0]
+    rows = []
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(names):
+            raise ValueError(f"{path} line {number}: {len(words)} columns under {len(names)} names")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise ValueError(f"{path} line {number}: not a number in {' '.join(words)}") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path} holds nan or inf")
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
+def read_params(path):
+    """Lines 'name = number' that a deck printed to a file: {name: float}."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} was not written")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        match = re.fullmatch(rf"\s*(\w+)\s*=\s*({_NUMBER})\s*", line)
+        if not match:
+            raise ValueError(f"{path} line {number}: not 'name = number': {line!r}")
+        values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def column(table, name, path="the table"):
+    if name not in table:
+        raise KeyError(f"{path} has no column {name}; it has {', '.join(sorted(table))}")
+    return table[name]
+
+
+def _need(params, *names):
+    missing = [name for name in names if name not in params]
+    if missing:
+        raise KeyError(f"the deck did not print {', '.join(missing)}")
+    return [params[name] for name in names]
+
+
+# GAIN
+def gain(folder):
+    params = read_params(folder / "gain.params")
+    fif, flo, vemf = _need(params, "fif", "flo", "vemf")
+    table = read_table(folder / "gain.dat")
+    t = column(table, "time")
+    vif = column(table, "v(ifp)") - column(table, "v(ifn)")
+    pad = column(table, "v(xdut.pad)")
+    period = 1.0 / fif
+    reference = vemf / 2.0
+    second = abs(fourier.phasor(t, vif, fif, period, 2 * period))
+    first = abs(fourier.phasor(t, vif, fif, 0.0, period))
+    pad_amplitude = abs(_phasor_near(t, pad, flo + fif, period, 2 * period))
+    return {
+        "gain_db": fourier.gain_db(second, reference),
+        "gain_first_db": fourier.gain_db(first, reference),
+        "gain_pad_db": fourier.gain_db(second, pad_amplitude),
+        "if_mean_drift_mv": 1e3 * fourier.window_drift(t, vif, period, 2 * period),
+    }
+
+
+def _phasor_near(t, y, frequency, t_start, t_stop):
+    """Phasor over the longest run of whole periods of frequency that fits the window."""
+    count = math.floor((t_stop - t_start) * frequency)
+    return fourier.phasor(t, y, frequency, t_start, t_start + count / frequency)
+
+
+# RECEIVE
+def receive(folder):
+    params = read_params(folder / "receive.params")
+    fif, vemf = _need(params, "fif", "vemf")
+    table = read_table(folder / "receive.dat")
+    t = column(table, "time")
+    vif = column(table, "v(ifp)") - column(table, "v(ifn)")
+    start, stop = 1.0e-6, 1.5e-6
+    amplitude = abs(fourier.phasor(t, vif, fif, start, stop))
+    earlier = abs(fourier.phasor(t, vif, fif, start - (stop - start), start))
+    return {
+        "gain_db": fourier.gain_db(amplitude, vemf / 2.0),
+        "gain_window_before_db": fourier.gain_db(earlier, vemf / 2.0),
+        "if_mean_drift_mv": 1e3 * fourier.window_drift(t, vif, start, stop),
+    }
+
+
+# QUIESCENT
+def quiescent(folder):
+    params = read_params(folder / "quiescent.params")
+    flo, t1, tw = _need(params, "flo", "t1", "tw")
+    table = read_table(folder / "quiescent.dat")
+    t = column(table, "time")
+    amplitude = abs(fourier.phasor(t, column(table, "v(rf_b)"), flo, t1, t1 + tw))
+    power_w = amplitude ** 2 / (2 * 50.0)
+    if power_w <= 0:
+        raise ValueError("no LO at the RF source: the leakage cannot be zero in a real circuit")
+    return {"lo_leak_dbm": 10 * math.log10(power_w / 1e-3)}
+
+
+# WAKEUP
+BRANCH_FLOOR_A = 0.1e-6
+
+
+def wakeup(folder):
+    final = read_table(folder / "wakeup_final.dat")
+    table = read_table(folder / "wakeup_enable.dat")
+    t = column(table, "time")
+    names = [name for name in table if name.startswith("i(") or name.startswith("@")]
+    if not any(name.startswith("i(") for name in names):
+        raise ValueError("the wake-up run saved no supply current")
+    finals = {name: float(column(final, name, "the enabled operating point")[0]) for name in names}
+    branches = {name: table[name] for name in names}
+    supplies = {name: branches[name] for name in names if name.startswith("i(")}
+    name, settle = worst_settle(t, branches, finals, 0.01, BRANCH_FLOOR_A)
+    _, supply_settle = worst_settle(t, supplies, finals, 0.01, BRANCH_FLOOR_A)
+    print(f"last branch to settle: {name}")
+    figures = {"settle_us": 1e6 * settle, "supply_settle_us": 1e6 * supply_settle, "branches": len(names)}
+    for extra in ("wakeup_iref.dat", "wakeup_ramp.dat"):
+        path = folder / extra
+        if path.exists():
+            run = read_table(path)
+            _, late = worst_settle(column(run, "time"), {n: run[n] for n in names}, finals, 0.01, BRANCH_FLOOR_A)
+            figures[extra.split(".")[0].replace("wakeup_", "settle_") + "_us"] = 1e6 * late
+    return figures
+
+
+BENCHES = {"gain": gain, "receive": receive, "quiescent": quiescent, "wakeup": wakeup}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m measure.benchpost {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = BENCHES[argv[0]](folder)
+    except (OSError, ValueError, KeyError) as error:
+        print(f"{argv[0]} post-processing failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

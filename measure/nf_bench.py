@@ -1,0 +1,354 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import fourier, netlist, noise, rawfile
+
+F_LO = 2.438e9
+F_TEST_IF = 10e6             # gain transient's IF
+F_NOISE_IF = 1e6             # NF is quoted at this IF
+P_AVAILABLE_DBM = -60.0
+T_STOP = 2 / F_TEST_IF       # two IF periods, the second projected
+FROZEN_ON = 0.3              # vbp - vbn that holds the quad hard on
+PHASES = 32
+RF_PATH = ("source", "lg", "pad", "lna", "xfmr", "cg")
+CELLS = ("pad_rf", "lna", "xfmr", "mixer_core", "bias")
+
+# bench instances -> noise group
+BENCH_GROUPS = {"rsrc": "source", "xlg": "lg", "xload": "loads", "xiref": "bias", "xlo": "lo_source"}
+
+ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
+                    r"Timestep too small|timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
+                    r"Unable to open input file|singular matrix|Too (few|many) parameters for subcircuit|cannot open|not found", re.M)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# SETUP
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"missing environment {', '.join(missing)}")
+    header, cells, folder = (Path(os.environ[name]).resolve() for name in names)
+    for path in (header, cells):
+        if not path.is_file():
+            raise BenchError(f"cannot read {path}")
+    folder.mkdir(parents=True, exist_ok=True)
+    return header, cells, folder
+
+
+def corner_temperature(header_text):
+    """The .temp of the corner header, checked against SIGNOFF_TEMP where that is set."""
+    found = re.findall(r"(?im)^\s*\.temp\s+([-+0-9.eE]+)", header_text)
+    if not found:
+        raise BenchError("the corner header has no .temp line")
+    temp = float(found[-1])
+    told = os.environ.get("SIGNOFF_TEMP")
+    if told not in (None, "") and abs(float(told) - temp) > 1e-6:
+        raise BenchError(f"the header says .temp {temp}, SIGNOFF_TEMP {told}")
+    return temp
+
+
+def spice_environment(folder):
+    """ngspice's start-up file: the one provided, or one written here with one thread and the kit's OSDI models."""
+    env = dict(os.environ)
+    if env.get("SPICE_USERINIT_DIR") and (Path(env["SPICE_USERINIT_DIR"]) / ".spiceinit").is_file():
+        return env
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    osdi = Path(env.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.tech/ngspice/osdi")
+    lines += [f"osdi {path}" for path in sorted(osdi.glob("*.osdi"))]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    env["SPICE_USERINIT_DIR"] = str(folder)
+    return env
+
+
+def load_design(cells_path, root):
+    cells = netlist.subckts(cells_path.read_text())
+    missing = [cell for cell in CELLS if cell not in cells]
+    if missing:
+        raise BenchError(f"the netlist lacks .subckt {', '.join(missing)}")
+    top_path = root / "ip" / "mote_quad.sp"
+    if top_path.is_file():
+        top = netlist.subckt(top_path.read_text(), "mote_quad")
+        source = "ip/mote_quad.sp"
+    else:
+        top = netlist.interface_top()
+        source = "the interface connections"
+    top_text, cell_of = netlist.split_top(top)
+    unknown = {name: cell for name, cell in cell_of.items() if cell not in netlist.CELL_GROUPS}
+    if unknown:
+        raise BenchError(f"the top holds instances of cells outside the leaf list: {unknown}")
+    return top_text, cell_of, netlist.map_mixer(cells["mixer_core"]), source
+
+
+# DECKS
+
+def bench_lines(header, cells, board, top_text, hold_dtemp, rf_source, lo):
+    return [
+        f'.include "{header}"',
+        f'.include "{cells}"',
+        f'.include "{board}"',
+        top_text,
+        "",
+        "* SUPPLIES",
+        "Vlna s_lna 0 {vdd}",
+        "Vmix s_mix 0 {vdd}",
+        "Vlo s_lo 0 {vdd}",
+        "Vbias s_bias 0 {vdd}",
+        "Xf1 s_lna vdd_lna supply_feed",
+        "Xf2 s_mix vdd_mix supply_feed",
+        "Xf3 s_lo vdd_lo supply_feed",
+        "Xf4 s_bias vdd_bias supply_feed",
+        "",
+        "* SOURCES AND LOADS",
+        f"Vrf rf_s 0 {rf_source}",
+        f"Rsrc rf_s rf_b 50 dtemp={hold_dtemp:.6g}",
+        "Xlg rf_b rfin board_lg",
+        lo,
+        "Xiref iref 0 iref_src",
+        "Ven en 0 {vdd}",
+        "Xload ifp ifn 0 if_load",
+        "",
+        "xnf rfin lop lon ifp ifn iref en vdd_lna vdd_mix vdd_lo vdd_bias 0 nf_vbp nf_vbn nf_vbq nf_top",
+    ]
+
+
+def gain_deck(common, mixer, folder):
+    vemf = 2 * fourier.available_amplitude(P_AVAILABLE_DBM)
+    bp, bn = f"v(xnf.xcore.{mixer.base_p})", f"v(xnf.xcore.{mixer.base_n})"
+    lines = ["nf gain transient", *common(f"dc 0 sin(0 {vemf:.9g} {F_LO + F_TEST_IF:.9g})", f"Xlo lop lon 0 lo_src flo={F_LO:.9g}"),
+             "Vbp nf_vbp nf_vbq dc 0",
+             "Vbn nf_vbq nf_vbn dc 0",
+             "",
+             f".save v(ifp) v(ifn) {bp} {bn}",
+             ".control",
+             f"tran 5p {T_STOP:.9g} 0 5p",
+             "set filetype=ascii",
+             f"write {folder / 'nf_gain.raw'} v(ifp) v(ifn) {bp} {bn}",
+             ".endc",
+             ".end"]
+    return "\n".join(lines) + "\n", vemf
+
+
+def frozen_lines(common):
+    return [*common("dc 0 ac 1", "Xlo lop lon 0 lo_static"),
+            "Vbp nf_vbp nf_vbq dc 0",
+            "Vbn nf_vbq nf_vbn dc 0",
+            ".option sparse"]
+
+
+def rf_noise_deck(common, folder):
+    lines = ["nf RF-path noise, quad frozen hard on", *frozen_lines(common), ".control", "set filetype=ascii",
+             f"alter vbp dc={FROZEN_ON / 2:.6g}", f"alter vbn dc={FROZEN_ON / 2:.6g}"]
+    for harmonic in noise.HARMONICS:
+        low, high = harmonic * F_LO - F_NOISE_IF, harmonic * F_LO + F_NOISE_IF
+        lines += [f"noise v(ifp,ifn) vrf lin 2 {low:.9g} {high:.9g} 1",
+                  "setplot noise1",
+                  f"write {folder / f'nf_rf_{harmonic}.raw'}",
+                  "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def if_noise_deck(common, mixer, levels, folder):
+    base = f"v(xnf.xcore.{mixer.base_p}) - v(xnf.xcore.{mixer.base_n})"
+    lines = ["nf IF noise, quad frozen at the LO phases", *frozen_lines(common), ".control", "set filetype=ascii"]
+    for phase, level in enumerate(levels):
+        half = level / 2
+        lines += [f"* phase {phase}",
+                  f"alter vbp dc={half:.9g}",
+                  f"alter vbn dc={half:.9g}",
+                  "op",
+                  f"let half = {half:.9g} + ({level:.9g} - ({base}))/2",
+                  "alter vbp dc=$&half",
+                  "alter vbn dc=$&half",
+                  "op",
+                  f"let nf_base_{phase:02d} = {base}",
+                  f"print nf_base_{phase:02d}",
+                  "destroy all",
+                  f"noise v(ifp,ifn) vrf lin 1 {F_NOISE_IF:.9g} {F_NOISE_IF:.9g} 1",
+                  "setplot noise1",
+                  f"write {folder / f'nf_if_{phase:02d}.raw'}",
+                  "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# RUNS
+
+def start(deck_text, name, folder, env):
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    for stale in folder.glob(f"{name}*.raw"):
+        stale.unlink()
+    log = open(folder / f"{name}.log", "w")
+    process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, env=env, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    return name, process, log
+
+
+def finish(run, folder):
+    name, process, log = run
+    code = process.wait()
+    log.close()
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    problems = [match.group(0).strip() for match in ERRORS.finditer(text)]
+    if code != 0 or problems:
+        lines = [line.strip() for line in text.split("\n") if ERRORS.search(line)][:3]
+        raise BenchError(f"ngspice failed on {name}.sp (exit {code}): {' | '.join(lines) or 'see ' + name + '.log'}")
+    if "Transient op finished" in text or "transient op" in text.lower():
+        print(f"note: {name} reached its operating point only by the transient fallback")
+    return text
+
+
+# FIGURES
+
+def classify(name, cell_of, mixer):
+    parts = name.split(".")
+    if len(parts) == 1:
+        return BENCH_GROUPS.get(parts[0], "bench")
+    path = parts[1:]
+    if path[0] != "xnf":
+        return BENCH_GROUPS.get(path[0], "bench")
+    if len(path) < 3 or path[1] not in cell_of:
+        return "top"
+    group = netlist.CELL_GROUPS[cell_of[path[1]]]
+    if group != "mixer":
+        return group
+    if path[2] not in mixer.groups:
+        raise BenchError(f"noise generator {name} lies in no known mixer_core device")
+    return mixer.groups[path[2]]
+
+
+def gain_figures(folder, vemf, mixer):
+    plots = [plot for plot in rawfile.read_ascii(folder / "nf_gain.raw") if "time" in plot.vectors]
+    if len(plots) != 1:
+        raise BenchError(f"nf_gain.raw holds {len(plots)} transient plots")
+    plot = plots[0]
+    t = plot["time"].real
+    if t[-1] < T_STOP * (1 - 1e-9):
+        raise BenchError(f"the gain transient stopped at {t[-1]:g} s")
+    ifp, ifn = plot["v(ifp)"].real, plot["v(ifn)"].real
+    bp, bn = plot[f"v(xnf.xcore.{mixer.base_p})"].real, plot[f"v(xnf.xcore.{mixer.base_n})"].real
+    period = 1 / F_TEST_IF
+    second = fourier.phasor(t, ifp - ifn, F_TEST_IF, period, 2 * period)
+    first = fourier.phasor(t, ifp - ifn, F_TEST_IF, 0.0, period)
+    reference = vemf / 2
+    base_drift = fourier.window_drift(t, (bp + bn) / 2, period, 2 * period)
+    lo_periods = math.floor(period * F_LO + 1e-9)
+    lo_start = T_STOP - lo_periods / F_LO
+    levels = noise.lo_phase_levels(t, bp - bn, F_LO, lo_start, T_STOP, PHASES)
+    tw, dw = fourier.window(t, bp - bn, lo_start, T_STOP)
+    weights = noise.dwell_weights(levels, tw, dw)
+    return {"gain": abs(second) / vemf, "gain_db": fourier.gain_db(abs(second), reference),
+            "gain_first_db": fourier.gain_db(abs(first), reference), "base_drift": base_drift,
+            "levels": levels, "weights": weights}
+
+
+def rf_bands(folder, group):
+    bands = {}
+    for harmonic in noise.HARMONICS:
+        spectra = noise.read_noise_output(folder / f"nf_rf_{harmonic}.raw")
+        if len(spectra) != 1 or spectra[0].frequency.size != 2:
+            raise BenchError(f"nf_rf_{harmonic}.raw should hold one analysis of two sidebands")
+        bands[harmonic] = noise.group_psd(spectra[0], group)
+    return bands
+
+
+def if_spectra(folder, log_text, group, levels):
+    psd, achieved = [], []
+    for phase in range(len(levels)):
+        spectra = noise.read_noise_output(folder / f"nf_if_{phase:02d}.raw")
+        if len(spectra) != 1:
+            raise BenchError(f"nf_if_{phase:02d}.raw should hold one analysis")
+        spectrum = spectra[0]
+        spectrum.index(F_NOISE_IF)
+        sums = noise.group_psd(spectrum, group)
+        psd.append(sum(value for name, value in sums.items() if name not in RF_PATH))
+        found = re.findall(rf"(?m)^nf_base_{phase:02d}\s*=\s*(\S+)", log_text)
+        if len(found) != 1:
+            raise BenchError(f"the IF noise log lacks the base voltage of phase {phase}")
+        achieved.append(float(found[0]))
+    return np.array(psd), np.array(achieved)
+
+
+def shares_db(rf_shares, if_term):
+    """Each group's step in NF along the chain, from the source's own fundamental noise; they add up to the NF."""
+    steps, factor = {}, 0.0
+    for group in (*RF_PATH, "if"):
+        before = factor
+        factor += if_term if group == "if" else rf_shares.get(group, 0.0)
+        steps[group] = 10 * math.log10(factor) - (10 * math.log10(before) if before > 0 else 0.0)
+    return steps
+
+
+def run():
+    header, cells_path, folder = environment()
+    root = Path.cwd()
+    board = root / "benches" / "board.sp"
+    if not board.is_file():
+        raise BenchError(f"cannot read the bench parts {board}")
+    temp = corner_temperature(header.read_text())
+    hold = noise.source_hold_dtemp(temp)
+    top_text, cell_of, mixer, source = load_design(cells_path, root)
+    print(f"nf estimate: top from {source}, corner {os.environ.get('SIGNOFF_CORNER', '?')} at {temp:g} C, source resistor held at 290 K")
+
+    def common(rf_source, lo):
+        return bench_lines(header, cells_path, board, top_text, hold, rf_source, lo)
+
+    def group(name):
+        return classify(name, cell_of, mixer)
+
+    env = spice_environment(folder)
+    gain_text, vemf = gain_deck(common, mixer, folder)
+    runs = [start(gain_text, "nf_gain", folder, env), start(rf_noise_deck(common, folder), "nf_rf", folder, env)]
+    for item in runs:
+        finish(item, folder)
+
+    gain = gain_figures(folder, vemf, mixer)
+    bands = rf_bands(folder, group)
+    rf_shares = noise.rf_group_factors(bands)
+    f_rf = noise.rf_noise_factor(bands, RF_PATH)
+
+    if_log = finish(start(if_noise_deck(common, mixer, gain["levels"], folder), "nf_if", folder, env), folder)
+    psd, achieved = if_spectra(folder, if_log, group, gain["levels"])
+    s_if = noise.phase_average(psd, gain["weights"])
+    if_term = noise.if_noise_term(s_if, gain["gain"])
+    factor = noise.dsb_noise_factor(f_rf, if_term)
+    figures = {
+        "nf_dsb_db": noise.noise_figure_db(factor),
+        "nf_gain_db": gain["gain_db"],
+        "nf_gain_first_db": gain["gain_first_db"],
+        "nf_f_rf": f_rf,
+        "nf_rf_db": noise.noise_figure_db(f_rf),
+        "nf_if_term": if_term,
+        "nf_s_if_nv": math.sqrt(s_if) * 1e9,
+        "nf_base_drift_mv": gain["base_drift"] * 1e3,
+        "nf_freeze_error_mv": float(np.max(abs(achieved - gain["levels"]))) * 1e3,
+    }
+    figures |= {f"nf_share_{name}_db": value for name, value in shares_db(rf_shares, if_term).items()}
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise BenchError(f"{name} is not a finite number")
+        print(f"{name} = {value:.6g}")
+
+
+def main():
+    try:
+        run()
+    except (BenchError, netlist.NetlistError, noise.NoiseFormatError, rawfile.RawFormatError, ValueError, KeyError, OSError) as problem:
+        print(f"nf_bench: {problem}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,89 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import benchpost
+
+CASES = Path(__file__).parent / "cases"
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_params(path, **values):
+    path.write_text("".join(f"{name} = {value:.10e}\n" for name, value in values.items()))
+
+
+def gain_folder(tmp_path, first_gain, second_gain, fif=10e6, flo=2.438e9, vemf=632.5e-6):
+    t = np.sort(np.concatenate([np.linspace(0, 2 / fif, 30001), np.random.default_rng(1).uniform(0, 2 / fif, 3000)]))
+    amplitude = np.where(t < 1 / fif, first_gain, second_gain) * vemf / 2
+    vif = amplitude * np.cos(2 * np.pi * fif * t + 0.3)
+    pad = 0.1 * vemf * np.cos(2 * np.pi * (flo + fif) * t)
+    write_table(tmp_path / "gain.dat", {"time": t, "v(ifp)": 0.6 + vif / 2, "v(ifn)": 0.6 - vif / 2, "v(xdut.pad)": pad})
+    write_params(tmp_path / "gain.params", fif=fif, flo=flo, vemf=vemf)
+    return tmp_path
+
+
+def test_gain_uses_second_period_and_half_emf(tmp_path):
+    figures = benchpost.gain(gain_folder(tmp_path, first_gain=5.0, second_gain=15.0))
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(15.0), abs=0.01)
+    assert figures["gain_first_db"] == pytest.approx(20 * math.log10(5.0), abs=0.05)
+    assert figures["gain_pad_db"] == pytest.approx(20 * math.log10(15.0 / 0.2), abs=0.05)
+
+
+def test_receive_projects_the_last_half_microsecond(tmp_path):
+    fif, vemf = 2e6, 632.5e-6
+    t = np.linspace(0, 1.5e-6, 60001)
+    amplitude = np.where(t < 1.0e-6, 1.0, 12.0) * vemf / 2
+    vif = amplitude * np.sin(2 * np.pi * fif * t)
+    write_table(tmp_path / "receive.dat", {"time": t, "v(ifp)": vif, "v(ifn)": 0 * t})
+    write_params(tmp_path / "receive.params", fif=fif, vemf=vemf)
+    figures = benchpost.receive(tmp_path)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(12.0), abs=0.02)
+    assert figures["gain_window_before_db"] == pytest.approx(0.0, abs=0.05)
+
+
+def test_lo_leakage_power(tmp_path):
+    flo, t1 = 2.438e9, 60e-9
+    tw = 20 / flo
+    t = np.linspace(0, t1 + tw + 0.1e-9, 80001)
+    amplitude = math.sqrt(2 * 50 * 1e-3 * 10 ** (-70 / 10))
+    write_table(tmp_path / "quiescent.dat", {"time": t, "v(rf_b)": amplitude * np.cos(2 * np.pi * flo * t)})
+    write_params(tmp_path / "quiescent.params", flo=flo, t1=t1, tw=tw)
+    assert benchpost.quiescent(tmp_path)["lo_leak_dbm"] == pytest.approx(-70.0, abs=0.05)
+
+
+def test_wakeup_judges_every_branch(tmp_path):
+    t = np.linspace(0, 2e-6, 4001)
+    pin = 1e-3 * (1 - np.exp(-t / 50e-9))
+    branch = 20e-6 * (1 - np.exp(-t / 150e-9))
+    write_table(tmp_path / "wakeup_final.dat", {"i(vbias)": np.array([1e-3]), "@n.xdut.xbias.xm1[ids]": np.array([20e-6])})
+    write_table(tmp_path / "wakeup_enable.dat", {"time": t, "i(vbias)": pin, "@n.xdut.xbias.xm1[ids]": branch})
+    figures = benchpost.wakeup(tmp_path)
+    assert figures["settle_us"] == pytest.approx(0.15 * math.log(100), rel=2e-3)
+    assert figures["supply_settle_us"] == pytest.approx(0.05 * math.log(100), rel=2e-3)
+
+
+def test_missing_and_garbled_inputs_fail(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        benchpost.gain(tmp_path)
+    with pytest.raises(ValueError, match="not a number"):
+        benchpost.read_table(CASES / "wrdata_garbled.dat")
+    with pytest.raises(ValueError, match="not 'name = number'"):
+        benchpost.read_params(CASES / "params_garbled.txt")
+    write_params(tmp_path / "gain.params", fif=1e7, flo=2.438e9)
+    with pytest.raises(KeyError, match="vemf"):
+        benchpost.gain(tmp_path)
+
+
+def test_main_exits_nonzero_on_a_failed_run(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert benchpost.main(["gain"]) == 1
+    assert " = " not in capsys.readouterr().out
+    assert benchpost.main(["nosuchbench"]) == 2
