@@ -7,11 +7,22 @@ L1 a m {lg}
 R1 m b {2*3.14159265*2.44e9*lg/30}
 .ends board_lg
 
-* supply feed: bond and board trace
-.subckt supply_feed src pin
-L1 src m 1n
-R1 m pin 0.5
-.ends supply_feed
+* one source a supply pin, each through its bond and board trace (1 nH, 0.5 ohm);
+* PWL so that a bench can ramp them, and probed as i(v.xsup.vlna) and so on
+.subckt supplies vdd_lna vdd_mix vdd_lo vdd_bias vss
+Vlna slna vss pwl(0 {vdd} 1 {vdd})
+Vmix smix vss pwl(0 {vdd} 1 {vdd})
+Vlo slo vss pwl(0 {vdd} 1 {vdd})
+Vbias sbias vss pwl(0 {vdd} 1 {vdd})
+L1 slna m1 1n
+R1 m1 vdd_lna 0.5
+L2 smix m2 1n
+R2 m2 vdd_mix 0.5
+L3 slo m3 1n
+R3 m3 vdd_lo 0.5
+L4 sbias m4 1n
+R4 m4 vdd_bias 0.5
+.ends supplies
 
 * IF load of the next stage, each side to vss
 .subckt if_load p n vss
@@ -23,7 +34,7 @@ C2 n vss 2p
 
 * 10 uA reference with its output impedance
 .subckt iref_src out vss on=1
-I1 vss out dc {10u*on}
+I1 vss out pwl(0 {10u*on} 1 {10u*on})
 R1 out vss 10Meg
 C1 out vss 2p
 .ends iref_src

@@ -7,15 +7,7 @@
 .csparam flo={flo}
 .csparam vemf={vemf}
 
-* SUPPLIES
-Vlna s_lna 0 {vdd}
-Vmix s_mix 0 {vdd}
-Vlo s_lo 0 {vdd}
-Vbias s_bias 0 {vdd}
-Xf1 s_lna vdd_lna supply_feed
-Xf2 s_mix vdd_mix supply_feed
-Xf3 s_lo vdd_lo supply_feed
-Xf4 s_bias vdd_bias supply_feed
+Xsup vdd_lna vdd_mix vdd_lo vdd_bias 0 supplies
 
 * SOURCES AND LOADS
 Vrf rf_s 0 dc 0 sin(0 {vemf} {flo+fif})

@@ -7,15 +7,7 @@
 .csparam tw={tw}
 .csparam vsup={vdd}
 
-* SUPPLIES
-Vlna s_lna 0 {vdd}
-Vmix s_mix 0 {vdd}
-Vlo s_lo 0 {vdd}
-Vbias s_bias 0 {vdd}
-Xf1 s_lna vdd_lna supply_feed
-Xf2 s_mix vdd_mix supply_feed
-Xf3 s_lo vdd_lo supply_feed
-Xf4 s_bias vdd_bias supply_feed
+Xsup vdd_lna vdd_mix vdd_lo vdd_bias 0 supplies
 
 * SOURCES AND LOADS
 Rs rf_b 0 50
@@ -28,7 +20,7 @@ Xload ifp ifn 0 if_load
 xdut rfin lop lon ifp ifn iref en vdd_lna vdd_mix vdd_lo vdd_bias 0 mote_quad
 
 .save v(ifp) v(ifn) v(rf_b) v(xdut.xcore.bp) v(xdut.xcore.bn) v(xdut.xcore.cp) v(xdut.xcore.cn)
-.save i(vlna) i(vmix) i(vlo) i(vbias)
+.save i(v.xsup.vlna) i(v.xsup.vmix) i(v.xsup.vlo) i(v.xsup.vbias)
 .control
 op
 let vds3 = @n.xdut.xcore.xm3.nsg13_lv_nmos[vds]
@@ -44,7 +36,7 @@ let tstop = t1 + tw + 0.1n
 tran 5p $&tstop 0 5p
 let t2 = t1 + tw
 let t0 = t1 - tw
-let itot = -(i(vlna) + i(vmix) + i(vlo) + i(vbias))
+let itot = -(i(v.xsup.vlna) + i(v.xsup.vmix) + i(v.xsup.vlo) + i(v.xsup.vbias))
 meas tran iavg avg itot from=$&t1 to=$&t2
 let power_mw = 1000*iavg*vsup
 let vifd = v(ifp) - v(ifn)

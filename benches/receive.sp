@@ -6,15 +6,7 @@
 .csparam fif={fif}
 .csparam vemf={vemf}
 
-* SUPPLIES
-Vlna s_lna 0 {vdd}
-Vmix s_mix 0 {vdd}
-Vlo s_lo 0 {vdd}
-Vbias s_bias 0 {vdd}
-Xf1 s_lna vdd_lna supply_feed
-Xf2 s_mix vdd_mix supply_feed
-Xf3 s_lo vdd_lo supply_feed
-Xf4 s_bias vdd_bias supply_feed
+Xsup vdd_lna vdd_mix vdd_lo vdd_bias 0 supplies
 
 * SOURCES AND LOADS
 Vrf rf_s 0 dc 0 sin(0 {vemf} {flo+fif})
@@ -27,9 +19,13 @@ Xload ifp ifn 0 if_load
 
 xdut rfin lop lon ifp ifn iref en vdd_lna vdd_mix vdd_lo vdd_bias 0 mote_quad
 
+* The 1.5 us run dominates the sign-off time. At tt, reltol 1e-3 with a 10 ps step read
+* 0.07 dB from reltol 1e-4 with 5 ps, in half the time.
+.option reltol=1e-3
+
 .save v(ifp) v(ifn)
 .control
-tran 20p 1.5u 0 5p
+tran 20p 1.5u 0 10p
 linearize v(ifp) v(ifn)
 print fif vemf > receive.params
 set wr_singlescale

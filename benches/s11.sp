@@ -2,15 +2,7 @@ s11: input reflection at the board side of Lg, worst of 11 points from 2.400 to 
 .include ip/mote_quad.sp
 .include benches/board.sp
 
-* SUPPLIES
-Vlna s_lna 0 {vdd}
-Vmix s_mix 0 {vdd}
-Vlo s_lo 0 {vdd}
-Vbias s_bias 0 {vdd}
-Xf1 s_lna vdd_lna supply_feed
-Xf2 s_mix vdd_mix supply_feed
-Xf3 s_lo vdd_lo supply_feed
-Xf4 s_bias vdd_bias supply_feed
+Xsup vdd_lna vdd_mix vdd_lo vdd_bias 0 supplies
 
 * SOURCES AND LOADS
 * 50 ohm port, 1 V EMF
@@ -26,7 +18,7 @@ xdut rfin lop lon ifp ifn iref en vdd_lna vdd_mix vdd_lo vdd_bias 0 mote_quad
 
 .control
 op
-let i_lna_ma = -i(Vlna)*1e3
+let i_lna_ma = -i(v.xsup.vlna)*1e3
 echo "i_lna_ma = $&i_lna_ma"
 ac lin 11 2.4e9 2.4835e9
 let zin = v(rf_b)/(-i(Vrf))

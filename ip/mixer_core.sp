@@ -13,10 +13,11 @@ XRG4 vg g4 vss rppd w=0.5u l=9.3u
 
 * SWITCHING QUAD
 * Nx=8 puts 0.5 mA per device at a sixteenth of peak-fT density, VBE near 0.85 V cold
-XQ1 cp bp e3 vss npn13G2 Nx=8
-XQ2 cn bn e3 vss npn13G2 Nx=8
-XQ3 cp bn e4 vss npn13G2 Nx=8
-XQ4 cn bp e4 vss npn13G2 Nx=8
+* Self-heating is off: about 0.4 mW a device heats it by a few K, and its thermal node gives NaN at -20 C.
+XQ1 cp bp e3 vss npn13G2 Nx=8 selft=0
+XQ2 cn bn e3 vss npn13G2 Nx=8 selft=0
+XQ3 cp bn e4 vss npn13G2 Nx=8 selft=0
+XQ4 cn bp e4 vss npn13G2 Nx=8 selft=0
 
 * IF LOADS
 * 180 ohm at 1 mA drops 0.18 V, the base-collector budget at ss_cold

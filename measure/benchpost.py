@@ -124,18 +124,26 @@ def quiescent(folder):
 
 # WAKEUP
 BRANCH_FLOOR_A = 0.1e-6
+ENABLED_MIN_A = 1e-3
+
+
+def _is_supply(name):
+    return name.startswith("i(") or name.endswith("#branch")
 
 
 def wakeup(folder):
     final = read_table(folder / "wakeup_final.dat")
     table = read_table(folder / "wakeup_enable.dat")
     t = column(table, "time")
-    names = [name for name in table if name.startswith("i(") or name.startswith("@")]
-    if not any(name.startswith("i(") for name in names):
+    names = [name for name in table if _is_supply(name) or name.startswith("@")]
+    if not any(_is_supply(name) for name in names):
         raise ValueError("the wake-up run saved no supply current")
     finals = {name: float(column(final, name, "the enabled operating point")[0]) for name in names}
+    drawn = sum(abs(finals[name]) for name in names if _is_supply(name))
+    if drawn < ENABLED_MIN_A:
+        raise ValueError(f"the enabled operating point draws only {drawn:g} A: it fell back to the power-down state")
     branches = {name: table[name] for name in names}
-    supplies = {name: branches[name] for name in names if name.startswith("i(")}
+    supplies = {name: branches[name] for name in names if _is_supply(name)}
     name, settle = worst_settle(t, branches, finals, 0.01, BRANCH_FLOOR_A)
     _, supply_settle = worst_settle(t, supplies, finals, 0.01, BRANCH_FLOOR_A)
     print(f"last branch to settle: {name}")

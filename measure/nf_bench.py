@@ -99,15 +99,7 @@ def bench_lines(header, cells, board, top_text, hold_dtemp, rf_source, lo):
         f'.include "{board}"',
         top_text,
         "",
-        "* SUPPLIES",
-        "Vlna s_lna 0 {vdd}",
-        "Vmix s_mix 0 {vdd}",
-        "Vlo s_lo 0 {vdd}",
-        "Vbias s_bias 0 {vdd}",
-        "Xf1 s_lna vdd_lna supply_feed",
-        "Xf2 s_mix vdd_mix supply_feed",
-        "Xf3 s_lo vdd_lo supply_feed",
-        "Xf4 s_bias vdd_bias supply_feed",
+        "Xsup vdd_lna vdd_mix vdd_lo vdd_bias 0 supplies",
         "",
         "* SOURCES AND LOADS",
         f"Vrf rf_s 0 {rf_source}",
@@ -139,15 +131,35 @@ def gain_deck(common, mixer, folder):
     return "\n".join(lines) + "\n", vemf
 
 
-def frozen_lines(common):
+def frozen_lines(common, nodesets=()):
     return [*common("dc 0 ac 1", "Xlo lop lon 0 lo_static"),
             "Vbp nf_vbp nf_vbq dc 0",
             "Vbn nf_vbq nf_vbn dc 0",
-            ".option sparse"]
+            ".option sparse",
+            *nodesets]
 
 
-def rf_noise_deck(common, folder):
-    lines = ["nf RF-path noise, quad frozen hard on", *frozen_lines(common), ".control", "set filetype=ascii",
+def op_deck(common, folder):
+    lines = ["nf operating point, LO static, quad balanced", *frozen_lines(common), ".control", "set filetype=ascii",
+             "op", f"write {folder / 'nf_op.raw'} all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def nodeset_lines(folder, per_line=8):
+    """.nodeset of every node at the balanced operating point. The frozen phases start from it:
+    from scratch, at ss_cold, gmin and source stepping fail once the bases are driven apart."""
+    plots = [plot for plot in rawfile.read_ascii(folder / "nf_op.raw") if "operating point" in plot.name.lower()]
+    if len(plots) != 1:
+        raise BenchError("nf_op.raw holds no operating point")
+    values = [f"{name}={float(value[0].real):.10g}" for name, value in plots[0].vectors.items()
+              if name.startswith("v(") and "#" not in name]
+    if not values:
+        raise BenchError("nf_op.raw holds no node voltage")
+    return [".nodeset " + " ".join(values[start:start + per_line]) for start in range(0, len(values), per_line)]
+
+
+def rf_noise_deck(common, folder, nodesets=()):
+    lines = ["nf RF-path noise, quad frozen hard on", *frozen_lines(common, nodesets), ".control", "set filetype=ascii",
              f"alter vbp dc={FROZEN_ON / 2:.6g}", f"alter vbn dc={FROZEN_ON / 2:.6g}"]
     for harmonic in noise.HARMONICS:
         low, high = harmonic * F_LO - F_NOISE_IF, harmonic * F_LO + F_NOISE_IF
@@ -159,9 +171,9 @@ def rf_noise_deck(common, folder):
     return "\n".join(lines) + "\n"
 
 
-def if_noise_deck(common, mixer, levels, folder):
+def if_noise_deck(common, mixer, levels, folder, nodesets=()):
     base = f"v(xnf.xcore.{mixer.base_p}) - v(xnf.xcore.{mixer.base_n})"
-    lines = ["nf IF noise, quad frozen at the LO phases", *frozen_lines(common), ".control", "set filetype=ascii"]
+    lines = ["nf IF noise, quad frozen at the LO phases", *frozen_lines(common, nodesets), ".control", "set filetype=ascii"]
     for phase, level in enumerate(levels):
         half = level / 2
         lines += [f"* phase {phase}",
@@ -204,7 +216,7 @@ def finish(run, folder):
     if code != 0 or problems:
         lines = [line.strip() for line in text.split("\n") if ERRORS.search(line)][:3]
         raise BenchError(f"ngspice failed on {name}.sp (exit {code}): {' | '.join(lines) or 'see ' + name + '.log'}")
-    if "Transient op finished" in text or "transient op" in text.lower():
+    if "transient op" in text.lower():
         print(f"note: {name} reached its operating point only by the transient fallback")
     return text
 
@@ -308,8 +320,10 @@ def run():
         return classify(name, cell_of, mixer)
 
     env = spice_environment(folder)
+    finish(start(op_deck(common, folder), "nf_op", folder, env), folder)
+    nodesets = nodeset_lines(folder)
     gain_text, vemf = gain_deck(common, mixer, folder)
-    runs = [start(gain_text, "nf_gain", folder, env), start(rf_noise_deck(common, folder), "nf_rf", folder, env)]
+    runs = [start(gain_text, "nf_gain", folder, env), start(rf_noise_deck(common, folder, nodesets), "nf_rf", folder, env)]
     for item in runs:
         finish(item, folder)
 
@@ -318,7 +332,7 @@ def run():
     rf_shares = noise.rf_group_factors(bands)
     f_rf = noise.rf_noise_factor(bands, RF_PATH)
 
-    if_log = finish(start(if_noise_deck(common, mixer, gain["levels"], folder), "nf_if", folder, env), folder)
+    if_log = finish(start(if_noise_deck(common, mixer, gain["levels"], folder, nodesets), "nf_if", folder, env), folder)
     psd, achieved = if_spectra(folder, if_log, group, gain["levels"])
     s_if = noise.phase_average(psd, gain["weights"])
     if_term = noise.if_noise_term(s_if, gain["gain"])

@@ -68,15 +68,14 @@ class NoiseSpectrum:
         if not keys:
             raise NoiseFormatError("no per-generator noise vectors: run .noise with pts_per_summary")
 
-        def extends(key, parent):
-            return key != parent and key.startswith(parent + "_") and "." not in key[len(parent) + 1:]
-
-        leaves = [key for key in keys if not any(extends(other, key) for other in keys)]
+        known = set(keys)
+        parents = {key: [key[:cut] for cut in range(key.rfind(".") + 1, len(key)) if key[cut] == "_" and key[:cut] in known]
+                   for key in keys}
+        extended = {parent for found in parents.values() for parent in found}
         claimed = {}
-        for key in leaves:
-            parents = [parent for parent in keys if extends(key, parent)]
-            if parents:
-                claimed.setdefault(max(parents, key=len), []).append(key)
+        for key in keys:
+            if key not in extended and parents[key]:
+                claimed.setdefault(max(parents[key], key=len), []).append(key)
         parts = set()
         for parent, candidates in claimed.items():
             total = self.psd("onoise_" + parent)

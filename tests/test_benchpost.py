@@ -87,3 +87,11 @@ def test_main_exits_nonzero_on_a_failed_run(tmp_path, monkeypatch, capsys):
     assert benchpost.main(["gain"]) == 1
     assert " = " not in capsys.readouterr().out
     assert benchpost.main(["nosuchbench"]) == 2
+
+
+def test_wakeup_rejects_a_power_down_reference(tmp_path):
+    t = np.linspace(0, 2e-6, 401)
+    write_table(tmp_path / "wakeup_final.dat", {"vbias#branch": np.array([-0.2e-6])})
+    write_table(tmp_path / "wakeup_enable.dat", {"time": t, "vbias#branch": -0.2e-6 + 0 * t})
+    with pytest.raises(ValueError, match="power-down"):
+        benchpost.wakeup(tmp_path)

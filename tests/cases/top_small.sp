@@ -9,7 +9,3 @@ Xbias iref en ib_lna vg_cg vbq ib_lo en_mix vdd_bias vss bias
 Rwire sp vss 1Meg   ; leak estimate
 Cvbq vbq vss 50f    $ wire estimate
 .ends mote_quad
-
-.control
-tran 1n 10n
-.endc
