@@ -1,6 +1,7 @@
 * quiescent: LO running, no RF, a settled window of 20 LO periods
 .include ip/mote_quad.sp
 .include benches/board.sp
+.include benches/enabled_nodeset.sp
 .param flo=2.438e9 tw={20/flo} t1=60n
 .csparam flo={flo}
 .csparam t1={t1}

@@ -1,9 +1,86 @@
 # Design notes
 
-Each entry is a design failure met while building the circuit, with its cause and the fix.
+Each entry is a design failure met while building the circuit, with its cause and the fix. Figures
+come from the block decks in benches/blocks or from `signoff sim` runs on the schematic.
 
-## LO buffer tail in triode
-The first cut of the CML LO buffer drew 1.0 mA instead of 1.5 mA at tt. The pair's gate bias sat only
-0.2 V above the tail mirror's gate, and the 20 um pair needed 0.59 V of VGS, so the tail kept 0.1 V of VDS
-and left saturation. We widened the pair to 40 um and raised the lift resistor to 11.5 kohm (0.35 V at
-30 uA), which leaves the tail about 0.25 V. The mixer-core testbench then read 1.40 mA at tt.
+## Mixer core
+
+**LO buffer tail in triode.** The first CML LO buffer drew 1.0 mA instead of 1.5 mA at tt. The pair's
+gate bias sat only 0.2 V above the tail mirror's gate, and the 20 um pair needed 0.59 V of VGS, so the
+tail kept 0.1 V of VDS. We widened the pair to 40 um and raised the lift resistor to 11.5 kohm
+(0.35 V at 30 uA). The tail now keeps about 0.25 V and the buffer draws 1.4 mA at tt.
+
+**Operating point lost at ss_cold.** The wake-up deck's enabled operating point failed at -20 C with
+"the temperature limiting function received NaN". The npn13G2 self-heating node of the quad devices
+stalls when cold. A quad device dissipates about 0.4 mW, which heats it by a few kelvin, so we turned
+self-heating off (selft=0) in the quad as in the bias replicas. The replica and the quad stay alike.
+
+**Mismatch sample without an operating point.** One of the 20 mismatch samples of the quiescent bench
+(seed 11) failed its transient operating point after the plain one had converged by source stepping.
+Raising the DC iteration limits (itl1=1000, itl6=200) in the sign-off options lets it converge directly.
+
+## Bias
+
+**iref pin at 1.02 V at ss_cold.** The steering NMOS sat in series with the reference current with
+VGS near threshold. The switches were moved into the gate lines, which carry no DC, and the pin now
+sits at 0.70 to 0.72 V in both states.
+
+**ib_lo 7 % high.** Mirrors of 4/1 um at 10 uA ran in weak inversion and moved 5 % per 0.1 V of VDS.
+Long devices in strong inversion (1/4 um and 1/2 um) fixed it.
+
+**Start-up hang at ss_cold.** A voltage-sensing start-up failed to kick the stuck PTAT core, because
+leakage held the npn node at 0.54 V and released the kick. The start-up now senses a copy of the core
+current.
+
+**PTAT branches crept until 1.35 us.** A 10 uA core charged about 10 pF of gate line and filter
+capacitance. The core now runs at 20 uA and the filter capacitor is 2 pF.
+
+**Wake-up of 1.03 us at ss_cold.** The fast-settle switch was too weak with its gate at 0.65 V. A 4 um
+PMOS with its well at the switched node, and an equal NMOS to cancel its feedthrough, fixed it with
+0.11 mV of injection at most.
+
+**Supply-current tail after the timer.** A weak snap PMOS made the timer crossing slow, and the
+inverter conducted through it. The snap PMOS is now 1/0.13 um and the reset NMOS 2 um.
+
+**CG saturation margin 21 to 25 mV.** The kit's PSP model gives the CG pair a VDSsat of 0.13 to 0.15 V,
+not the 4 UT of the plan. The PTAT offset was raised about 9 % through R2/R1, which gives 34 mV at
+ss_cold with vbq at 0.984 V.
+
+## Front end
+
+**Real part of the input 17 to 21 ohm.** With Ls of 0.5 nH the pad, ESD diodes and wire (about 150 fF)
+divided the real part, and M1's gate-drain overlap took half its gate charge. Ls is now 1.2 nH and the
+DC block 1 pF, so Lg lands at 9.5 nH. M1 has no padding capacitor.
+
+**G of 0.09 A/V.** Without a shunt the front end gave too much gain. A 500 ohm rppd shunt at the LNA
+output sets G to 0.065 A/V and costs about 2 % of the output noise.
+
+**S11 above 0 dB near 1.5 GHz.** A 10 pF decoupling capacitor resonated with the 1 nH supply bond, so
+the cascode gate saw an inductive supply. A 12 ohm rsil resistor damps the decoupling capacitor, and
+the cascode gate is tied to vdd.
+
+**K below 1 near 300 MHz.** Below 1 GHz the input's only loss was the bias resistor, and an RC-held
+cascode gate was too high an impedance. The cascode gate moved onto the damped supply and the bias
+resistor was cut from 19.4 to 12 kohm.
+
+**LNA current 5 % low at tt.** The coil model's 2.3 ohm drop at M1's source was not in the replica. A
+115 ohm resistor in the replica's source restores it.
+
+## Benches and measurement
+
+**Noise decks lost their operating point at ss_cold.** With the bases driven apart, gmin and source
+stepping failed and the noise analysis fell back on a transient operating point. The nf bench now
+solves a balanced operating point first and hands its node voltages to every frozen-phase deck as
+.nodeset lines.
+
+**A resistor's temp= does not hold its noise temperature.** In ngspice 45, temp=16.85 on the source
+resistor gave noise at 317 K. The nf bench sets dtemp to 16.85 C less the corner temperature, and a
+test holds the source at 290 K within 0.05 K at three temperatures.
+
+**write after noise saved the wrong plot.** Without setplot, write stored the integrated-noise plot,
+or after a failed noise operating point the constants plot. The decks select the plot first, and the
+parser rejects a rawfile with no spectrum.
+
+**Long receive run.** The 1.5 us receive transient took about 9 minutes with a 5 ps step and
+reltol 1e-4. With a 10 ps step and reltol 1e-3 it takes 5 minutes and reads 0.07 dB from the finer run
+at tt, so the receive deck uses those settings.
