@@ -3,7 +3,7 @@ CONFIG := signoff/mote_quad.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := receive gain s11 quiescent wakeup powerdown stability nf
 
-.PHONY: setup test signoff pending $(BENCHES) clean
+.PHONY: setup test signoff pending blocks $(BENCHES) clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -16,6 +16,22 @@ $(BENCHES): setup
 
 signoff: setup
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# block decks at each corner, outside CI: build/blocks/CORNER/DECK.log
+CORNERS := tt ss_cold ff_hot
+BLOCK_DECKS := $(wildcard benches/blocks/*.sp)
+
+blocks:
+	@mkdir -p build/blocks
+	@printf 'set num_threads=1\nset ng_nomodcheck\n' > build/blocks/.spiceinit
+	@for osdi in $$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi; do echo "osdi $$osdi" >> build/blocks/.spiceinit; done
+	@status=0; for corner in $(CORNERS); do mkdir -p build/blocks/$$corner; \
+	  for deck in $(BLOCK_DECKS); do name=$$(basename $$deck .sp); \
+	    { head -n 1 $$deck; sed "s|\$$PDK_ROOT|$$PDK_ROOT|" benches/blocks/corners/$$corner.sp; tail -n +2 $$deck; } > build/blocks/$$corner/$$name.sp; \
+	    SPICE_USERINIT_DIR=build/blocks ngspice -b build/blocks/$$corner/$$name.sp > build/blocks/$$corner/$$name.log 2>&1 \
+	      && ! grep -qi '^error\|aborted\|timestep too small' build/blocks/$$corner/$$name.log \
+	      && echo "ran $$corner $$name" || { echo "FAILED $$corner $$name"; status=1; }; \
+	  done; done; exit $$status
 
 pending:
 	@cat signoff/pending

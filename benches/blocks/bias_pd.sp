@@ -1,12 +1,5 @@
-* bias power-down bench, ff_hot
-.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ff
-.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_bcs
-.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_bcs
-.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_bcs
-.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
-.param vdd=1.26
-.temp 85
-.include ../../ip/bias.sp
+* bias block: power-down current with enable low
+.include ip/bias.sp
 .option method=gear reltol=1e-4
 
 .subckt bias_pdload ib_lna vg_cg vbq ib_lo vss
@@ -41,10 +34,6 @@ Xlu ib_lna_u vg_cg_u vbq_u ib_lo_u 0 bias_pdload
 
 .control
 set num_threads=1
-pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
-pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
-pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
-pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
 tran 2n 3u 0 10n
 let idd = -i(vsup)
 let iddu = -i(vsu)

@@ -1,0 +1,73 @@
+# mote-quad
+
+mote-quad is a 2.4 GHz low-IF receiver front end for the radio of a duty-cycled IEEE 802.15.4 sensor
+node, in IHP SG13G2. A cascode LNA drives the mixer through a 4:2 transformer, so the RF current
+reaches the switches without a second transconductor. The mixer input is a common-gate MOS pair
+whose gates are driven by cross-coupled capacitors from the opposite source, which doubles its
+transconductance. The switching quad is npn13G2, whose flicker corner lies far below the 1 to 3 MHz
+channel. A CML buffer drives the quad's bases through coupling capacitors, and a bias generator
+with a timed fast-settle path wakes the whole chain in under half a microsecond.
+
+```
+ 50 ohm --[Lg 9.5 nH, board]--+-- pad_rf --- lna ---+--- xfmr 4:2 ---+ sp sn
+                                                    |  (primary to   |
+                                                    |   vdd_lna)     |        ifp, ifn
+ lop, lon --------------------------------------+   |     mixer_core: CG pair + boost caps,
+                                                +-------> npn quad, RL under a header, CML LO buffer
+ iref (10 uA), en --- bias: PTAT core, vbq replica, CG replica loop, enable timer
+                      -> ib_lna, vg_cg, vbq, ib_lo, en_mix
+```
+
+| block | file | what it holds |
+|---|---|---|
+| mote_quad | ip/mote_quad.sp | the top: rfin lop lon ifp ifn iref en vdd_lna vdd_mix vdd_lo vdd_bias vss |
+| pad_rf | ip/pad_rf.sp | bond wire, pad capacitance with substrate loss, kit ESD diodes |
+| lna | ip/lna.sp | inductively degenerated cascode, 2.5 mA, gate bias from a replica fed by ib_lna |
+| xfmr | ip/xfmr.sp | lumped 4:2 transformer, Q 8 on both windings, k 0.75, centre-tapped secondary |
+| mixer_core | ip/mixer_core.sp | CG pair (1 mA a side), boost capacitors, npn13G2 quad, 180 ohm loads, PMOS header, CML LO buffer |
+| bias | ip/bias.sp | 10 uA reference mirrors, PTAT/R currents, vbq = VBE + PTAT offset, CG replica loop, enable timer |
+
+The coils and the transformer are the project's lumped models, since the kit has no inductor model.
+
+## Results
+
+From the sign-off run `signoff run signoff/mote_quad.toml` of the commit that carries this table, on
+the schematics of all five blocks (no layout is extracted yet), at the corners tt (1.2 V, 27 C),
+ss_cold (ss, 1.14 V, -20 C, resistors, capacitors and HBTs wcs) and ff_hot (ff, 1.26 V, 85 C, bcs).
+
+| row | limit | worst | unit | at | least | greatest | status |
+|---|---|---|---|---|---|---|---|
+RESULTS
+
+The noise figure is an estimate from .noise, as ngspice has no periodic noise analysis. It leaves out
+the LO buffer's noise near the LO harmonics, which the quad converts during its crossings, so it
+probably reads low. Rows iip3 and model_gain belong to the Verilog-A model, which is not built yet.
+Everything that is not met or not built is listed in `signoff/pending`, which CI prints.
+
+## Use
+
+Two commands set up a fresh machine and run the work:
+
+```
+make receive    # the main job: the whole chain woken from power-down, receiving at tt
+make test       # the measurement code's tests
+```
+
+Both install the Python packages in requirements.txt first. `make gain` (or any other bench name)
+runs one bench at tt, and `make blocks` runs the block decks in benches/blocks at the three corners
+into build/blocks, outside CI. The benches and sign-off need
+`signoff`, the project's sign-off command, with ngspice, OpenVAF, KLayout and the IHP SG13G2 kit
+under $PDK_ROOT. `make signoff` runs it whole on each configuration in signoff/, as CI does
+(.ci/run). Only a run whose last line reads SIGNOFF PASS is signed off. While the model and the
+layout are missing, the last line is SIGNOFF OPEN.
+
+## Layout of the project
+
+| folder | contents |
+|---|---|
+| ip/ | the blocks, one hand-written SPICE subcircuit each |
+| benches/ | one ngspice deck a bench, with the board parts in board.sp; block decks in benches/blocks/ |
+| measure/ | the measurement code: Fourier projection, settling, the NF estimate and its bench |
+| signoff/ | the sign-off configuration, the locked limits' copy and the pending list |
+| tests/ | pytest tests, their inputs in tests/cases/, planted faults in tests/faults/ |
+| docs/ | design notes (notes.md) and the design review table (review.md) |
