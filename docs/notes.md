@@ -15,9 +15,13 @@ tail kept 0.1 V of VDS. We widened the pair to 40 um and raised the lift resisto
 stalls when cold. A quad device dissipates about 0.4 mW, which heats it by a few kelvin, so we turned
 self-heating off (selft=0) in the quad as in the bias replicas. The replica and the quad stay alike.
 
-**Mismatch sample without an operating point.** One of the 20 mismatch samples of the quiescent bench
-(seed 11) failed its transient operating point after the plain one had converged by source stepping.
-Raising the DC iteration limits (itl1=1000, itl6=200) in the sign-off options lets it converge directly.
+**Operating points that fail by chance.** Up to 4 of the 20 mismatch samples of the quiescent bench,
+and once the stability bench at ss_cold, lost their operating point, ngspice reporting trouble with a
+quad device. Newton starts with the quad emitters floating between two devices that are both off, and
+which cases fail moved with each change of the iteration limits. A first guess of the enabled state
+(benches/enabled_nodeset.sp) together with gmin of 1e-11 S and higher iteration limits (itl1=1000,
+itl6=200) converged all 32 operating points of the quiescent, stability, gain and s11 runs at every
+corner and sample. gmin adds about 10 pA a junction, far below every figure.
 
 ## Bias
 
