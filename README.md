@@ -31,13 +31,30 @@ The coils and the transformer are the project's lumped models, since the kit has
 
 ## Results
 
-From the sign-off run `signoff run signoff/mote_quad.toml` of the commit that carries this table, on
-the schematics of all five blocks (no layout is extracted yet), at the corners tt (1.2 V, 27 C),
+From `signoff run signoff/mote_quad.toml` in .ci/run on a clean clone (spec/table.md of that run),
+on the schematics of all five blocks, since no layout is extracted yet. The corners are tt (1.2 V, 27 C),
 ss_cold (ss, 1.14 V, -20 C, resistors, capacitors and HBTs wcs) and ff_hot (ff, 1.26 V, 85 C, bcs).
+The power-down row runs at 85 C at each corner. Mismatch rows take 20 fixed-seed samples at tt.
 
-| row | limit | worst | unit | at | least | greatest | status |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-RESULTS
+| receive after wake-up, 2 MHz IF, typical | at least 20, at most 26 | 23.217 | dB | tt | 23.217 | 23.217 | met on the schematic |
+| receive after wake-up, 2 MHz IF | at least 20, at most 26 | 23.385 | dB | ff_hot | 22.898 | 23.385 | met on the schematic |
+| conversion voltage gain, RF input to differential IF, two periods of a 10 MHz test IF | at least 20, at most 26 | 23.445 | dB | ff_hot | 22.959 | 23.445 | met on the schematic |
+| DSB noise figure estimate at 1 MHz IF | at most 8 | 2.0906 | dB | ff_hot | 1.7513 | 2.0906 | met on the schematic |
+| input reflection, worst over 2.400 to 2.4835 GHz | at most -10 | -17.926 | dB | ss_cold | -19.412 | -17.926 | met on the schematic |
+| two-tone IIP3 at 2 MHz IF, model cascade of block two-tone runs | at least -20 |  | dBm |  |  |  | not measured |
+| model conversion gain against the transistors, magnitude of the difference | at most 1 |  | dB |  |  |  | not measured |
+| enable to every branch current within 1% of final, LO static | at most 1 | 0.45607 | us | ss_cold | 0.41049 | 0.45607 | met on the schematic |
+| active power, LO running | at most 10 | 7.7459 | mW | tt | 7.7459 | 7.7459 | met on the schematic |
+| supply current with enable low and the reference off, 85 C | at most 5 | 1.4375 | uA | ff_hot temp=85 | 0.034868 | 1.4375 | met on the schematic |
+| quad base bias, highest mean base voltage | at most 1.05 | 0.98437 | V | ss_cold | 0.9519 | 0.98437 | met on the schematic |
+| largest base-collector forward bias of any quad transistor, LO running | at most 0.3 | 0.14419 | V | ss_cold | 0.14419 | 0.14419 | met on the schematic |
+| ring-down 20 ns after a current kick into the LNA load and the mixer input, LO static | at most -40 | -106.4 | dB | ff_hot | -114.62 | -106.4 | met on the schematic |
+| nf_stretch | at most 6.5 | 2.0906 | dB | ff_hot | 1.7513 | 2.0906 | met on the schematic (stretch) |
+| iip3_stretch | at least -16 |  | dBm |  |  |  | not measured (stretch) |
+| untrimmed IF DC offset, sigma of 20 mismatch samples | no limit | 1.8819 | mV | tt, sigma of 20 samples | 1.8819 | 1.8819 | measured on the schematic (stretch) |
+| LO leakage to the RF input, worst of 20 mismatch samples | no limit | -102.91 | dBm | tt sample 1 | -145.12 | -99.519 | measured on the schematic (stretch) |
 
 The noise figure is an estimate from .noise, as ngspice has no periodic noise analysis. It leaves out
 the LO buffer's noise near the LO harmonics, which the quad converts during its crossings, so it
@@ -70,4 +87,4 @@ layout are missing, the last line is SIGNOFF OPEN.
 | measure/ | the measurement code: Fourier projection, settling, the NF estimate and its bench |
 | signoff/ | the sign-off configuration, the locked limits' copy and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases/, planted faults in tests/faults/ |
-| docs/ | design notes (notes.md) and the design review table (review.md) |
+| docs/ | design notes (notes.md) and the design review table (review.md), introduced in doc/design_review.rst |
