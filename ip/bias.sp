@@ -1,6 +1,6 @@
 .subckt bias iref en ib_lna vg_cg vbq ib_lo en_mix vdd vss
 
-* enable buffers
+* ENABLE BUFFERS
 XMI1N enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  ; small, light load on the en pin
 XMI1P enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  ; 2x n for mobility
 XMI2N enh enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  ; drives switch gates and the timer
@@ -11,7 +11,8 @@ Cw1 enb vss 20f  ; wire estimate
 Cw2 enh vss 20f  ; wire estimate
 Cw3 en_mix vss 30f  ; wire estimate
 
-* iref steering, switches in the gate lines
+* IREF STEERING
+* switches in the gate lines
 XMND iref gd vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  ; dummy diode, equal to MNI
 XMSDN iref enb gd vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  ; gate switch, carries no DC
 XMSDP iref enh gd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  ; p half, passes the pin level at ss_cold
@@ -28,7 +29,8 @@ XMCLO ib_lo enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58
 Cw12 pi vss 20f  ; wire estimate
 Cw4 ib_lo vss 30f  ; wire estimate
 
-* PTAT core, dVBE over R1
+* PTAT CORE
+* dVBE over R1
 * Self-heating is off in these npns: they rise under 1 K, and the thermal node stalls the operating point.
 XMP3 pg pg vdd vdd sg13_lv_pmos w=40u l=1u ng=8 as=8.6p ad=7.6p ps=53.44u pd=43.04u  ; diode, 4 units, 20 uA
 XMP4 vb1 pg vdd vdd sg13_lv_pmos w=40u l=1u ng=8 as=8.6p ad=7.6p ps=53.44u pd=43.04u  ; 1:1 with MP3
@@ -43,7 +45,7 @@ XMSN su ngp vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.145p ad=0.145p ps=1.58u p
 XMSP su enb vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u  ; weak pull-up, under 1 uA
 XMSC su enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  ; clamp, minimum size
 
-* gate-line filter and fast-settle switch
+* GATE-LINE FILTER AND FAST-SETTLE SWITCH
 XRF pg pgf vss rppd w=0.5u l=96u b=0  ; 50 kohm, about 600 kHz with the gates
 XCF pgf vdd cap_cmim w=36.5u l=36.5u  ; 2 pF to vdd, keeps injection small
 XMFSN pg fs pgf vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  ; equal to MFSP, cancels its feedthrough
@@ -53,7 +55,7 @@ Cw5 pgf vss 50f  ; wire estimate
 Cw9 fs vss 10f  ; wire estimate
 Cw10 fsb vss 10f  ; wire estimate
 
-* PTAT/R outputs
+* PTAT/R OUTPUTS
 XMPL ib_lna pgf vdd vdd sg13_lv_pmos w=100u l=1u ng=20 as=20p ad=19p ps=118u pd=107.6u  ; 10 units, 50 uA
 XMCL ib_lna enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  ; output clamp, minimum size
 Cw6 ib_lna vss 30f  ; wire estimate
@@ -62,6 +64,7 @@ XMNP ngp ngp vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2
 XMCNP ngp enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  ; clamp, minimum size
 Cw11 ngp vss 20f  ; wire estimate
 
+* QUAD BASE BIAS
 * vbq = VBE(QR) + Ioff R2, shunt regulated by QR
 XMPT vbq pgf vdd vdd sg13_lv_pmos w=190u l=1u ng=38 as=37.1p ad=36.1p ps=214.8u pd=204.4u  ; 19 units; 0.15 V VSD at ss_cold
 XQR vbq nb vss vss npn13G2 Nx=1 selft=0  ; Nx=1 at 62.5 uA: quad density
@@ -71,7 +74,8 @@ XCQ vbq vss cap_cmim w=58u l=58u  ; 5 pF vbq decoupling
 XMCQ vbq enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u  ; output clamp, minimum size
 Cw7 vbq vss 30f  ; wire estimate
 
-* CG replica loop for vg_cg
+* CG REPLICA LOOP
+* vg_cg from a replica at the CG's own VDS
 XMPB vpf vpf vbq vbq sg13_lv_pmos w=0.5u l=1u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  ; dense, so MFO holds nc below vbq
 XMNPF vpf ngp vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  ; half unit, 2.5 uA
 XMPC nc pgf vdd vdd sg13_lv_pmos w=140u l=1u ng=28 as=27.6p ad=26.6p ps=161u pd=150.6u  ; 14 units, I1 = 70 uA
@@ -83,7 +87,7 @@ XCV vg_cg vss cap_cmim w=58u l=58u  ; 5 pF, dominant pole of the loop
 XMCV vg_cg enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  ; output clamp, minimum size
 Cw8 vg_cg vss 30f  ; wire estimate
 
-* fast-settle timer
+* FAST-SETTLE TIMER
 XRT enh t vss rppd w=0.5u l=450u b=0  ; about 230 kohm, RC 0.47 us
 XCT t vss cap_cmim w=36.5u l=36.5u  ; 2 pF
 XMTR t enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u  ; reset, stronger than MTS
