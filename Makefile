@@ -3,7 +3,7 @@ CONFIG := signoff/mote_quad.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := receive gain s11 quiescent wakeup powerdown stability nf
 
-.PHONY: setup test signoff pending blocks $(BENCHES) clean
+.PHONY: setup test signoff pending blocks headroom $(BENCHES) clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -13,6 +13,10 @@ test: setup
 
 $(BENCHES): setup
 	signoff sim $(CONFIG) $@ --corner tt
+
+# CG pair VDS - VDSsat from device probes, which need the schematic core
+headroom: setup
+	signoff sim $(CONFIG) headroom --schematic --corner tt,ss_cold,ff_hot
 
 signoff: setup
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -1,7 +1,6 @@
 * gain: conversion gain at a 10 MHz test IF, two IF periods from the operating point
 .include ip/mote_quad.sp
 .include benches/board.sp
-.include benches/enabled_nodeset.sp
 .param flo=2.438e9 fif=10e6 pav_dbm=-60
 .param vemf={2*sqrt(2*50*1e-3*pwr(10,pav_dbm/10))}
 .csparam fif={fif}

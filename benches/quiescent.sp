@@ -1,7 +1,6 @@
 * quiescent: LO running, no RF, a settled window of 20 LO periods
 .include ip/mote_quad.sp
 .include benches/board.sp
-.include benches/enabled_nodeset.sp
 .param flo=2.438e9 tw={20/flo} t1=60n
 .csparam flo={flo}
 .csparam t1={t1}
@@ -20,18 +19,16 @@ Xload ifp ifn 0 if_load
 
 xdut rfin lop lon ifp ifn iref en vdd_lna vdd_mix vdd_lo vdd_bias 0 mote_quad
 
-.save v(ifp) v(ifn) v(rf_b) v(xdut.xcore.bp) v(xdut.xcore.bn) v(xdut.xcore.cp) v(xdut.xcore.cn)
+.save v(ifp) v(ifn) v(rf_b) v(xdut.xcore.bp) v(xdut.xcore.bn) v(xdut.sp) v(xdut.sn) v(xdut.xcore.e3) v(xdut.xcore.e4)
 .save i(v.xsup.vlna) i(v.xsup.vmix) i(v.xsup.vlo) i(v.xsup.vbias)
 .control
+* CG PAIR HEADROOM
+* node voltages only, since extraction renumbers the devices; VDS - VDSsat is in the headroom bench
 op
-let vds3 = @n.xdut.xcore.xm3.nsg13_lv_nmos[vds]
-let vds4 = @n.xdut.xcore.xm4.nsg13_lv_nmos[vds]
-let sat3 = @n.xdut.xcore.xm3.nsg13_lv_nmos[vdss]
-let sat4 = @n.xdut.xcore.xm4.nsg13_lv_nmos[vdss]
-let m3 = vds3 - sat3
-let m4 = vds4 - sat4
-let cg_sat_margin_mv = 500*(m3 + m4 - abs(m3 - m4))
-print cg_sat_margin_mv
+let vds3 = v(xdut.xcore.e3) - v(xdut.sp)
+let vds4 = v(xdut.xcore.e4) - v(xdut.sn)
+let cg_vds_min_mv = 500*(vds3 + vds4 - abs(vds3 - vds4))
+print cg_vds_min_mv
 
 let tstop = t1 + tw + 0.1n
 tran 5p $&tstop 0 5p
@@ -50,10 +47,10 @@ meas tran vbn avg v(xdut.xcore.bn) from=$&t1 to=$&t2
 meas tran vbp0 avg v(xdut.xcore.bp) from=$&t0 to=$&t1
 let vb_max_v = (vbp + vbn + abs(vbp - vbn))/2
 let vb_drift_mv = 1000*(vbp - vbp0)
-let vbc1 = v(xdut.xcore.bp) - v(xdut.xcore.cp)
-let vbc2 = v(xdut.xcore.bn) - v(xdut.xcore.cn)
-let vbc3 = v(xdut.xcore.bn) - v(xdut.xcore.cp)
-let vbc4 = v(xdut.xcore.bp) - v(xdut.xcore.cn)
+let vbc1 = v(xdut.xcore.bp) - v(ifp)
+let vbc2 = v(xdut.xcore.bn) - v(ifn)
+let vbc3 = v(xdut.xcore.bn) - v(ifp)
+let vbc4 = v(xdut.xcore.bp) - v(ifn)
 meas tran vbc1m max vbc1 from=$&t1 to=$&t2
 meas tran vbc2m max vbc2 from=$&t1 to=$&t2
 meas tran vbc3m max vbc3 from=$&t1 to=$&t2

@@ -1,7 +1,6 @@
 s11: input reflection at the board side of Lg, worst of 11 points from 2.400 to 2.4835 GHz, LO static
 .include ip/mote_quad.sp
 .include benches/board.sp
-.include benches/enabled_nodeset.sp
 
 Xsup vdd_lna vdd_mix vdd_lo vdd_bias 0 supplies
 

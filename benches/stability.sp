@@ -1,7 +1,6 @@
 * stability: 50 ps current kicks into the LNA load and the mixer input, LO static
 .include ip/mote_quad.sp
 .include benches/board.sp
-.include benches/enabled_nodeset.sp
 .param tk1=5n tk2=45n
 
 Xsup vdd_lna vdd_mix vdd_lo vdd_bias 0 supplies

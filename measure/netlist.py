@@ -23,6 +23,9 @@ class Subckt:
     def instances(self):
         return [instance for instance in map(parse_instance, self.body) if instance]
 
+    def text(self):
+        return "\n".join([f".subckt {self.name} {' '.join(self.ports)}", *self.body, f".ends {self.name}"])
+
 
 def logical_lines(text):
     """Lines with continuations joined and comments stripped; .control blocks dropped."""
@@ -245,16 +248,3 @@ def split_top(top, name="nf_top", extra=("nf_vbp", "nf_vbn")):
     cells = {item.name: item.model for item in top.instances() if item.name.startswith("x")}
     return text, cells
 
-
-def interface_top():
-    """The top built from the interface's connections, for a project whose top is not there."""
-    lines = [
-        ".subckt mote_quad rfin lop lon ifp ifn iref en vdd_lna vdd_mix vdd_lo vdd_bias vss",
-        "Xpad rfin pad vdd_lna vss pad_rf",
-        "Xlna pad lna_out ib_lna vdd_lna vss lna",
-        "Xxfmr lna_out vdd_lna sp sn vss xfmr",
-        "Xcore sp sn ifp ifn lop lon vg_cg vbq vbq ib_lo en_mix vdd_mix vdd_lo vss mixer_core",
-        "Xbias iref en ib_lna vg_cg vbq ib_lo en_mix vdd_bias vss bias",
-        ".ends mote_quad",
-    ]
-    return subckt("\n".join(lines), "mote_quad")

@@ -1,13 +1,13 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import fourier, netlist, noise, rawfile
+from . import enabled, fourier, netlist, noise, rawfile
+from .ngspice import BenchError, environment, finish, spice_environment, start
 
 F_LO = 2.438e9
 F_TEST_IF = 10e6             # gain transient's IF
@@ -22,29 +22,9 @@ CELLS = ("pad_rf", "lna", "xfmr", "mixer_core", "bias")
 # bench instances -> noise group
 BENCH_GROUPS = {"rsrc": "source", "xlg": "lg", "xload": "loads", "xiref": "bias", "xlo": "lo_source"}
 
-ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
-                    r"Timestep too small|timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
-                    r"Unable to open input file|singular matrix|Too (few|many) parameters for subcircuit|cannot open|not found", re.M)
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 # SETUP
-
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"missing environment {', '.join(missing)}")
-    header, cells, folder = (Path(os.environ[name]).resolve() for name in names)
-    for path in (header, cells):
-        if not path.is_file():
-            raise BenchError(f"cannot read {path}")
-    folder.mkdir(parents=True, exist_ok=True)
-    return header, cells, folder
-
 
 def corner_temperature(header_text):
     """The .temp of the corner header, checked against SIGNOFF_TEMP where that is set."""
@@ -58,36 +38,20 @@ def corner_temperature(header_text):
     return temp
 
 
-def spice_environment(folder):
-    """ngspice's start-up file: the one provided, or one written here with one thread and the kit's OSDI models."""
-    env = dict(os.environ)
-    if env.get("SPICE_USERINIT_DIR") and (Path(env["SPICE_USERINIT_DIR"]) / ".spiceinit").is_file():
-        return env
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    osdi = Path(env.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.tech/ngspice/osdi")
-    lines += [f"osdi {path}" for path in sorted(osdi.glob("*.osdi"))]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-    env["SPICE_USERINIT_DIR"] = str(folder)
-    return env
-
-
 def load_design(cells_path, root):
     cells = netlist.subckts(cells_path.read_text())
     missing = [cell for cell in CELLS if cell not in cells]
     if missing:
         raise BenchError(f"the netlist lacks .subckt {', '.join(missing)}")
     top_path = root / "ip" / "mote_quad.sp"
-    if top_path.is_file():
-        top = netlist.subckt(top_path.read_text(), "mote_quad")
-        source = "ip/mote_quad.sp"
-    else:
-        top = netlist.interface_top()
-        source = "the interface connections"
+    if not top_path.is_file():
+        raise BenchError(f"cannot read the top {top_path}")
+    top = netlist.subckt(top_path.read_text(), "mote_quad")
     top_text, cell_of = netlist.split_top(top)
     unknown = {name: cell for name, cell in cell_of.items() if cell not in netlist.CELL_GROUPS}
     if unknown:
         raise BenchError(f"the top holds instances of cells outside the leaf list: {unknown}")
-    return top_text, cell_of, netlist.map_mixer(cells["mixer_core"]), source
+    return top_text, cell_of, netlist.map_mixer(cells["mixer_core"])
 
 
 # DECKS
@@ -114,12 +78,13 @@ def bench_lines(header, cells, board, top_text, hold_dtemp, rf_source, lo):
     ]
 
 
-def gain_deck(common, mixer, folder):
+def gain_deck(common, mixer, folder, nodesets=()):
     vemf = 2 * fourier.available_amplitude(P_AVAILABLE_DBM)
     bp, bn = f"v(xnf.xcore.{mixer.base_p})", f"v(xnf.xcore.{mixer.base_n})"
     lines = ["nf gain transient", *common(f"dc 0 sin(0 {vemf:.9g} {F_LO + F_TEST_IF:.9g})", f"Xlo lop lon 0 lo_src flo={F_LO:.9g}"),
              "Vbp nf_vbp nf_vbq dc 0",
              "Vbn nf_vbq nf_vbn dc 0",
+             *nodesets,
              "",
              f".save v(ifp) v(ifn) {bp} {bn}",
              ".control",
@@ -137,25 +102,6 @@ def frozen_lines(common, nodesets=()):
             "Vbn nf_vbq nf_vbn dc 0",
             ".option sparse",
             *nodesets]
-
-
-def op_deck(common, folder):
-    lines = ["nf operating point, LO static, quad balanced", *frozen_lines(common), ".control", "set filetype=ascii",
-             "op", f"write {folder / 'nf_op.raw'} all", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def nodeset_lines(folder, per_line=8):
-    """.nodeset of every node at the balanced operating point. The frozen phases start from it:
-    from scratch, at ss_cold, gmin and source stepping fail once the bases are driven apart."""
-    plots = [plot for plot in rawfile.read_ascii(folder / "nf_op.raw") if "operating point" in plot.name.lower()]
-    if len(plots) != 1:
-        raise BenchError("nf_op.raw holds no operating point")
-    values = [f"{name}={float(value[0].real):.10g}" for name, value in plots[0].vectors.items()
-              if name.startswith("v(") and "#" not in name]
-    if not values:
-        raise BenchError("nf_op.raw holds no node voltage")
-    return [".nodeset " + " ".join(values[start:start + per_line]) for start in range(0, len(values), per_line)]
 
 
 def rf_noise_deck(common, folder, nodesets=()):
@@ -193,32 +139,6 @@ def if_noise_deck(common, mixer, levels, folder, nodesets=()):
                   "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-# RUNS
-
-def start(deck_text, name, folder, env):
-    deck = folder / f"{name}.sp"
-    deck.write_text(deck_text)
-    for stale in folder.glob(f"{name}*.raw"):
-        stale.unlink()
-    log = open(folder / f"{name}.log", "w")
-    process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, env=env, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    return name, process, log
-
-
-def finish(run, folder):
-    name, process, log = run
-    code = process.wait()
-    log.close()
-    text = (folder / f"{name}.log").read_text(errors="replace")
-    problems = [match.group(0).strip() for match in ERRORS.finditer(text)]
-    if code != 0 or problems:
-        lines = [line.strip() for line in text.split("\n") if ERRORS.search(line)][:3]
-        raise BenchError(f"ngspice failed on {name}.sp (exit {code}): {' | '.join(lines) or 'see ' + name + '.log'}")
-    if "transient op" in text.lower():
-        print(f"note: {name} reached its operating point only by the transient fallback")
-    return text
 
 
 # FIGURES
@@ -310,8 +230,8 @@ def run():
         raise BenchError(f"cannot read the bench parts {board}")
     temp = corner_temperature(header.read_text())
     hold = noise.source_hold_dtemp(temp)
-    top_text, cell_of, mixer, source = load_design(cells_path, root)
-    print(f"nf estimate: top from {source}, corner {os.environ.get('SIGNOFF_CORNER', '?')} at {temp:g} C, source resistor held at 290 K")
+    top_text, cell_of, mixer = load_design(cells_path, root)
+    print(f"nf estimate: corner {os.environ.get('SIGNOFF_CORNER', '?')} at {temp:g} C, source resistor held at 290 K")
 
     def common(rf_source, lo):
         return bench_lines(header, cells_path, board, top_text, hold, rf_source, lo)
@@ -320,12 +240,11 @@ def run():
         return classify(name, cell_of, mixer)
 
     env = spice_environment(folder)
-    finish(start(op_deck(common, folder), "nf_op", folder, env), folder)
-    nodesets = nodeset_lines(folder)
-    gain_text, vemf = gain_deck(common, mixer, folder)
+    nodesets = enabled.enabled_nodesets("\n".join(frozen_lines(common)), folder, env, "nf_wake")
+    gain_text, vemf = gain_deck(common, mixer, folder, nodesets)
     runs = [start(gain_text, "nf_gain", folder, env), start(rf_noise_deck(common, folder, nodesets), "nf_rf", folder, env)]
-    for item in runs:
-        finish(item, folder)
+    enabled.check_direct(finish(runs[0], folder), "nf_gain")
+    finish(runs[1], folder)
 
     gain = gain_figures(folder, vemf, mixer)
     bands = rf_bands(folder, group)

@@ -114,9 +114,3 @@ def test_split_top_refuses_a_top_that_breaks_the_interface():
     with pytest.raises(netlist.NetlistError, match="ports"):
         netlist.split_top(short)
 
-
-def test_interface_top_matches_the_written_one():
-    built, written = netlist.interface_top(), top()
-    assert built.ports == written.ports
-    assert [(item.name, item.nodes, item.model) for item in built.instances()] == \
-        [(item.name, item.nodes, item.model) for item in written.instances() if item.name.startswith("x")]

@@ -228,22 +228,12 @@ def test_shares_add_up_to_the_noise_figure_in_chain_order():
     assert swapped["pad"] == pytest.approx(10 * math.log10(1.2 / 1.05))
 
 
-def test_nodesets_hold_every_node_of_the_operating_point(tmp_path):
-    write_raw(tmp_path / "nf_op.raw", "Operating Point", {
-        "v(ifp)": [0.98], "v(xnf.xcore.bp)": [0.96], "v(xnf.xcore.xq1.x#base)": [0.9], "i(vlna)": [-2e-3]})
-    lines = nf_bench.nodeset_lines(tmp_path, per_line=1)
-    assert lines == [".nodeset v(ifp)=0.98", ".nodeset v(xnf.xcore.bp)=0.96"]
-    write_raw(tmp_path / "nf_op.raw", "Transient Analysis", {"time": [0.0], "v(ifp)": [0.98]})
-    with pytest.raises(nf_bench.BenchError, match="no operating point"):
-        nf_bench.nodeset_lines(tmp_path)
-
-
 def test_frozen_decks_carry_the_nodesets(tmp_path):
     nodesets = [".nodeset v(ifp)=0.98"]
     assert ".nodeset v(ifp)=0.98" in nf_bench.rf_noise_deck(common_lines(27.0), tmp_path, nodesets)
     assert ".nodeset v(ifp)=0.98" in nf_bench.if_noise_deck(common_lines(27.0), mixer_map(), [0.1], tmp_path, nodesets)
-    op = nf_bench.op_deck(common_lines(27.0), tmp_path)
-    assert re.search(r"(?m)^op$", op) and f"write {tmp_path / 'nf_op.raw'} all" in op
+    gain, _ = nf_bench.gain_deck(common_lines(27.0), mixer_map(), tmp_path, nodesets)
+    assert ".nodeset v(ifp)=0.98" in gain
 
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")

@@ -1,0 +1,142 @@
+import re
+import sys
+from pathlib import Path
+
+from . import benchpost, netlist
+from .ngspice import BenchError, environment, finish, spice_environment, start
+
+# From scratch, Newton needs gmin or source stepping at every corner and still fails at some
+# mismatch samples and crossings. The power-down point always converges, so each enabled bench
+# first wakes its own circuit from it, LO static and RF quiet, and starts from that state.
+WAKE_STOP = 3e-6            # six times the slowest wake-up seen (0.46 us at ss_cold)
+WAKE_STEP = 1e-9
+ENABLE_LINE = re.compile(r"^Ven en 0 \{vdd\}$", re.M)
+LO_LINE = re.compile(r"^Xlo lop lon 0 lo_\w+.*$", re.M)
+RF_LINE = re.compile(r"^Vrf (\S+) (\S+) .*$", re.M)
+IC_LINE = re.compile(r"^\.ic v\(([\w.]+)\) = (\S+)$")
+FALLBACK = re.compile(r"gmin stepping|source stepping|transient op", re.I)
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
+
+
+def wake_circuit(circuit):
+    """The bench's own circuit with the enable stepped up at 10 ns, the LO static and the RF source quiet."""
+    if len(ENABLE_LINE.findall(circuit)) != 1:
+        raise BenchError("the bench needs exactly one enable source 'Ven en 0 {vdd}'")
+    if len(LO_LINE.findall(circuit)) > 1 or len(RF_LINE.findall(circuit)) > 1:
+        raise BenchError("the bench has more than one LO or RF source")
+    circuit = ENABLE_LINE.sub("Ven en 0 pwl(0 0 10n 0 10.1n {vdd})", circuit)
+    circuit = LO_LINE.sub("Xlo lop lon 0 lo_static", circuit)
+    return RF_LINE.sub(r"Vrf \1 \2 dc 0", circuit)
+
+
+def wake_deck(circuit, ic_path):
+    return "\n".join(["enabled point: enable step from power-down", wake_circuit(circuit), ".control",
+                      f"tran {WAKE_STEP:g} {WAKE_STOP:g}", f"wrnodev {ic_path}", ".endc", ".end"]) + "\n"
+
+
+def nodesets(ic_text, per_line=8):
+    """.nodeset lines from the node voltages that wrnodev wrote; the LO source's own nodes are left out."""
+    values = []
+    for line in ic_text.splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = IC_LINE.match(line.strip())
+        if not match:
+            raise BenchError(f"unreadable node voltage line: {line!r}")
+        node, value = match.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            raise BenchError(f"not a number in {line!r}") from None
+        if number != number or abs(number) > 10:
+            raise BenchError(f"node {node} ends the enable step at {value} V")
+        if not node.startswith("xlo."):
+            values.append(f"v({node})={number:.6g}")
+    if len(values) < 10:
+        raise BenchError(f"the enable step left {len(values)} node voltages")
+    return [".nodeset " + " ".join(values[first:first + per_line]) for first in range(0, len(values), per_line)]
+
+
+def enabled_nodesets(circuit, folder, env, name="wake"):
+    ic_path = folder / f"{name}.ic"
+    if ic_path.exists():
+        ic_path.unlink()
+    finish(start(wake_deck(circuit, ic_path), name, folder, env), folder)
+    if not ic_path.is_file():
+        raise BenchError(f"the enable step wrote no {ic_path.name}")
+    return nodesets(ic_path.read_text())
+
+
+def check_direct(log_text, name):
+    """The analyses must start from the nodeset itself; a fallback means the woken state did not hold."""
+    found = FALLBACK.search(log_text)
+    if found:
+        raise BenchError(f"{name}: the operating point needed '{found.group(0)}' despite the nodeset")
+
+
+# DECK BENCHES
+
+def inline(deck_text, root, top_text):
+    """The deck's circuit, its includes resolved: the top from ip/mote_quad.sp without the cells it includes."""
+    lines = []
+    for line in deck_text.splitlines()[1:]:
+        match = re.match(r"^\.include\s+(\S+)\s*$", line, re.I)
+        if not match:
+            lines.append(line)
+        elif match.group(1) == "ip/mote_quad.sp":
+            lines.append(top_text)
+        else:
+            path = root / match.group(1)
+            if not path.is_file():
+                raise BenchError(f"cannot read {path}")
+            lines.append(f'.include "{path}"')
+    return "\n".join(lines)
+
+
+def split_control(circuit):
+    parts = re.split(r"^\.control\s*$", circuit, flags=re.M)
+    if len(parts) != 2:
+        raise BenchError("the deck needs one .control block")
+    return parts[0], ".control" + parts[1]
+
+
+def run(bench):
+    header, cells, folder = environment()
+    root = Path.cwd()
+    deck_path = root / "benches" / f"{bench}.sp"
+    if not deck_path.is_file():
+        raise BenchError(f"cannot read {deck_path}")
+    top_text = netlist.subckt((root / "ip" / "mote_quad.sp").read_text(), "mote_quad").text()
+    deck_text = deck_path.read_text()
+    circuit, control = split_control(inline(deck_text, root, top_text))
+    circuit = f'.include "{header}"\n.include "{cells}"\n{circuit}'
+    env = spice_environment(folder)
+
+    lines = enabled_nodesets(circuit, folder, env)
+    text = "\n".join([deck_text.splitlines()[0], circuit, *lines, control]) + "\n"
+    log = finish(start(text, bench, folder, env), folder)
+    check_direct(log, bench)
+    figures = dict(FIGURE.findall(log))
+    if bench in benchpost.BENCHES:
+        figures |= {name: f"{value:.6g}" for name, value in benchpost.BENCHES[bench](folder).items()}
+    if not figures:
+        raise BenchError(f"{bench} printed no figure")
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python3 -m measure.enabled BENCH", file=sys.stderr)
+        return 2
+    try:
+        run(argv[0])
+    except (BenchError, netlist.NetlistError, OSError, ValueError, KeyError) as problem:
+        print(f"enabled: {problem}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
