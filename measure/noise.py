@@ -1,6 +1,5 @@
 import dataclasses
 import math
-import re
 
 import numpy as np
 
@@ -97,16 +96,6 @@ class NoiseSpectrum:
 
 # PARSING
 
-_ASSIGNMENT = re.compile(r"^\s*((?:onoise|inoise)_\S+|frequency)\s*=\s*(\S+)\s*$")
-_NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
-
-
-def _float(word, where):
-    if not _NUMBER.match(word):
-        raise NoiseFormatError(f"not a number in {where}: {word!r}")
-    return float(word)
-
-
 def _from_rawfile(text):
     spectra = []
     try:
@@ -128,144 +117,23 @@ def _from_rawfile(text):
     return spectra
 
 
-def _from_tables(lines, squared):
-    """Pages of 'print' output: a title block, dashes, 'Index frequency names', dashes, rows."""
-    spectra, current, first_names, kind = [], None, [], ""
-    index = 0
-    while index < len(lines):
-        line = lines[index]
-        if "Spectral Density" in line or "Integrated Noise" in line:
-            kind = line
-        words = line.split()
-        if not (words and words[0] == "Index" and index + 1 < len(lines) and lines[index + 1].startswith("---")):
-            index += 1
-            continue
-        columns = words[1:]
-        rows = []
-        index += 2
-        while index < len(lines) and lines[index].strip() and lines[index].split()[0].isdigit():
-            rows.append(lines[index].split())
-            index += 1
-        if "Integrated Noise" in kind:
-            continue
-        if "frequency" not in columns:
-            raise NoiseFormatError(f"a noise table page has no frequency column: {' '.join(columns)}")
-        if len(set(columns)) != len(columns):
-            raise NoiseFormatError("a noise table repeats a column name; print cuts long names, so write a rawfile instead")
-        if not rows:
-            raise NoiseFormatError(f"a noise table page has no rows: {' '.join(columns)}")
-        table = []
-        for row in rows:
-            if len(row) != len(columns) + 1:
-                raise NoiseFormatError(f"a noise table row has {len(row) - 1} values for {len(columns)} columns: {' '.join(row)}")
-            table.append([_float(word, "a noise table") for word in row[1:]])
-        table = np.array(table)
-        page = dict(zip(columns, table.T))
-        names = [name for name in columns if name != "frequency"]
-        repeats = current is not None and any(name in current for name in names)
-        if current is None or (repeats and names[:1] == first_names[:1]):
-            current, first_names = {}, names
-            spectra.append(current)
-        elif repeats:
-            raise NoiseFormatError("a noise table repeats a column on a later page; print cuts long names, so write a rawfile instead")
-        elif not np.array_equal(current["frequency"], page["frequency"]):
-            raise NoiseFormatError("noise table pages disagree on the frequencies")
-        current.update(page)
-    result = []
-    for table in spectra:
-        frequency = table.pop("frequency")
-        result.append(NoiseSpectrum(frequency, table, squared))
-    return result
-
-
-def _from_assignments(lines, squared, frequency):
-    spectra, current = [], None
-    for line in lines:
-        match = _ASSIGNMENT.match(line)
-        if not match:
-            continue
-        name, value = match[1], _float(match[2], f"the line {line.strip()!r}")
-        if current is None or name in current:
-            current = {}
-            spectra.append(current)
-        current[name] = value
-    result = []
-    for values in spectra:
-        at = values.pop("frequency", frequency)
-        if at is None:
-            raise NoiseFormatError("single-point noise values without a 'frequency = ' line: give the frequency")
-        result.append(NoiseSpectrum([at], {name: [value] for name, value in values.items()}, squared))
-    return result
-
-
-def _from_columns(lines, names, squared):
-    """wrdata output: an optional header of names (wr_vecnames), one scale column or one before each vector."""
-    rows = [line.split() for line in lines if line.strip()]
-    if rows and not all(_NUMBER.match(word) for word in rows[0]):
-        header, rows = rows[0], rows[1:]
-    else:
-        header = None
-    if not rows:
-        raise NoiseFormatError("no rows of numbers in the noise data")
-    width = len(rows[0])
-    if any(len(row) != width for row in rows):
-        raise NoiseFormatError("the noise data's rows differ in length: cut short or garbled")
-    table = np.array([[_float(word, "the noise data") for word in row] for row in rows])
-    if header is None:
-        if not names:
-            raise NoiseFormatError("columns of numbers without names: pass the vector names written with wrdata")
-        if width == 2 * len(names):
-            header = [word for name in names for word in ("frequency", name)]
-        elif width == len(names) + 1:
-            header = ["frequency", *names]
-        else:
-            raise NoiseFormatError(f"{width} columns do not fit {len(names)} vectors")
-    if len(header) != width:
-        raise NoiseFormatError(f"{len(header)} names for {width} columns")
-    columns = {}
-    for column, name in enumerate(header):
-        if name == "frequency":
-            if "frequency" in columns and not np.allclose(columns["frequency"], table[:, column], rtol=1e-8):
-                raise NoiseFormatError("the scale columns disagree")
-            columns["frequency"] = table[:, column]
-        elif name in columns:
-            raise NoiseFormatError(f"vector {name!r} appears twice")
-        else:
-            columns[name] = table[:, column]
-    if "frequency" not in columns:
-        raise NoiseFormatError("the noise data has no frequency column")
-    frequency = columns.pop("frequency")
-    return [NoiseSpectrum(frequency, columns, squared)]
-
-
-def parse_noise_output(text, names=None, squared=False, frequency=None):
-    """Every .noise analysis found in ngspice output: an ASCII rawfile (write), the pages of print,
-    'name = value' lines (print or echo of one-point vectors), or wrdata columns (names from its
-    header or given). Anything garbled, cut short or empty raises NoiseFormatError."""
+def parse_noise_output(text):
+    """Every .noise analysis in an ASCII rawfile that ngspice's write made. Anything garbled, cut
+    short or empty raises NoiseFormatError."""
     if not isinstance(text, str) or not text.strip():
         raise NoiseFormatError("the noise output is empty")
-    if rawfile.is_rawfile(text):
-        return _from_rawfile(text)
-    lines = text.split("\n")
-    if any(line.split()[:1] == ["Index"] for line in lines):
-        spectra = _from_tables(lines, squared)
-        if spectra:
-            return spectra
-        raise NoiseFormatError("the printed tables hold no noise spectral density")
-    if any(_ASSIGNMENT.match(line) for line in lines):
-        return _from_assignments(lines, squared, frequency)
-    if any(line.strip() for line in lines):
-        return _from_columns(lines, names, squared)
-    raise NoiseFormatError("no noise data found")
+    if not rawfile.is_rawfile(text):
+        raise NoiseFormatError("not an ngspice ASCII rawfile")
+    return _from_rawfile(text)
 
 
-def read_noise_output(path, **options):
+def read_noise_output(path):
     try:
         text = open(path, encoding="utf-8", errors="replace").read()
     except OSError as error:
         raise NoiseFormatError(f"cannot read noise output {path}: {error.strerror}") from None
     try:
-        return parse_noise_output(text, **options)
+        return parse_noise_output(text)
     except NoiseFormatError as error:
         raise NoiseFormatError(f"{path}: {error}") from None
 

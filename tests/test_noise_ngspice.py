@@ -92,15 +92,10 @@ def test_source_hold_keeps_the_resistor_at_290k(tmp_path, corner_c):
     assert kelvin == pytest.approx(noise.T0, abs=0.05)
 
 
-def test_every_output_form_of_one_run_agrees(tmp_path):
-    simulate(tmp_path, "two_resistors.sp", {}, "forms.raw")
-    forms = {name: noise.read_noise_output(tmp_path / name)[0].generators() for name in ("forms.raw", "forms_print.txt", "forms_wrdata.txt")}
-    reference = forms["forms.raw"]
-    assert sorted(reference) == ["rl", "rl_2", "rs"]
+def test_two_resistors_read_their_textbook_noise(tmp_path):
+    _, spectra = simulate(tmp_path, "two_resistors.sp", {}, "forms.raw")
+    generators = spectra[0].generators()
+    assert sorted(generators) == ["rl", "rl_2", "rs"]
     # 50 ohm into 150 || 300 ohm at 300.15 K: the source's share of the output
     divider = 100.0 / 150.0
-    assert reference["rs"][0] == pytest.approx(4 * noise.BOLTZMANN * 300.15 * 50.0 * divider ** 2, rel=1e-4)
-    for name, generators in forms.items():
-        assert generators.keys() == reference.keys(), name
-        for device in reference:
-            assert generators[device] == pytest.approx(reference[device], rel=1e-5), (name, device)
+    assert generators["rs"][0] == pytest.approx(4 * noise.BOLTZMANN * 300.15 * 50.0 * divider ** 2, rel=1e-4)
