@@ -6,7 +6,8 @@ reaches the switches without a second transconductor. The mixer input is a commo
 whose gates are driven by cross-coupled capacitors from the opposite source, which doubles its
 transconductance. The switching quad is npn13G2, whose flicker corner lies far below the 1 to 3 MHz
 channel. A CML buffer drives the quad's bases through coupling capacitors, and a bias generator
-with a timed fast-settle path wakes the whole chain in under half a microsecond.
+with a timed fast-settle path wakes the whole chain within 0.46 us at the three sign-off corners
+(wakeup bench of the sign-off run) and within 0.60 us at the crossings run so far.
 
 ```
  50 ohm --[Lg 9.5 nH, board]--+-- pad_rf --- lna ---+--- xfmr 4:2 ---+ sp sn

@@ -15,7 +15,7 @@ that now covers it. Status is what the latest runs show on the schematic.
 | R5 | bcs resistors, lower wT and CG gm at ff_hot take the gain below 20 dB | binding row missed | LNA and CG currents are PTAT over an rppd resistor, so gm RL holds over resistor corners; gain budgeted per corner | gain and function rows at every corner | built; gain 23.3 dB at tt (10 MHz IF), 23.0 to 23.4 dB over the three corners |
 | R6 | Lg of 9 nH with Q 2.5 to 3.5 is not reachable without detuning S11 or adding an on-chip coil | binding row at risk | input network of Q 1.5 to 2.5 with Lg 9.5 nH off chip, Ls 1.2 nH, 1 pF DC block | s11 row at every corner | built, met |
 | R7 | 0.5 mA per CG side clips at -37 dBm per tone, so a usual two-tone level reads a poor IIP3 | false reading | 1.0 mA per side, two-tone at most -45 dBm per tone with the IM3 slope printed | model bench | current built; two-tone bench not built yet, pending |
-| R8 | a constant base-bias offset leaves the CG pair 11 mV from saturation at 85 C | gain and linearity loss | PTAT offset in vbq from a ratio of rppd resistors; vg_cg from a replica at the CG's own VDS | quiescent prints cg_sat_margin_mv at every corner | built, 34 mV or more at all three corners |
+| R8 | a constant base-bias offset leaves the CG pair 11 mV from saturation at 85 C | gain and linearity loss | PTAT offset in vbq from a ratio of rppd resistors; vg_cg from a replica at the CG's own VDS | `make headroom` prints cg_sat_margin_mv from device probes on the schematic core; quiescent prints the pair's VDS from node voltages (cg_vds_min_mv), which also holds on the extracted core | built, 33.9 mV or more at all three corners (headroom run of 2026-12-24) |
 | R9 | fast-settle switches without a timer either stay closed or open while the bias still moves | wake-up row missed | RC timer of about 0.4 us in bias; iref held in a dummy diode while disabled; wake-up judged against an enabled operating point in the same deck | wakeup prints timer_us and settle_us at every corner | built, met |
 | R10 | -20 dBm in band saturates the quad at ss_cold, unseen by the vbc row | overload unseen | the vbc row stays the headroom statement; an overload record at -30 and -20 dBm | make target overload | not built yet, pending |
 
@@ -24,3 +24,12 @@ that now covers it. Status is what the latest runs show on the schematic.
 | # | failing case | severity | fix | test or run | status |
 |---|---|---|---|---|---|
 | S1 | a 20 uA bias branch still 10 % low at 1 us moves the 0.3 mA vdd_bias pin by only 0.7 %, so a 1 % band on the pin passes | false pass of the wake-up row | the wakeup bench saves the current of every device in bias beside the four supply pins and holds each to 1 % of its own enabled value (0.1 uA floor for branches that end off) | wakeup settle_us over 63 branches; tests/test_settle.py shows the hidden branch caught | built, met |
+
+## Review of the built circuit
+
+| # | failing case | severity | fix | test or run | status |
+|---|---|---|---|---|---|
+| B1 | tt and ss with bcs passives at 1.14 V and -20 C: s11 and quiescent lost the enabled operating point ("trouble with xq1"), because the nodeset and gmin=1e-11 had been tuned on the three corners | bench fails at a crossing | the nodeset file and the gmin option are gone; every enabled bench (gain, s11, quiescent, stability, headroom, nf) first wakes its own circuit from the power-down point with the LO static (measure/enabled.py) and starts from a .nodeset of every node of that run, and fails if the operating point still needs gmin or source stepping | tests/test_enabled.py; `make crossings` (docs/crossings.md); quiescent at tt over 20 mismatch samples, where plain Newton had lost 3 | built |
+| B2 | moving the 5 pF from vg_cg to nc takes the CG replica loop from 98 to 41 to 45 deg, and nothing judges either bias loop | loop instability unseen | locked row bias_loops from a loop-breaking AC run | loops bench and a planted bias-loop fault | pending |
+| B3 | the gain over the on-chip pad node reads 10 to 14 dB, against 20 to 26 dB from the source's available amplitude | misread reference | none to the rows; the gain bench prints gain_pad_db beside gain_db | gain bench; the datasheet states the reference plane | gain_pad_db printed; datasheet not written yet |
+| B4 | the README claimed a wake-up under half a microsecond, while ff with wcs passives at 1.26 V and 85 C reads 0.60 us | claim wider than its runs | claims name the corners and runs they come from | README | done |
