@@ -73,9 +73,16 @@ resistor was cut from 19.4 to 12 kohm.
 ## Benches and measurement
 
 **Noise decks lost their operating point at ss_cold.** With the bases driven apart, gmin and source
-stepping failed and the noise analysis fell back on a transient operating point. The nf bench now
-solves a balanced operating point first and hands its node voltages to every frozen-phase deck as
-.nodeset lines.
+stepping failed and the noise analysis fell back on a transient operating point. Every frozen-phase
+deck now starts from the .nodeset of the woken state described below.
+
+**A nodeset and gmin tuned on three corners.** The enabled benches reached their operating point only
+with a hand .nodeset of eight nodes and gmin=1e-11. At tt and at ss with bcs passives, both at 1.14 V
+and -20 C, s11 and quiescent then lost it ("trouble with xq1"). Without the recipe, plain Newton
+needed gmin stepping at every corner and failed at 3 of 20 mismatch samples at tt. The power-down
+point always converges, so measure/enabled.py wakes each bench's own circuit from it (LO static,
+RF quiet, 3 us) and writes the final node voltages as .nodeset lines for the bench's own analyses.
+All 20 samples now converge directly, and a bench fails if its operating point still needs stepping.
 
 **A resistor's temp= does not hold its noise temperature.** In ngspice 45, temp=16.85 on the source
 resistor gave noise at 317 K. The nf bench sets dtemp to 16.85 C less the corner temperature, and a
