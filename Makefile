@@ -3,7 +3,7 @@ CONFIG := signoff/mote_quad.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := receive gain s11 quiescent wakeup powerdown stability nf
 
-.PHONY: setup test signoff pending blocks headroom $(BENCHES) clean
+.PHONY: setup test signoff pending blocks crossings headroom $(BENCHES) clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -23,6 +23,7 @@ signoff: setup
 
 # block decks at each corner, outside CI: build/blocks/CORNER/DECK.log
 CORNERS := tt ss_cold ff_hot
+CROSSINGS := slow_cold fast_hot_low ss_bcs_cold ff_wcs_hot tt_low_cold
 BLOCK_DECKS := $(wildcard benches/blocks/*.sp)
 
 blocks:
@@ -36,6 +37,11 @@ blocks:
 	      && ! grep -qi '^error\|aborted\|timestep too small' build/blocks/$$corner/$$name.log \
 	      && echo "ran $$corner $$name" || { echo "FAILED $$corner $$name"; status=1; }; \
 	  done; done; exit $$status
+
+# block decks and the crossings configuration at the crossing points, outside CI
+crossings: setup
+	@status=0; $(MAKE) --no-print-directory blocks CORNERS="$(CROSSINGS)" || status=1; \
+	  signoff run benches/crossings.toml -j 3 || status=1; exit $$status
 
 pending:
 	@cat signoff/pending
