@@ -1,9 +1,9 @@
 # Crossings
 
-The three signed-off corners move process, passives, supply and temperature together. We also run each block's shortest
-benches at five crossings of the specification's ranges, where the extremes pull apart. These runs
-are outside CI. `make crossings` runs every block deck in benches/blocks at the five points and then
-`signoff run benches/crossings.toml -j 3`.
+The three signed-off corners move process, passives, supply and temperature together. We also
+run each block's shortest benches at five crossings of the specification's ranges, where the
+extremes pull apart. These runs are outside CI. `make crossings` runs every block deck in
+benches/blocks at the five points and then `signoff run benches/crossings.toml -j 3`.
 
 | point | process | resistors, capacitors, HBTs | supply | temperature |
 |---|---|---|---|---|
