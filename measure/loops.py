@@ -1,0 +1,300 @@
+import dataclasses
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import netlist, rawfile
+from .nf_bench import BenchError, environment, finish, spice_environment, start
+
+F_START = 1.0
+F_STOP = 100e9
+POINTS_PER_DECADE = 40
+PROBED_BIAS = "loops_bias"
+PROBED_TOP = "loops_top"
+DECK = "loops"
+OPERATING_POINT = ("op_vg_cg_v", "op_vbq_v", "op_supply_ma")
+
+# bias ports of the interface
+VG_CG_PORT = 3
+VBQ_PORT = 4
+
+
+@dataclasses.dataclass
+class Loop:
+    """One loop broken at a device terminal: the terminal moves to a new node (forward side) and
+    the probe's voltage source joins it to the old node (return side)."""
+    name: str
+    about: str
+    terminal: int            # node number on the device, from 0
+    breaks: object           # (instances, ports) -> the devices that match
+
+    @property
+    def forward(self):
+        return f"{self.name}_loop_forward"
+
+    @property
+    def source(self):
+        return f"vloop_{self.name}"
+
+    @property
+    def injection(self):
+        return f"iloop_{self.name}"
+
+
+def cg_replica_device(instances, ports):
+    """The replica NMOS whose gate is vg_cg (MR)."""
+    return [item for item in instances if netlist.is_mos(item) and "pmos" not in item.model
+            and len(item.nodes) >= 4 and item.nodes[1] == ports[VG_CG_PORT]]
+
+
+def vbq_shunt_device(instances, ports):
+    """The npn whose collector is vbq (QR)."""
+    return [item for item in instances if netlist.is_npn(item) and len(item.nodes) >= 3 and item.nodes[0] == ports[VBQ_PORT]]
+
+
+# break the gate of MR and the base of QR
+LOOPS = (Loop("cg", "vg_cg replica loop, broken at the replica gate", 1, cg_replica_device),
+         Loop("vbq", "vbq shunt loop, broken at the shunt npn base", 1, vbq_shunt_device))
+
+
+# PROBED NETLIST
+
+def retarget(line, index, old, new):
+    """The instance line with its node number index (from 0) moved from old to new."""
+    words = re.sub(r"\s*=\s*", "=", line).split()
+    positions = [number for number, word in enumerate(words[1:], start=1) if "=" not in word]
+    if index >= len(positions) - 1 or words[positions[index]].lower() != old:
+        raise BenchError(f"cannot find node {old} at terminal {index + 1} of {words[0]}")
+    words[positions[index]] = new
+    return " ".join(words)
+
+
+def probed_bias(bias, loops=LOOPS):
+    """The bias subcircuit as the netlist gives it, renamed, with a Tian probe in each loop."""
+    if len(bias.ports) != 9:
+        raise BenchError(f"the bias subcircuit has {len(bias.ports)} ports, the interface 9")
+    instances = bias.instances()
+    taken = set(bias.ports) | {node for item in instances for node in item.nodes}
+    body = list(bias.body)
+    probes = []
+    for loop in loops:
+        found = loop.breaks(instances, bias.ports)
+        if len(found) != 1:
+            names = ", ".join(item.name for item in found) or "none"
+            raise BenchError(f"the {loop.about.split(',')[0]} needs one device to break, found {names}")
+        device = found[0]
+        if loop.forward in taken:
+            raise BenchError(f"the bias netlist already uses the node name {loop.forward}")
+        old = device.nodes[loop.terminal]
+        lines = [number for number, line in enumerate(body) if netlist.parse_instance(line) == device]
+        if len(lines) != 1:
+            raise BenchError(f"{device.name} appears {len(lines)} times in the bias netlist")
+        body[lines[0]] = retarget(body[lines[0]], loop.terminal, old, loop.forward)
+        probes += [f"* {loop.about}: {device.name} terminal {loop.terminal + 1} moved from {old}",
+                   f"{loop.source} {loop.forward} {old} dc 0 ac 0",
+                   f"{loop.injection} 0 {loop.forward} dc 0 ac 0"]
+    return "\n".join([f".subckt {PROBED_BIAS} {' '.join(bias.ports)}", *body, "* TIAN PROBES", *probes, f".ends {PROBED_BIAS}"])
+
+
+def probed_top(top):
+    """The top's body as a new subcircuit whose bias instance is the probed copy."""
+    if len(top.ports) != len(netlist.TOP_PORTS):
+        raise BenchError(f"the top has {len(top.ports)} ports, the interface {len(netlist.TOP_PORTS)}")
+    biases = [item for item in top.instances() if item.model == "bias"]
+    if len(biases) != 1:
+        raise BenchError(f"the top holds {len(biases)} bias instances, not 1")
+    bias = biases[0]
+    body = []
+    for line in top.body:
+        if netlist.parse_instance(line) == bias:
+            line = " ".join([bias.name, *bias.nodes, PROBED_BIAS])
+        body.append(line)
+    return "\n".join([f".subckt {PROBED_TOP} {' '.join(top.ports)}", *body, f".ends {PROBED_TOP}"]), bias.name
+
+
+def load_design(cells_path, root):
+    cells = netlist.subckts(cells_path.read_text())
+    if "bias" not in cells:
+        raise BenchError("the netlist lacks .subckt bias")
+    top_path = root / "ip" / "mote_quad.sp"
+    top = netlist.subckt(top_path.read_text(), "mote_quad") if top_path.is_file() else netlist.interface_top()
+    top_text, bias_instance = probed_top(top)
+    return probed_bias(cells["bias"]), top_text, bias_instance
+
+
+# DECK
+
+def runs(loops=LOOPS):
+    """(file name, loop, injection) for each AC run: voltage, then current, a loop."""
+    return [(f"{DECK}_{loop.name}_{kind}.raw", loop, kind) for loop in loops for kind in ("voltage", "current")]
+
+
+def deck(header, cells, board, bias_text, top_text, bias_instance, loops=LOOPS):
+    path = f"xdut.{bias_instance.lower()}"
+    lines = [
+        "loops: Tian probes in the bias loops, whole chain enabled, LO static",
+        f'.include "{header}"',
+        f'.include "{cells}"',
+        f'.include "{board}"',
+        bias_text,
+        top_text,
+        "",
+        "Xsup vdd_lna vdd_mix vdd_lo vdd_bias 0 supplies",
+        "",
+        "* SOURCES AND LOADS",
+        "Rs rf_b 0 50",
+        "Xlg rf_b rfin board_lg",
+        "Xlo lop lon 0 lo_static",
+        "Xiref iref 0 iref_src",
+        "Ven en 0 {vdd}",
+        "Xload ifp ifn 0 if_load",
+        "",
+        f"xdut rfin lop lon ifp ifn iref en vdd_lna vdd_mix vdd_lo vdd_bias 0 {PROBED_TOP}",
+        "",
+        ".control",
+        "set filetype=ascii",
+        "op",
+        f"let {OPERATING_POINT[0]} = v(xdut.vg_cg)",
+        f"let {OPERATING_POINT[1]} = v(xdut.vbq)",
+        f"let {OPERATING_POINT[2]} = -1000*(i(v.xsup.vlna) + i(v.xsup.vmix) + i(v.xsup.vlo) + i(v.xsup.vbias))",
+        f"print {' '.join(OPERATING_POINT)}",
+    ]
+    sources = [f"@v.{path}.{loop.source}[acmag]" for loop in loops] + [f"@i.{path}.{loop.injection}[acmag]" for loop in loops]
+    for name, loop, kind in runs(loops):
+        on = f"@{'v' if kind == 'voltage' else 'i'}.{path}.{loop.source if kind == 'voltage' else loop.injection}[acmag]"
+        lines += [f"* {loop.name} loop, {kind} injection",
+                  *[f"alter {source}={1 if source == on else 0}" for source in sources],
+                  f"ac dec {POINTS_PER_DECADE} {F_START:g} {F_STOP:g}",
+                  f"write {name} v({path}.{loop.forward}) v.{path}.{loop.source}#branch",
+                  "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# LOOP GAIN
+
+def tian_gain(v_voltage, i_voltage, v_current, i_current):
+    """Loop gain T (closed loop 1 + T) from the probe's two runs: v at the forward node, i through
+    the probe source from the forward node, with 1 V injected, then 1 A into the forward node."""
+    d = 2 * (i_voltage * v_current - v_voltage * i_current) + v_voltage + i_current
+    return d / (1 - d)
+
+
+def read_run(path, node, branch):
+    plots = [plot for plot in rawfile.read_ascii(path) if "frequency" in plot.vectors]
+    if len(plots) != 1:
+        raise BenchError(f"{path.name} holds {len(plots)} AC plots, not 1")
+    plot = plots[0]
+    frequency = plot["frequency"].real
+    return frequency, plot[node], plot[branch]
+
+
+def loop_gain(folder, loop, bias_path):
+    node = f"v({bias_path}.{loop.forward})"
+    branch = f"i(v.{bias_path}.{loop.source})"
+    frequency, v_voltage, i_voltage = read_run(folder / f"{DECK}_{loop.name}_voltage.raw", node, branch)
+    check, v_current, i_current = read_run(folder / f"{DECK}_{loop.name}_current.raw", node, branch)
+    if frequency.shape != check.shape or not np.allclose(frequency, check, rtol=1e-9):
+        raise BenchError(f"the {loop.name} loop's two runs have different frequencies")
+    return frequency, tian_gain(v_voltage, i_voltage, v_current, i_current)
+
+
+def margins(frequency, gain):
+    """Low-frequency gain (dB), and the phase margin (deg) and frequency of the worst unity-gain
+    crossing, phase unwrapped from the negative feedback at the lowest frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != gain.shape or frequency.size < 3:
+        raise BenchError("the loop gain needs one frequency for each value, three at least")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(gain))):
+        raise BenchError("the loop gain holds a value that is not finite")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise BenchError("the frequencies are not positive and rising")
+    magnitude = np.abs(gain)
+    if np.any(magnitude == 0):
+        raise BenchError("the loop gain is zero at some frequency")
+    low_db = 20 * math.log10(magnitude[0])
+    if magnitude[0] <= 1:
+        raise BenchError(f"the low-frequency loop gain is {low_db:.3g} dB: no unity-gain crossing")
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if abs(phase[0]) > 45:
+        raise BenchError(f"the loop gain starts at {phase[0]:.1f} deg, not negative feedback")
+    decibels = 20 * np.log10(magnitude)
+    crossings = np.nonzero((decibels[:-1] > 0) & (decibels[1:] <= 0))[0]
+    if crossings.size == 0:
+        raise BenchError(f"the loop gain is still {decibels[-1]:.3g} dB at {frequency[-1]:.3g} Hz: no unity-gain crossing found")
+    found = []
+    for index in crossings:
+        share = decibels[index] / (decibels[index] - decibels[index + 1])
+        logf = np.log10(frequency[index]) + share * (np.log10(frequency[index + 1]) - np.log10(frequency[index]))
+        angle = phase[index] + share * (phase[index + 1] - phase[index])
+        found.append((180 + angle, 10 ** logf))
+    margin, unity = min(found)
+    return {"phase_margin_deg": margin, "unity_hz": unity, "low_gain_db": low_db}
+
+
+def smaller_margin(results):
+    """The smallest phase margin of the loops' results."""
+    if not results:
+        raise BenchError("no loop results")
+    values = [result["phase_margin_deg"] for result in results.values()]
+    if not all(math.isfinite(value) for value in values):
+        raise BenchError("a phase margin is not a finite number")
+    return min(values)
+
+
+# RUN
+
+def operating_point(log):
+    """The enabled point's figures as the deck printed them."""
+    figures = {}
+    for name in OPERATING_POINT:
+        found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
+        if len(found) != 1:
+            raise BenchError(f"the log holds {len(found)} values of {name}, not 1")
+        figures[name] = float(found[0])
+    return figures
+
+
+def run():
+    header, cells_path, folder = environment()
+    root = Path.cwd()
+    board = root / "benches" / "board.sp"
+    if not board.is_file():
+        raise BenchError(f"cannot read the bench parts {board}")
+    bias_text, top_text, bias_instance = load_design(cells_path, root)
+    bias_path = f"xdut.{bias_instance.lower()}"
+    env = spice_environment(folder)
+    for name, _, _ in runs():
+        (folder / name).unlink(missing_ok=True)
+    log = finish(start(deck(header, cells_path, board, bias_text, top_text, bias_instance), DECK, folder, env), folder)
+    if "transient op" in log.lower():
+        raise BenchError("the operating point was reached only by the transient fallback")
+    figures = operating_point(log)
+    results = {loop.name: margins(*loop_gain(folder, loop, bias_path)) for loop in LOOPS}
+    for name, result in results.items():
+        figures[f"{name}_phase_margin_deg"] = result["phase_margin_deg"]
+        figures[f"{name}_unity_mhz"] = result["unity_hz"] / 1e6
+        figures[f"{name}_low_gain_db"] = result["low_gain_db"]
+    figures["phase_margin_deg"] = smaller_margin(results)
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise BenchError(f"{name} is not a finite number")
+        print(f"{name} = {value:.6g}")
+
+
+def main():
+    try:
+        run()
+    except (BenchError, netlist.NetlistError, rawfile.RawFormatError, ValueError, KeyError, OSError) as problem:
+        print(f"loops: {problem}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
