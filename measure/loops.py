@@ -1,6 +1,5 @@
 import dataclasses
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -73,31 +72,36 @@ def retarget(line, index, old, new):
     return " ".join(words)
 
 
-def probed_bias(bias, loops=LOOPS):
-    """The bias subcircuit as the netlist gives it, renamed, with a Tian probe in each loop."""
-    if len(bias.ports) != 9:
-        raise BenchError(f"the bias subcircuit has {len(bias.ports)} ports, the interface 9")
-    instances = bias.instances()
-    taken = set(bias.ports) | {node for item in instances for node in item.nodes}
-    body = list(bias.body)
+def insert_probes(circuit, name, loops):
+    """The subcircuit renamed, with each loop's device terminal moved to a new node and a Tian probe placed."""
+    instances = circuit.instances()
+    taken = set(circuit.ports) | {node for item in instances for node in item.nodes}
+    body = list(circuit.body)
     probes = []
     for loop in loops:
-        found = loop.breaks(instances, bias.ports)
+        found = loop.breaks(instances, circuit.ports)
         if len(found) != 1:
             names = ", ".join(item.name for item in found) or "none"
-            raise BenchError(f"the {loop.about.split(',')[0]} needs one device to break, found {names}")
+            raise BenchError(f"the {loop.name} loop ({loop.about}) needs one device to break, found {names}")
         device = found[0]
         if loop.forward in taken:
-            raise BenchError(f"the bias netlist already uses the node name {loop.forward}")
+            raise BenchError(f"the {circuit.name} netlist already uses the node name {loop.forward}")
         old = device.nodes[loop.terminal]
         lines = [number for number, line in enumerate(body) if netlist.parse_instance(line) == device]
         if len(lines) != 1:
-            raise BenchError(f"{device.name} appears {len(lines)} times in the bias netlist")
+            raise BenchError(f"{device.name} appears {len(lines)} times in the {circuit.name} netlist")
         body[lines[0]] = retarget(body[lines[0]], loop.terminal, old, loop.forward)
         probes += [f"* {loop.about}: {device.name} terminal {loop.terminal + 1} moved from {old}",
                    f"{loop.source} {loop.forward} {old} dc 0 ac 0",
                    f"{loop.injection} 0 {loop.forward} dc 0 ac 0"]
-    return "\n".join([f".subckt {PROBED_BIAS} {' '.join(bias.ports)}", *body, "* TIAN PROBES", *probes, f".ends {PROBED_BIAS}"])
+    return "\n".join([f".subckt {name} {' '.join(circuit.ports)}", *body, "* TIAN PROBES", *probes, f".ends {name}"])
+
+
+def probed_bias(bias, loops=LOOPS):
+    """The bias subcircuit as the netlist gives it, renamed, with a Tian probe in each loop."""
+    if len(bias.ports) != 9:
+        raise BenchError(f"the bias subcircuit has {len(bias.ports)} ports, the interface 9")
+    return insert_probes(bias, PROBED_BIAS, loops)
 
 
 def probed_top(top):
@@ -133,6 +137,21 @@ def runs(loops=LOOPS):
     return [(f"{DECK}_{loop.name}_{kind}.raw", loop, kind) for loop in loops for kind in ("voltage", "current")]
 
 
+def ac_lines(path, loops):
+    """Control lines: for each loop, one AC run with the probe's voltage source on, one with its
+    current source on, every other probe source off; path is the probed instance's."""
+    sources = [f"@v.{path}.{loop.source}[acmag]" for loop in loops] + [f"@i.{path}.{loop.injection}[acmag]" for loop in loops]
+    lines = []
+    for name, loop, kind in runs(loops):
+        on = f"@v.{path}.{loop.source}[acmag]" if kind == "voltage" else f"@i.{path}.{loop.injection}[acmag]"
+        lines += [f"* {loop.name} loop, {kind} injection",
+                  *[f"alter {source}={1 if source == on else 0}" for source in sources],
+                  f"ac dec {POINTS_PER_DECADE} {F_START:g} {F_STOP:g}",
+                  f"write {name} v({path}.{loop.forward}) i(v.{path}.{loop.source})",
+                  "destroy all"]
+    return lines
+
+
 def deck(header, cells, board, bias_text, top_text, bias_instance, loops=LOOPS):
     path = f"xdut.{bias_instance.lower()}"
     lines = [
@@ -163,14 +182,7 @@ def deck(header, cells, board, bias_text, top_text, bias_instance, loops=LOOPS):
         f"let {OPERATING_POINT[2]} = -1000*(i(v.xsup.vlna) + i(v.xsup.vmix) + i(v.xsup.vlo) + i(v.xsup.vbias))",
         f"print {' '.join(OPERATING_POINT)}",
     ]
-    sources = [f"@v.{path}.{loop.source}[acmag]" for loop in loops] + [f"@i.{path}.{loop.injection}[acmag]" for loop in loops]
-    for name, loop, kind in runs(loops):
-        on = f"@{'v' if kind == 'voltage' else 'i'}.{path}.{loop.source if kind == 'voltage' else loop.injection}[acmag]"
-        lines += [f"* {loop.name} loop, {kind} injection",
-                  *[f"alter {source}={1 if source == on else 0}" for source in sources],
-                  f"ac dec {POINTS_PER_DECADE} {F_START:g} {F_STOP:g}",
-                  f"write {name} v({path}.{loop.forward}) v.{path}.{loop.source}#branch",
-                  "destroy all"]
+    lines += ac_lines(path, loops)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -189,8 +201,10 @@ def read_run(path, node, branch):
     if len(plots) != 1:
         raise BenchError(f"{path.name} holds {len(plots)} AC plots, not 1")
     plot = plots[0]
-    frequency = plot["frequency"].real
-    return frequency, plot[node], plot[branch]
+    missing = [name for name in (node, branch) if name not in plot.vectors]
+    if missing:
+        raise BenchError(f"{path.name} lacks {', '.join(missing)}")
+    return plot["frequency"].real, plot[node], plot[branch]
 
 
 def loop_gain(folder, loop, bias_path):
@@ -225,7 +239,7 @@ def margins(frequency, gain):
         raise BenchError(f"the loop gain starts at {phase[0]:.1f} deg, not negative feedback")
     decibels = 20 * np.log10(magnitude)
     crossings = np.nonzero((decibels[:-1] > 0) & (decibels[1:] <= 0))[0]
-    if crossings.size == 0:
+    if crossings.size == 0 or decibels[-1] > 0:
         raise BenchError(f"the loop gain is still {decibels[-1]:.3g} dB at {frequency[-1]:.3g} Hz: no unity-gain crossing found")
     found = []
     for index in crossings:

@@ -1,0 +1,183 @@
+import math
+import os
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import loops, netlist
+from measure.nf_bench import BenchError, finish, start
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+
+
+def two_pole(a0, f1, f2, frequency):
+    s = 1j * np.asarray(frequency)
+    return a0 / ((1 + s / f1) * (1 + s / f2))
+
+
+def analytic_margin(a0, f1, f2):
+    """Crossover by bisection on |T| = 1, then 180 deg less the two poles' phase."""
+    low, high = f1, 1e3 * f2 * a0
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(two_pole(a0, f1, f2, middle)) > 1:
+            low = middle
+        else:
+            high = middle
+    unity = math.sqrt(low * high)
+    return 180 - math.degrees(math.atan(unity / f1) + math.atan(unity / f2)), unity
+
+
+def sweep():
+    return np.logspace(0, 11, 11 * loops.POINTS_PER_DECADE + 1)
+
+
+# MARGIN FROM A SAMPLED LOOP GAIN
+
+@pytest.mark.parametrize("a0", [1000, 2000])
+def test_two_pole_gain_reads_its_analytic_margin(a0):
+    frequency = sweep()
+    result = loops.margins(frequency, two_pole(a0, 1e3, 1e6, frequency))
+    margin, unity = analytic_margin(a0, 1e3, 1e6)
+    assert result["phase_margin_deg"] == pytest.approx(margin, abs=0.05)
+    assert result["unity_hz"] == pytest.approx(unity, rel=2e-3)
+    assert result["low_gain_db"] == pytest.approx(20 * math.log10(a0), abs=1e-3)
+
+
+def test_doubled_gain_moves_the_margin():
+    assert analytic_margin(1000, 1e3, 1e6)[0] - analytic_margin(2000, 1e3, 1e6)[0] > 10
+
+
+def test_positive_feedback_fails():
+    frequency = sweep()
+    with pytest.raises(BenchError, match="not negative feedback"):
+        loops.margins(frequency, -two_pole(1000, 1e3, 1e6, frequency))
+
+
+def test_gain_below_unity_fails():
+    frequency = sweep()
+    with pytest.raises(BenchError, match="no unity-gain crossing"):
+        loops.margins(frequency, two_pole(0.5, 1e3, 1e6, frequency))
+
+
+def test_crossing_beyond_the_sweep_fails():
+    frequency = sweep()[:200]
+    with pytest.raises(BenchError, match="no unity-gain crossing found"):
+        loops.margins(frequency, two_pole(1e6, 1e3, 1e9, frequency))
+
+
+def test_nan_fails():
+    frequency = sweep()
+    gain = two_pole(1000, 1e3, 1e6, frequency)
+    gain[100] = complex("nan")
+    with pytest.raises(BenchError, match="not finite"):
+        loops.margins(frequency, gain)
+
+
+@pytest.mark.parametrize("cg, vbq", [(98.0, 91.0), (91.0, 98.0)])
+def test_smaller_margin_of_two(cg, vbq):
+    results = {"cg": {"phase_margin_deg": cg}, "vbq": {"phase_margin_deg": vbq}}
+    assert loops.smaller_margin(results) == 91.0
+
+
+def test_smaller_margin_refuses_nan_and_nothing():
+    with pytest.raises(BenchError):
+        loops.smaller_margin({"cg": {"phase_margin_deg": float("nan")}, "vbq": {"phase_margin_deg": 90.0}})
+    with pytest.raises(BenchError):
+        loops.smaller_margin({})
+
+
+# PROBES IN THE BIAS NETLIST
+
+def bias():
+    return netlist.subckt((ROOT / "ip" / "bias.sp").read_text(), "bias")
+
+
+def test_probes_break_the_replica_gate_and_the_shunt_base():
+    text = loops.probed_bias(bias())
+    lines = text.split("\n")
+    assert lines[0].startswith(f".subckt {loops.PROBED_BIAS} ")
+    assert any(line.lower().startswith("xmr nd cg_loop_forward vss vss ") for line in lines)
+    assert any(line.lower().startswith("xqr vbq vbq_loop_forward vss vss ") for line in lines)
+    assert "vloop_cg cg_loop_forward vg_cg dc 0 ac 0" in lines
+    assert "vloop_vbq vbq_loop_forward nb dc 0 ac 0" in lines
+
+
+def test_missing_break_device_fails():
+    circuit = bias()
+    circuit.body = [line for line in circuit.body if not line.lower().startswith("xmr ")]
+    with pytest.raises(BenchError, match="cg loop"):
+        loops.probed_bias(circuit)
+
+
+def test_taken_node_name_fails():
+    circuit = bias()
+    circuit.body.append("Rtaken cg_loop_forward vss 1k")
+    with pytest.raises(BenchError, match="cg_loop_forward"):
+        loops.probed_bias(circuit)
+
+
+# TIAN PROBE IN NGSPICE
+
+def run_two_pole(folder, parameters=""):
+    circuit = netlist.subckt((CASES / "two_pole_loop.sp").read_text(), "two_pole")
+    loop = loops.Loop("test", "two-pole loop", 0, lambda instances, ports: [item for item in instances if item.name == "rseries"])
+    deck = ["two-pole loop", (CASES / "two_pole_loop.sp").read_text(), parameters,
+            loops.insert_probes(circuit, "two_pole_probed", [loop]), "xloop out two_pole_probed",
+            ".control", "set filetype=ascii", *loops.ac_lines("xloop", [loop]), ".endc", ".end"]
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    env = {**os.environ, "SPICE_USERINIT_DIR": str(folder), "HOME": str(folder)}
+    finish(start("\n".join(deck) + "\n", loops.DECK, folder, env), folder)
+    return loops.margins(*loops.loop_gain(folder, loop, "xloop"))
+
+
+@needs_ngspice
+@pytest.mark.parametrize("gm, a0", [("1m", 1000), ("2m", 2000)])
+def test_tian_probe_reads_a_loaded_two_pole_loop(tmp_path, gm, a0):
+    result = run_two_pole(tmp_path, f".param gm={gm}")
+    margin, unity = analytic_margin(a0, 1e3, 1e6)
+    assert result["phase_margin_deg"] == pytest.approx(margin, abs=0.1)
+    assert result["unity_hz"] == pytest.approx(unity, rel=3e-3)
+    assert result["low_gain_db"] == pytest.approx(20 * math.log10(a0), abs=0.01)
+
+
+@needs_ngspice
+def test_tian_probe_in_positive_feedback_fails(tmp_path):
+    with pytest.raises(BenchError, match="not negative feedback"):
+        run_two_pole(tmp_path, ".param sign=-1")
+
+
+@needs_ngspice
+def test_missing_vector_fails(tmp_path):
+    run_two_pole(tmp_path)
+    loop = loops.Loop("test", "two-pole loop", 0, None)
+    with pytest.raises(BenchError, match="lacks"):
+        loops.loop_gain(tmp_path, loop, "xother")
+
+
+# ENVIRONMENT AND FAILED RUNS
+
+def test_missing_environment_exits_non_zero(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert loops.main() == 1
+    assert "missing environment" in capsys.readouterr().err
+
+
+@needs_ngspice
+def test_failed_simulation_exits_non_zero(tmp_path, monkeypatch, capsys):
+    header = tmp_path / "header.spice"
+    header.write_text(f".include {tmp_path / 'absent.lib'}\n.temp 27\n.param vdd=1.2\n")
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(ROOT / "ip" / "bias.sp"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    assert loops.main() == 1
+    captured = capsys.readouterr()
+    assert "ngspice failed" in captured.err
+    assert "phase_margin_deg" not in captured.out
