@@ -283,8 +283,6 @@ def run():
     bias_text, top_text, bias_instance = load_design(cells_path, root)
     bias_path = f"xdut.{bias_instance.lower()}"
     env = spice_environment(folder)
-    for name, _, _ in runs():
-        (folder / name).unlink(missing_ok=True)
     log = finish(start(deck(header, cells_path, board, bias_text, top_text, bias_instance), DECK, folder, env), folder)
     if "transient op" in log.lower():
         raise BenchError("the operating point was reached only by the transient fallback")
