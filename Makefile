@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/mote_quad.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := receive gain s11 quiescent wakeup powerdown stability nf
+BENCHES := receive gain s11 quiescent wakeup powerdown stability nf loops
 
 .PHONY: setup test signoff pending blocks $(BENCHES) clean
 

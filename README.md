@@ -84,7 +84,7 @@ layout are missing, the last line is SIGNOFF OPEN.
 |---|---|
 | ip/ | the blocks, one hand-written SPICE subcircuit each |
 | benches/ | one ngspice deck a bench, with the board parts in board.sp; block decks in benches/blocks/ |
-| measure/ | the measurement code: Fourier projection, settling, the NF estimate and its bench |
+| measure/ | the measurement code: Fourier projection, settling, the NF estimate and its bench, the bias loops bench |
 | signoff/ | the sign-off configuration, the locked limits' copy and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases/, planted faults in tests/faults/ |
 | docs/ | design notes (notes.md) and the design review table (review.md), introduced in doc/design_review.rst |

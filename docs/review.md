@@ -24,3 +24,9 @@ that now covers it. Status is what the latest runs show on the schematic.
 | # | failing case | severity | fix | test or run | status |
 |---|---|---|---|---|---|
 | S1 | a 20 uA bias branch still 10 % low at 1 us moves the 0.3 mA vdd_bias pin by only 0.7 %, so a 1 % band on the pin passes | false pass of the wake-up row | the wakeup bench saves the current of every device in bias beside the four supply pins and holds each to 1 % of its own enabled value (0.1 uA floor for branches that end off) | wakeup settle_us over 63 branches; tests/test_settle.py shows the hidden branch caught | built, met |
+
+## Review of the built circuit
+
+| # | failing case | severity | fix | test or run | status |
+|---|---|---|---|---|---|
+| B2 | no row judged the bias loops: the 5 pF moved from vg_cg to nc takes the CG replica loop from 98 to 41 to 45 deg | instability unseen | locked row bias_loops, the smaller phase margin of the two loops at every corner; the loops bench breaks the replica gate (MR) and the shunt npn base (QR) with Tian probes in an AC run of the whole enabled chain, reached by a plain op | loops at tt, ss_cold and ff_hot; tests/test_loops.py; fault tests/faults/folding_pmos_length.patch (MFO 5 um long: 37.7, 44.4, 30.6 deg) caught by spec:bias_loops | built, met: CG loop 96.8 to 99.5 deg, vbq loop 90.9 to 91.9 deg |
