@@ -95,3 +95,11 @@ parser rejects a rawfile with no spectrum.
 **Long receive run.** The 1.5 us receive transient took about 9 minutes with a 5 ps step and
 reltol 1e-4. With a 10 ps step and reltol 1e-3 it takes 5 minutes and reads 0.07 dB from the finer run
 at tt, so the receive deck uses those settings.
+
+**Return ratio at the wrong break point.** The CG loop was first broken at the replica's gate (MR).
+At ff with wcs passives, 1.26 V and 85 C its return ratio started at -180 deg, although the wake-up
+transient settled and stayed put for 10 us. A second path stays closed at that break: vg_cg moves
+the CG pair's current, the quad's base current pulls vbq, and QC passes that on to MFO. Holding the
+quad's base feed or QC's base at its operating value restored an ordinary loop, so the rest of the
+circuit with MR's gate held had a right-half-plane pole. The bench now breaks the loop at MFO's
+drain, which every path into vg_cg shares, and reads 99.2 deg there.
