@@ -77,7 +77,23 @@ so it is judged at slow_cold and ss_bcs_cold and printed elsewhere.
 | tt_low_cold | quiescent | cg_vds_min_mv | 163.8 mV | none | printed |
 | tt_low_cold | headroom | cg_sat_margin_mv | 26.7 mV | none | printed |
 
-Nothing failed, so no block was changed. The gain has its least margin at ss_bcs_cold (1.45 dB
+The loops bench was added to the configuration afterwards and run alone with
+`signoff sim benches/crossings.toml loops -j 5` on 2026-12-24, on the schematic.
+
+| point | loops phase_margin_deg | CG loop | vbq loop | limit | status |
+|---|---|---|---|---|---|
+| slow_cold | 90.9 deg | 100.0 deg | 90.9 deg | at least 45 deg | met |
+| fast_hot_low | 92.4 deg | 97.2 deg | 92.4 deg | at least 45 deg | met |
+| ss_bcs_cold | 91.5 deg | 98.2 deg | 91.5 deg | at least 45 deg | met |
+| ff_wcs_hot | 91.0 deg | 99.2 deg | 91.0 deg | at least 45 deg | met |
+| tt_low_cold | 91.0 deg | 99.5 deg | 91.0 deg | at least 45 deg | met |
+
+Its first run broke the CG loop at the replica's gate and could not read a margin at ff_wcs_hot,
+where the return ratio started at -180 deg. The circuit itself settled there. A second path
+through the CG pair and vbq stays closed at that break point, so the bench now breaks the loop at
+the folding PMOS drain (docs/notes.md).
+
+No block was changed at the crossings. The gain has its least margin at ss_bcs_cold (1.45 dB
 above 20 dB) and at ff_wcs_hot (1.0 dB below 26 dB). The wake-up is slowest at ff_wcs_hot, where
 the timer itself runs 0.575 us. The CG pair keeps at least 26.7 mV of saturation margin, least at
 tt_low_cold. The quiescent bench draws 9.42 mW at ff_wcs_hot, though the power row binds at the
