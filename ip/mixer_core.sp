@@ -14,26 +14,21 @@ XRG4 vg g4 vss rppd w=0.5u l=9.3u
 * SWITCHING QUAD
 * Nx=8 puts 0.5 mA per device at a sixteenth of peak-fT density, VBE near 0.85 V cold
 * Self-heating is off: about 0.4 mW a device heats it by a few K, and its thermal node gives NaN at -20 C.
-XQ1 cp bp e3 vss npn13G2 Nx=8 selft=0
-XQ2 cn bn e3 vss npn13G2 Nx=8 selft=0
-XQ3 cp bn e4 vss npn13G2 Nx=8 selft=0
-XQ4 cn bp e4 vss npn13G2 Nx=8 selft=0
+XQ1 ifp bp e3 vss npn13G2 Nx=8 selft=0
+XQ2 ifn bn e3 vss npn13G2 Nx=8 selft=0
+XQ3 ifp bn e4 vss npn13G2 Nx=8 selft=0
+XQ4 ifn bp e4 vss npn13G2 Nx=8 selft=0
 
 * IF LOADS
 * 180 ohm at 1 mA drops 0.18 V, the base-collector budget at ss_cold
-XRL1 hdr cp vss rppd w=4u l=2.5u
-XRL2 hdr cn vss rppd w=4u l=2.5u
-Cifp cp vss 20f  $ wire estimate
-Cifn cn vss 20f  $ wire estimate
-Rifp cp ifp 1m   $ port strap
-Rifn cn ifn 1m   $ port strap
+XRL1 hdr ifp vss rppd w=4u l=2.5u
+XRL2 hdr ifn vss rppd w=4u l=2.5u
 
 * HEADER SWITCH
 * 2 mA through under 10 ohm; off with en_mix low, so the bench IF loads draw nothing
 XMH hdr hdrg vdd_mix vdd_mix sg13_lv_pmos w=240u l=0.13u ng=48 as=47.1p ad=45.6p ps=268.8u pd=258.2u
 XMHP hdrg en_mix vdd_mix vdd_mix sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMHN hdrg en_mix vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Chdr hdr vss 30f  $ wire estimate
 
 * QUAD BASE BIAS
 * 2 kohm with 0.5 pF coupling: 1 ns, so the bases settle within a few ns of wake-up
@@ -41,10 +36,6 @@ XRBP vbp bp vss rppd w=0.5u l=3.6u
 XRBN vbn bn vss rppd w=0.5u l=3.6u
 XCCP bp lobp cap_cmim w=18.2u l=18.2u
 XCCN bn lobn cap_cmim w=18.2u l=18.2u
-Cbp bp vss 20f  $ wire estimate
-Cbn bn vss 20f  $ wire estimate
-Ce3 e3 vss 30f  $ wire estimate
-Ce4 e4 vss 30f  $ wire estimate
 
 * LO BUFFER
 * input coupling 1 pF against 5 kohm of gate bias: 5 ns
@@ -58,15 +49,11 @@ XML2 lobp gln tail vss sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.6u 
 * 200 ohm x 1.5 mA: 0.3 V p-p per side before the base coupling divider
 XRLO1 vdd_lo lobn vss rppd w=4u l=2.8u
 XRLO2 vdd_lo lobp vss rppd w=4u l=2.8u
-Clobp lobp vss 20f  $ wire estimate
-Clobn lobn vss 20f  $ wire estimate
 
 * LO TAIL MIRROR
 * ib of 30 uA sets the tail at 1.5 mA; 11.5 kohm lifts the pair's gate bias 0.35 V above the mirror, so the tail keeps 0.25 V
 XRLB ib vt vss rppd w=0.5u l=21.8u
 XMD vt vt vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMT tail vt vss vss sg13_lv_nmos w=100u l=0.5u ng=50 as=19.6p ad=19p ps=123.6u pd=119u
-Cvt vt vss 0.2p  $ wire estimate with gate area
-Ctail tail vss 30f  $ wire estimate
 
 .ends mixer_core
