@@ -1,9 +1,10 @@
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/mote_quad.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := receive gain s11 quiescent wakeup powerdown stability nf
 
-.PHONY: setup test signoff pending blocks $(BENCHES) clean
+.PHONY: setup test signoff pending blocks layout layout_png $(BENCHES) clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -14,7 +15,15 @@ test: setup
 $(BENCHES): setup
 	signoff sim $(CONFIG) $@ --corner tt
 
-signoff: setup
+layout:
+	@mkdir -p build/gds
+	$(PYTHON_EXE) layout/mixer_core.py build/gds/mixer_core.gds
+
+# the committed picture of the drawn core
+layout_png: layout
+	$(PYTHON_EXE) layout/render.py build/gds/mixer_core.gds docs/img/mixer_core_layout.png
+
+signoff: setup layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # block decks at each corner, outside CI: build/blocks/CORNER/DECK.log
