@@ -88,3 +88,19 @@ parser rejects a rawfile with no spectrum.
 **Long receive run.** The 1.5 us receive transient took about 9 minutes with a 5 ps step and
 reltol 1e-4. With a 10 ps step and reltol 1e-3 it takes 5 minutes and reads 0.07 dB from the finer run
 at tt, so the receive deck uses those settings.
+
+## Layout
+
+**The npn13G2 generator's cells failed DRC.** With Nx=8 the PCell drew Via1 squares of the wrong
+size (V1.a, V1.b), contact bars (CntB.a) and Metal1 under its enclosure (M1.c1). Each quad device is
+eight of the kit's one-emitter npn13G2 cells from sg13g2_pr.gds, which pass; LVS merges them to Nx=8.
+
+**No gate contact on single-finger devices.** The gate bar under XMHP and XMHN spanned only the
+0.13 um finger, too narrow for a contact (Cnt.g, M1.d). The bar now spans the whole active area.
+
+**Via2 arrays merged on the NWell tie.** A via stack over the header's NWell ring put its Via2 grid
+on top of the source straps' own Via2 (V2.a, V2.b). The ring carries Via1 only, and the straps reach
+vdd_mix on Metal3.
+
+**Gate-bias resistors inside a guard ring.** XRIP and XRIN first crossed the LO buffer's substrate
+ring (Sal.e, salicide block against Activ). They moved outside it.
