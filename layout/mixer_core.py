@@ -54,10 +54,10 @@ def stack(x1, y1, x2, y2, lo="M1", hi="M4"):
             cuts(CUT[metal], x1, y1, x2, y2, 0.19, 0.29, 0.06)
 
 
-def pcell(name, x, y, params, rot=0, mirror=False):
+def pcell(name, x, y, params):
     cell = ly.create_cell(name, "SG13_dev", params)
     index = ly.convert_cell_to_static(cell.cell_index())
-    top.insert(db.CellInstArray(index, db.Trans(rot, mirror, nm(x), nm(y))))
+    top.insert(db.CellInstArray(index, db.Trans(nm(x), nm(y))))
     return ly.cell(index)
 
 
@@ -72,13 +72,12 @@ def mos(kind, x, y, w, l, ng, source_top, drain_top, dummy=False):
     Returns (gate pad box, source strap xs, drain strap xs)."""
     cell = pcell(kind, x, y, {"model": f"sg13_lv_{kind}", "w": f"{w}u", "l": f"{l}u", "ng": ng})
     strips = [box.center().x + x for box in boxes(cell, "M1")]
-    polys = [box for box in boxes(cell, "GatPoly")]
+    polys = boxes(cell, "GatPoly")
     activ = boxes(cell, "Activ")[0]
     left, right = min(polys[0].left, activ.left) + x, max(polys[-1].right, activ.right) + x
     rect("GatPoly", left, y - 0.62, right, y - 0.18)
     cuts("Cont", left, y - 0.62, right, y - 0.18, 0.16, 0.2, 0.07)
     rect("M1", left - 0.05, y - 0.53, right + 0.05, y - 0.27)
-    height = w / ng
     if dummy:
         rect("M1", strips[0] - 0.08, y - 0.53, strips[-1] + 0.08, y - 0.27)
         for sx in strips:
@@ -87,6 +86,7 @@ def mos(kind, x, y, w, l, ng, source_top, drain_top, dummy=False):
     pad = (left - 0.05, y - 0.53, right + 0.05, y - 0.27)
     cuts("V1", *pad, 0.19, 0.29, 0.06)
     rect("M2", *pad)
+    height = w / ng
     for n, sx in enumerate(strips):
         rect("M1", sx - 0.125, y, sx + 0.125, y + height)
         cuts("V1", sx - 0.125, y, sx + 0.125, y + height, 0.19, 0.29, 0.03)
@@ -124,10 +124,11 @@ x = -23.34
 for piece in "DABBAABBAD":
     if piece == "D":
         mos("nmos", x, 0, 10, 0.13, 2, 0, 0, dummy=True)
+        # dummy gate to the ring
         rect("M1", x - 1.2 if x < 0 else x + 0.3, -0.53, x + 1.0 if x < 0 else x + 2.52, -0.27)
         x += 1.32 + 1.0
     else:
-        gate, sources, drains = mos("nmos", x, 0, 40, 0.13, 8, (8.6), 11.0)
+        gate, sources, drains = mos("nmos", x, 0, 40, 0.13, 8, 8.6, 11.0)
         cg.setdefault(piece, []).append((gate, sources, drains))
         x += 4.38 + 1.0
 taps(-25.0, -1.6, 25.0, 6.2)
@@ -159,7 +160,7 @@ for cx, gate, plate, strap in ((-1.5 - 36.5, "g3", "sn", -20.0), (1.5, "g4", "sp
 # Kit cells of one emitter each, eight a device; rows Q3 Q2, Q3 Q2, Q1 Q4, Q1 Q4 from the bottom.
 kit = db.Layout()
 kit.read(KIT + "/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
-npn = top.layout().cell(ly.add_cell("npn13G2_kit"))
+npn = ly.create_cell("npn13G2_kit")
 npn.copy_tree(kit.cell("npn13G2"))
 PITCH = 6.7
 COLUMNS = [(i - 3.5) * PITCH for i in range(8)]
@@ -281,7 +282,8 @@ rect("M3", -1.0, 77.0, 1.0, 77.8)
 rect("M4", -0.4, 70.4, 0.4, 118.43)
 for yc in (70.8, 77.4):
     cuts("V3", -0.4, yc - 0.4, 0.4, yc + 0.4, 0.19, 0.29, 0.06)
-for side, (gate_net, drain_net) in ((-1, ("glp", "lobn")), (1, ("gln", "lobp"))):
+# XML1 (glp, lobn) left, XML2 (gln, lobp) right
+for side in (-1, 1):
     gate, sources, drains = mos("nmos", -7.0 if side < 0 else 2.62, 80.0, 40, 0.13, 8, 87.0, 88.2)
     rect("M2", gate[0], 78.4, gate[2], gate[3])
     cuts("V2", gate[0], 78.4, gate[2], 79.2, 0.19, 0.29, 0.06)
@@ -342,6 +344,7 @@ for side, net, yc in ((-1, "bn", QBUS["bn_mid"]), (1, "bp", QBUS["bp_mid"])):
     stack(high[0], high[1], high[2], high[3] + 0.4, "M1", "M3")
     stack(low[0], low[1] - 0.4, low[2], low[3], "M1", "M2")
     label("vbn" if side < 0 else "vbp", "M2", side * 38.25, low[1] - 0.2)
+    # bn at its left stack; bp at the M4 line brought down on the right
     rect("M3", side * 38.5, QBUS["bn_low"] - 0.4, side * 30.8 if side > 0 else -30.1, QBUS["bn_low"] + 0.4)
 rect("M4", 30.8, QBUS["bn_low"] - 0.4, 31.6, QBUS["bp_mid"])
 cuts("V3", 30.8, QBUS["bn_low"] - 0.4, 31.6, QBUS["bn_low"] + 0.4, 0.19, 0.29, 0.06)

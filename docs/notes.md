@@ -91,8 +91,8 @@ at tt, so the receive deck uses those settings.
 
 ## Layout
 
-**The npn13G2 generator's cells failed DRC.** With Nx=8 the PCell drew Via1 squares of the wrong
-size (V1.a, V1.b), contact bars (CntB.a) and Metal1 under its enclosure (M1.c1). Each quad device is
+**The npn13G2 generator's cells failed DRC.** With Nx=8 the PCell drew Via1 cuts that break V1.a
+and V1.b, contact bars that break CntB.a and Metal1 that breaks M1.c1. Each quad device is
 eight of the kit's one-emitter npn13G2 cells from sg13g2_pr.gds, which pass; LVS merges them to Nx=8.
 
 **No gate contact on single-finger devices.** The gate bar under XMHP and XMHN spanned only the
