@@ -83,8 +83,15 @@ layout are missing, the last line is SIGNOFF OPEN.
 | folder | contents |
 |---|---|
 | ip/ | the blocks, one hand-written SPICE subcircuit each |
+| layout/ | the klayout.db script that draws mixer_core (`make layout`), and its picture's renderer (`make layout_png`) |
 | benches/ | one ngspice deck a bench, with the board parts in board.sp; block decks in benches/blocks/ |
 | measure/ | the measurement code: Fourier projection, settling, the NF estimate and its bench |
 | signoff/ | the sign-off configuration, the locked limits' copy and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases/, planted faults in tests/faults/ |
-| docs/ | design notes (notes.md) and the design review table (review.md), introduced in doc/design_review.rst |
+| docs/ | design notes (notes.md) and the design review table (review.md), introduced in doc/design_review.rst; docs/img/ holds the layout's picture |
+
+The mixer core is drawn (docs/img/mixer_core_layout.png): the CG pair interdigitated between dummies
+over its two boost capacitors, the common-centroid quad of 32 one-emitter npn13G2 kit cells, the IF
+loads and header, and the LO buffer mirrored about the same axis with its capacitors. `signoff run
+signoff/mixer_core.toml` checks its DRC and LVS and simulates the gain row on the extracted core, and
+signoff/mote_quad.toml simulates every chain bench on that extraction.
