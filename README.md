@@ -32,7 +32,7 @@ The coils and the transformer are the project's lumped models, since the kit has
 ## Results
 
 From `signoff run signoff/mote_quad.toml` in .ci/run on a clean clone (spec/table.md of that run),
-on the schematics of all five blocks, since no layout is extracted yet. The corners are tt (1.2 V, 27 C),
+on the schematics of all five blocks, from the run before the mixer core was drawn. The corners are tt (1.2 V, 27 C),
 ss_cold (ss, 1.14 V, -20 C, resistors, capacitors and HBTs wcs) and ff_hot (ff, 1.26 V, 85 C, bcs).
 The power-down row runs at 85 C at each corner. Mismatch rows take 20 fixed-seed samples at tt.
 
@@ -76,7 +76,7 @@ into build/blocks, outside CI. The benches and sign-off need
 `signoff`, the project's sign-off command, with ngspice, OpenVAF, KLayout and the IHP SG13G2 kit
 under $PDK_ROOT. `make signoff` runs it whole on each configuration in signoff/, as CI does
 (.ci/run). Only a run whose last line reads SIGNOFF PASS is signed off. While the model and the
-layout are missing, the last line is SIGNOFF OPEN.
+other blocks' layouts are missing, the last line is SIGNOFF OPEN.
 
 ## Layout of the project
 
