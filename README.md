@@ -33,7 +33,7 @@ The coils and the transformer are the project's lumped models, since the kit has
 ## Results
 
 From `signoff run signoff/mote_quad.toml` in .ci/run on a clean clone (spec/table.md of that run),
-on the schematics of all five blocks, since no layout is extracted yet. The corners are tt (1.2 V, 27 C),
+on the schematics of all five blocks, from the run before the mixer core was drawn. The corners are tt (1.2 V, 27 C),
 ss_cold (ss, 1.14 V, -20 C, resistors, capacitors and HBTs wcs) and ff_hot (ff, 1.26 V, 85 C, bcs).
 The power-down row runs at 85 C at each corner. Mismatch rows take 20 fixed-seed samples at tt.
 
@@ -77,15 +77,22 @@ into build/blocks, outside CI. The benches and sign-off need
 `signoff`, the project's sign-off command, with ngspice, OpenVAF, KLayout and the IHP SG13G2 kit
 under $PDK_ROOT. `make signoff` runs it whole on each configuration in signoff/, as CI does
 (.ci/run). Only a run whose last line reads SIGNOFF PASS is signed off. While the model and the
-layout are missing, the last line is SIGNOFF OPEN.
+other blocks' layouts are missing, the last line is SIGNOFF OPEN.
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | ip/ | the blocks, one hand-written SPICE subcircuit each |
+| layout/ | the klayout.db script that draws mixer_core (`make layout`), and its picture's renderer (`make layout_png`) |
 | benches/ | one ngspice deck a bench, with the board parts in board.sp; block decks in benches/blocks/ |
 | measure/ | the measurement code: Fourier projection, settling, the NF estimate and its bench, the bias loops bench |
 | signoff/ | the sign-off configuration, the locked limits' copy and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases/, planted faults in tests/faults/ |
-| docs/ | design notes (notes.md) and the design review table (review.md), introduced in doc/design_review.rst |
+| docs/ | design notes (notes.md) and the design review table (review.md), introduced in doc/design_review.rst; docs/img/ holds the layout's picture |
+
+The mixer core is drawn (docs/img/mixer_core_layout.png): the CG pair interdigitated between dummies
+over its two boost capacitors, the common-centroid quad of 32 one-emitter npn13G2 kit cells, the IF
+loads and header, and the LO buffer mirrored about the same axis with its capacitors. `signoff run
+signoff/mixer_core.toml` checks its DRC and LVS and simulates the gain row on the extracted core, and
+signoff/mote_quad.toml simulates every chain bench on that extraction.

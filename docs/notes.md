@@ -103,3 +103,19 @@ the CG pair's current, the quad's base current pulls vbq, and QC passes that on 
 quad's base feed or QC's base at its operating value restored an ordinary loop, so the rest of the
 circuit with MR's gate held had a right-half-plane pole. The bench now breaks the loop at MFO's
 drain, which every path into vg_cg shares, and reads 99.2 deg there.
+
+## Layout
+
+**The npn13G2 generator's cells failed DRC.** With Nx=8 the PCell drew Via1 cuts that break V1.a
+and V1.b, contact bars that break CntB.a and Metal1 that breaks M1.c1. Each quad device is
+eight of the kit's one-emitter npn13G2 cells from sg13g2_pr.gds, which pass; LVS merges them to Nx=8.
+
+**No gate contact on single-finger devices.** The gate bar under XMHP and XMHN spanned only the
+0.13 um finger, too narrow for a contact (Cnt.g, M1.d). The bar now spans the whole active area.
+
+**Via2 arrays merged on the NWell tie.** A via stack over the header's NWell ring put its Via2 grid
+on top of the source straps' own Via2 (V2.a, V2.b). The ring carries Via1 only, and the straps reach
+vdd_mix on Metal3.
+
+**Gate-bias resistors inside a guard ring.** XRIP and XRIN first crossed the LO buffer's substrate
+ring (Sal.e, salicide block against Activ). They moved outside it.
