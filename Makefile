@@ -23,6 +23,10 @@ layout:
 	@mkdir -p build/gds
 	$(PYTHON_EXE) layout/mixer_core.py build/gds/mixer_core.gds
 
+# the project's own LU.b and wide-line spacing check on the drawn core
+rules: setup layout
+	$(PYTHON) layout/rules.py build/gds/mixer_core.gds mixer_core
+
 # the committed picture of the drawn core
 layout_png: layout
 	$(PYTHON_EXE) layout/render.py build/gds/mixer_core.gds docs/img/mixer_core_layout.png
