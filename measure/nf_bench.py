@@ -17,6 +17,7 @@ T_STOP = 2 / F_TEST_IF       # two IF periods, the second projected
 FROZEN_ON = 0.3              # vbp - vbn that holds the quad hard on
 PHASES = 32
 RF_PATH = ("source", "lg", "pad", "lna", "xfmr", "cg")
+IF_GROUPS = ("quad", "loads", "lo_buffer")
 CELLS = ("pad_rf", "lna", "xfmr", "mixer_core", "bias")
 
 # bench instances -> noise group
@@ -185,6 +186,13 @@ def gain_figures(folder, vemf, mixer):
             "levels": levels, "weights": weights}
 
 
+def require_groups(sums, groups, where):
+    """A group with no noise generator means its devices were not found: fail rather than read zero."""
+    missing = [name for name in groups if name not in sums]
+    if missing:
+        raise BenchError(f"{where} holds no noise generator of {', '.join(missing)}")
+
+
 def rf_bands(folder, group):
     bands = {}
     for harmonic in noise.HARMONICS:
@@ -204,6 +212,7 @@ def if_spectra(folder, log_text, group, levels):
         spectrum = spectra[0]
         spectrum.index(F_NOISE_IF)
         sums = noise.group_psd(spectrum, group)
+        require_groups(sums, IF_GROUPS, f"nf_if_{phase:02d}.raw")
         psd.append(sum(value for name, value in sums.items() if name not in RF_PATH))
         found = re.findall(rf"(?m)^nf_base_{phase:02d}\s*=\s*(\S+)", log_text)
         if len(found) != 1:
@@ -248,6 +257,7 @@ def run():
 
     gain = gain_figures(folder, vemf, mixer)
     bands = rf_bands(folder, group)
+    require_groups(bands[1], RF_PATH, "nf_rf_1.raw")
     rf_shares = noise.rf_group_factors(bands)
     f_rf = noise.rf_noise_factor(bands, RF_PATH)
 

@@ -193,15 +193,30 @@ def write_noise(path, frequencies, generators, total):
 def test_if_spectra_leave_out_the_rf_path_and_read_the_bases(tmp_path):
     mapped, cell_of = mixer_map(), cells()
     generators = {"n.xnf.xcore.xm3.nsg13_lv_nmos": [1e-15], "q.xnf.xcore.xq1.qnpn13g2": [2e-19],
-                  "n.xnf.xcore.xrl1.nr1": [3e-18], "r.xnf.xxfmr.rsa": [5e-19], "r.xload.r1": [1e-19]}
+                  "n.xnf.xcore.xrl1.nr1": [3e-18], "r.xnf.xxfmr.rsa": [5e-19], "r.xload.r1": [1e-19],
+                  "n.xnf.xcore.xml2.nsg13_lv_nmos": [1e-19]}
     write_noise(tmp_path / "nf_if_00.raw", [1e6], generators, [1e-15])
     write_noise(tmp_path / "nf_if_01.raw", [1e6], {**generators, "q.xnf.xcore.xq1.qnpn13g2": [9e-19]}, [1e-15])
     log = "nf_base_00 = 2.000000e-01\nnf_base_01 = -1.000000e-02\n"
     psd, achieved = nf_bench.if_spectra(tmp_path, log, lambda name: nf_bench.classify(name, cell_of, mapped), [0.2, -0.01])
-    assert psd == pytest.approx([3.3e-18, 4.0e-18])
+    assert psd == pytest.approx([3.4e-18, 4.1e-18])
     assert achieved == pytest.approx([0.2, -0.01])
     with pytest.raises(nf_bench.BenchError, match="phase 1"):
         nf_bench.if_spectra(tmp_path, log.split("\n")[0], lambda name: nf_bench.classify(name, cell_of, mapped), [0.2, -0.01])
+
+
+def test_if_spectra_fail_when_a_group_finds_nothing(tmp_path):
+    mapped, cell_of = mixer_map(), cells()
+    generators = {"q.xnf.xcore.xq1.qnpn13g2": [2e-19], "n.xnf.xcore.xml2.nsg13_lv_nmos": [1e-19]}
+    write_noise(tmp_path / "nf_if_00.raw", [1e6], generators, [1e-15])
+    with pytest.raises(nf_bench.BenchError, match="loads"):
+        nf_bench.if_spectra(tmp_path, "nf_base_00 = 0.2\n", lambda name: nf_bench.classify(name, cell_of, mapped), [0.2])
+
+
+def test_require_groups_names_the_missing_one():
+    nf_bench.require_groups({"source": 1.0, "cg": 0.0}, ("source", "cg"), "here")
+    with pytest.raises(nf_bench.BenchError, match="here holds no noise generator of cg"):
+        nf_bench.require_groups({"source": 1.0}, ("source", "cg"), "here")
 
 
 def test_rf_bands_need_both_sidebands(tmp_path):
