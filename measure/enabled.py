@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from . import benchpost, netlist
-from .ngspice import BenchError, environment, finish, spice_environment, start
+from .ngspice import BenchError, environment, finish, spice_environment, start, top_subckt
 
 # From scratch, Newton needs gmin or source stepping at every corner and still fails at some
 # mismatch samples and crossings. The power-down point always converges, so each enabled bench
@@ -106,7 +106,7 @@ def run(bench):
     deck_path = root / "benches" / f"{bench}.sp"
     if not deck_path.is_file():
         raise BenchError(f"cannot read {deck_path}")
-    top_text = netlist.subckt((root / "ip" / "mote_quad.sp").read_text(), "mote_quad").text()
+    top_text = top_subckt(root).text()
     deck_text = deck_path.read_text()
     circuit, control = split_control(inline(deck_text, root, top_text))
     circuit = f'.include "{header}"\n.include "{cells}"\n{circuit}'

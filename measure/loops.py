@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import enabled, netlist, rawfile
-from .ngspice import BenchError, environment, finish, spice_environment, start
+from .ngspice import BenchError, board_parts, environment, finish, print_figures, spice_environment, start, top_subckt
 
 F_START = 1.0
 F_STOP = 100e9
@@ -126,10 +126,7 @@ def load_design(cells_path, root):
     cells = netlist.subckts(cells_path.read_text())
     if "bias" not in cells:
         raise BenchError("the netlist lacks .subckt bias")
-    top_path = root / "ip" / "mote_quad.sp"
-    if not top_path.is_file():
-        raise BenchError(f"cannot read the top {top_path}")
-    top = netlist.subckt(top_path.read_text(), "mote_quad")
+    top = top_subckt(root)
     top_text, bias_instance = probed_top(top)
     return probed_bias(cells["bias"]), top_text, bias_instance
 
@@ -288,9 +285,7 @@ def operating_point(log):
 def run():
     header, cells_path, folder = environment()
     root = Path.cwd()
-    board = root / "benches" / "board.sp"
-    if not board.is_file():
-        raise BenchError(f"cannot read the bench parts {board}")
+    board = board_parts(root)
     bias_text, top_text, bias_instance = load_design(cells_path, root)
     bias_path = f"xdut.{bias_instance.lower()}"
     env = spice_environment(folder)
@@ -305,10 +300,7 @@ def run():
         figures[f"{name}_unity_mhz"] = result["unity_hz"] / 1e6
         figures[f"{name}_low_gain_db"] = result["low_gain_db"]
     figures["phase_margin_deg"] = smaller_margin(results)
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise BenchError(f"{name} is not a finite number")
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
 
 
 def main():

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import enabled, fourier, netlist, noise, rawfile
-from .ngspice import BenchError, environment, finish, spice_environment, start
+from .ngspice import BenchError, board_parts, environment, finish, print_figures, spice_environment, start, top_subckt
 
 F_LO = 2.438e9
 F_TEST_IF = 10e6             # gain transient's IF
@@ -44,10 +44,7 @@ def load_design(cells_path, root):
     missing = [cell for cell in CELLS if cell not in cells]
     if missing:
         raise BenchError(f"the netlist lacks .subckt {', '.join(missing)}")
-    top_path = root / "ip" / "mote_quad.sp"
-    if not top_path.is_file():
-        raise BenchError(f"cannot read the top {top_path}")
-    top = netlist.subckt(top_path.read_text(), "mote_quad")
+    top = top_subckt(root)
     top_text, cell_of = netlist.split_top(top)
     unknown = {name: cell for name, cell in cell_of.items() if cell not in netlist.CELL_GROUPS}
     if unknown:
@@ -234,9 +231,7 @@ def shares_db(rf_shares, if_term):
 def run():
     header, cells_path, folder = environment()
     root = Path.cwd()
-    board = root / "benches" / "board.sp"
-    if not board.is_file():
-        raise BenchError(f"cannot read the bench parts {board}")
+    board = board_parts(root)
     temp = corner_temperature(header.read_text())
     hold = noise.source_hold_dtemp(temp)
     top_text, cell_of, mixer = load_design(cells_path, root)
@@ -278,10 +273,7 @@ def run():
         "nf_freeze_error_mv": float(np.max(abs(achieved - gain["levels"]))) * 1e3,
     }
     figures |= {f"nf_share_{name}_db": value for name, value in shares_db(rf_shares, if_term).items()}
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise BenchError(f"{name} is not a finite number")
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
 
 
 def main():

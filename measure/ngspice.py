@@ -1,7 +1,10 @@
+import math
 import os
 import re
 import subprocess
 from pathlib import Path
+
+from . import netlist
 
 ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
                     r"Timestep too small|timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
@@ -60,3 +63,27 @@ def finish(run, folder):
     if "transient op" in text.lower():
         print(f"note: {name} reached its operating point only by the transient fallback")
     return text
+
+
+def top_subckt(root):
+    """The top level from ip/mote_quad.sp, which benches include beside the listed cells."""
+    path = root / "ip" / "mote_quad.sp"
+    if not path.is_file():
+        raise BenchError(f"cannot read the top {path}")
+    return netlist.subckt(path.read_text(), "mote_quad")
+
+
+def board_parts(root):
+    path = root / "benches" / "board.sp"
+    if not path.is_file():
+        raise BenchError(f"cannot read the bench parts {path}")
+    return path
+
+
+def print_figures(figures):
+    """'name = value' lines for signoff; a figure that is not a finite number fails the bench."""
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise BenchError(f"{name} is not a finite number")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
