@@ -7,7 +7,8 @@ whose gates are driven by cross-coupled capacitors from the opposite source, whi
 transconductance. The switching quad is npn13G2, whose flicker corner lies far below the 1 to 3 MHz
 channel. A CML buffer drives the quad's bases through coupling capacitors, and a bias generator
 with a timed fast-settle path wakes the whole chain within 0.46 us at the three sign-off corners
-(wakeup bench of the sign-off run) and within 0.60 us at the crossings run so far.
+(wakeup bench of the sign-off run below) and within 0.60 us at ff with wcs passives, 1.26 V and
+85 C (crossings run on the schematic, docs/crossings.md).
 
 ```
  50 ohm --[Lg 9.5 nH, board]--+-- pad_rf --- lna ---+--- xfmr 4:2 ---+ sp sn
@@ -32,35 +33,58 @@ The coils and the transformer are the project's lumped models, since the kit has
 
 ## Results
 
-From `signoff run signoff/mote_quad.toml` in .ci/run on a clean clone (spec/table.md of that run),
-on the schematics of all five blocks, from the run before the mixer core was drawn. The corners are tt (1.2 V, 27 C),
-ss_cold (ss, 1.14 V, -20 C, resistors, capacitors and HBTs wcs) and ff_hot (ff, 1.26 V, 85 C, bcs).
-The power-down row runs at 85 C at each corner. Mismatch rows take 20 fixed-seed samples at tt.
+From `signoff run signoff/mote_quad.toml` in .ci/run on a clean clone on 2026-12-24 (spec/table.md
+of that run). The mixer core in every bench is the extraction of its drawn layout (Magic, capacitance
+only); pad_rf, lna, xfmr and bias are their schematics, which is why signoff writes "on the
+schematic" in the status column. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -20 C,
+resistors, capacitors and HBTs wcs) and ff_hot (ff, 1.26 V, 85 C, bcs). The power-down row runs at
+85 C at each corner. Mismatch rows take 20 fixed-seed samples at tt.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| receive after wake-up, 2 MHz IF, typical | at least 20, at most 26 | 23.217 | dB | tt | 23.217 | 23.217 | met on the schematic |
-| receive after wake-up, 2 MHz IF | at least 20, at most 26 | 23.385 | dB | ff_hot | 22.898 | 23.385 | met on the schematic |
-| conversion voltage gain, RF input to differential IF, two periods of a 10 MHz test IF | at least 20, at most 26 | 23.445 | dB | ff_hot | 22.959 | 23.445 | met on the schematic |
-| DSB noise figure estimate at 1 MHz IF | at most 8 | 2.0906 | dB | ff_hot | 1.7513 | 2.0906 | met on the schematic |
-| input reflection, worst over 2.400 to 2.4835 GHz | at most -10 | -17.926 | dB | ss_cold | -19.412 | -17.926 | met on the schematic |
+| receive after wake-up, 2 MHz IF, typical | at least 20, at most 26 | 23.166 | dB | tt | 23.166 | 23.166 | met on the schematic |
+| receive after wake-up, 2 MHz IF | at least 20, at most 26 | 23.324 | dB | ff_hot | 22.836 | 23.324 | met on the schematic |
+| conversion voltage gain, RF input to differential IF, two periods of a 10 MHz test IF | at least 20, at most 26 | 23.384 | dB | ff_hot | 22.907 | 23.384 | met on the schematic |
+| DSB noise figure estimate at 1 MHz IF | at most 8 | 2.0913 | dB | ff_hot | 1.7929 | 2.0913 | met on the schematic |
+| input reflection, worst over 2.400 to 2.4835 GHz | at most -10 | -18.014 | dB | ss_cold | -19.526 | -18.014 | met on the schematic |
 | two-tone IIP3 at 2 MHz IF, model cascade of block two-tone runs | at least -20 |  | dBm |  |  |  | not measured |
 | model conversion gain against the transistors, magnitude of the difference | at most 1 |  | dB |  |  |  | not measured |
-| enable to every branch current within 1% of final, LO static | at most 1 | 0.45607 | us | ss_cold | 0.41049 | 0.45607 | met on the schematic |
-| active power, LO running | at most 10 | 7.7459 | mW | tt | 7.7459 | 7.7459 | met on the schematic |
-| supply current with enable low and the reference off, 85 C | at most 5 | 1.4375 | uA | ff_hot temp=85 | 0.034868 | 1.4375 | met on the schematic |
-| quad base bias, highest mean base voltage | at most 1.05 | 0.98437 | V | ss_cold | 0.9519 | 0.98437 | met on the schematic |
-| largest base-collector forward bias of any quad transistor, LO running | at most 0.3 | 0.14419 | V | ss_cold | 0.14419 | 0.14419 | met on the schematic |
-| ring-down 20 ns after a current kick into the LNA load and the mixer input, LO static | at most -40 | -106.4 | dB | ff_hot | -114.62 | -106.4 | met on the schematic |
-| nf_stretch | at most 6.5 | 2.0906 | dB | ff_hot | 1.7513 | 2.0906 | met on the schematic (stretch) |
+| enable to every branch current within 1% of final, LO static | at most 1 | 0.45607 | us | ss_cold | 0.41056 | 0.45607 | met on the schematic |
+| active power, LO running | at most 10 | 7.7267 | mW | tt | 7.7267 | 7.7267 | met on the schematic |
+| supply current with enable low and the reference off, 85 C | at most 5 | 1.4367 | uA | ff_hot temp=85 | 0.034755 | 1.4367 | met on the schematic |
+| quad base bias, highest mean base voltage | at most 1.05 | 0.9843 | V | ss_cold | 0.95183 | 0.9843 | met on the schematic |
+| largest base-collector forward bias of any quad transistor, LO running | at most 0.3 | 0.13735 | V | ss_cold | 0.13735 | 0.13735 | met on the schematic |
+| ring-down 20 ns after a current kick into the LNA load and the mixer input, LO static | at most -40 | -106.19 | dB | ff_hot | -116.47 | -106.19 | met on the schematic |
+| phase margin of the bias feedback loops (vg_cg replica loop, vbq shunt loop), the smaller, from a loop-breaking AC run | at least 45 | 91.076 | deg | ss_cold | 91.076 | 92.048 | met on the schematic |
+| nf_stretch | at most 6.5 | 2.0913 | dB | ff_hot | 1.7929 | 2.0913 | met on the schematic (stretch) |
 | iip3_stretch | at least -16 |  | dBm |  |  |  | not measured (stretch) |
-| untrimmed IF DC offset, sigma of 20 mismatch samples | no limit | 1.8819 | mV | tt, sigma of 20 samples | 1.8819 | 1.8819 | measured on the schematic (stretch) |
-| LO leakage to the RF input, worst of 20 mismatch samples | no limit | -102.91 | dBm | tt sample 1 | -145.12 | -99.519 | measured on the schematic (stretch) |
+| untrimmed IF DC offset, sigma of 20 mismatch samples | no limit | 2.453 | mV | tt, sigma of 20 samples | 2.453 | 2.453 | measured on the schematic (stretch) |
+| LO leakage to the RF input, worst of 20 mismatch samples | no limit | -123.25 | dBm | tt sample 1 | -133.91 | -98.855 | measured on the schematic (stretch) |
 
 The noise figure is an estimate from .noise, as ngspice has no periodic noise analysis. It leaves out
 the LO buffer's noise near the LO harmonics, which the quad converts during its crossings, so it
 probably reads low. Rows iip3 and model_gain belong to the Verilog-A model, which is not built yet.
 Everything that is not met or not built is listed in `signoff/pending`, which CI prints.
+
+Every bench that starts enabled (gain, s11, quiescent, stability, nf, loops) first wakes its own
+circuit from the power-down point with the LO static and then starts from a .nodeset of every node
+of that run (measure/enabled.py). No nodeset or gmin is tuned on the corners. `make crossings` runs
+the block decks and the quiescent, gain, wakeup, nf and loops benches at five crossings of the
+specification's ranges, outside CI; docs/crossings.md records that run.
+
+## Layout
+
+![mixer_core layout](docs/img/mixer_core_layout.png)
+
+The mixer core is drawn by layout/mixer_core.py and covers 18786 um2 (mixer_core.area_um2 in the
+run of `signoff run signoff/mixer_core.toml` on 2026-12-24). The CG pair is interdigitated between
+dummies over its two boost capacitors, the quad is a common-centroid array of 32 one-emitter npn13G2
+kit cells, and the LO buffer is mirrored about the same axis. In that run the kit's DRC deck found no
+error and LVS matched 30 devices and 14 ports. Its gain row (core_gain) stays open with a 'tool:'
+reason, because the analog configuration refuses a bench whose other blocks have no layout; the
+gain row of signoff/mote_quad.toml, on the same extracted core, stands in. `make rules` measures
+LU.b and the wide-line spacing rules on the drawn core with the project's own script, and CI runs
+it.
 
 ## Use
 
@@ -72,8 +96,9 @@ make test       # the measurement code's tests
 ```
 
 Both install the Python packages in requirements.txt first. `make gain` (or any other bench name)
-runs one bench at tt, and `make blocks` runs the block decks in benches/blocks at the three corners
-into build/blocks, outside CI. The benches and sign-off need
+runs one bench at tt, `make blocks` runs the block decks in benches/blocks at the three corners
+into build/blocks, `make crossings` runs the crossings, and `make headroom` prints the CG pair's
+VDS - VDSsat on the schematic core, all outside CI. The benches and sign-off need
 `signoff`, the project's sign-off command, with ngspice, OpenVAF, KLayout and the IHP SG13G2 kit
 under $PDK_ROOT. `make signoff` runs it whole on each configuration in signoff/, as CI does
 (.ci/run). Only a run whose last line reads SIGNOFF PASS is signed off. While the model and the
@@ -84,15 +109,9 @@ other blocks' layouts are missing, the last line is SIGNOFF OPEN.
 | folder | contents |
 |---|---|
 | ip/ | the blocks, one hand-written SPICE subcircuit each |
-| layout/ | the klayout.db script that draws mixer_core (`make layout`), and its picture's renderer (`make layout_png`) |
-| benches/ | one ngspice deck a bench, with the board parts in board.sp; block decks in benches/blocks/ |
-| measure/ | the measurement code: Fourier projection, settling, the NF estimate and its bench, the bias loops bench |
+| layout/ | the klayout.db script that draws mixer_core (`make layout`), its picture's renderer (`make layout_png`) and the own rule check (`make rules`) |
+| benches/ | one ngspice deck a bench, with the board parts in board.sp; block decks in benches/blocks/; the crossings configuration crossings.toml |
+| measure/ | the measurement code: Fourier projection, settling, the NF estimate and its bench, the bias loops bench, the enabled operating point |
 | signoff/ | the sign-off configuration, the locked limits' copy and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases/, planted faults in tests/faults/ |
-| docs/ | design notes (notes.md) and the design review table (review.md), introduced in doc/design_review.rst; docs/img/ holds the layout's picture |
-
-The mixer core is drawn (docs/img/mixer_core_layout.png): the CG pair interdigitated between dummies
-over its two boost capacitors, the common-centroid quad of 32 one-emitter npn13G2 kit cells, the IF
-loads and header, and the LO buffer mirrored about the same axis with its capacitors. `signoff run
-signoff/mixer_core.toml` checks its DRC and LVS and simulates the gain row on the extracted core, and
-signoff/mote_quad.toml simulates every chain bench on that extraction.
+| docs/ | design notes (notes.md), the design review table (review.md, introduced in doc/design_review.rst) and the crossings record (crossings.md); docs/img/ holds the layout's picture |
