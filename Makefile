@@ -52,7 +52,7 @@ blocks:
 	  done; done; exit $$status
 
 # block decks and the crossings configuration at the crossing points, outside CI
-crossings: setup
+crossings: setup layout
 	@status=0; $(MAKE) --no-print-directory blocks CORNERS="$(CROSSINGS)" || status=1; \
 	  signoff run benches/crossings.toml -j 3 || status=1; exit $$status
 

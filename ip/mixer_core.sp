@@ -30,6 +30,13 @@ XMH hdr hdrg vdd_mix vdd_mix sg13_lv_pmos w=240u l=0.13u ng=48 as=47.1p ad=45.6p
 XMHP hdrg en_mix vdd_mix vdd_mix sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMHN hdrg en_mix vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* POWER-DOWN CLAMPS
+* With the chain off the quad emitters and the LO tail float. Held at vss by hdrg, which is high
+* then, they give the power-down point one solution; floating, they stalled Newton at a crossing.
+XMC3 e3 hdrg vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMC4 e4 hdrg vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCT tail hdrg vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * QUAD BASE BIAS
 * 2 kohm with 0.5 pF coupling: 1 ns, so the bases settle within a few ns of wake-up
 XRBP vbp bp vss rppd w=0.5u l=3.6u

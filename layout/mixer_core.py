@@ -362,6 +362,29 @@ label("vg", "M3", 0, -4.48)
 label("vss", "M1", 0, -1.3)
 label("vss", "M1", 0, QBUS["bn_low"] - 0.9)
 
+# POWER-DOWN CLAMPS
+# e3 and e4 beside the CG pair, sources on a vss line from the rings; tail beside the LO mirror
+rect("M1", 24.4, 6.2, 25.0, QBUS["bn_low"] - 1.2)
+rect("M3", 24.4, 11.4, 31.0, 12.0)
+stack(24.4, 11.4, 25.0, 12.0, "M1", "M3")
+for net in ("e3", "e4"):
+    rect("M3", 26.0, BUS[net] - 0.4, 31.0, BUS[net] + 0.4)
+for xc, net in ((26.8, "e3"), (29.4, "e4")):
+    gate, sources, drains = mos("nmos", xc, 7.6, 1, 0.13, 1, 12.0, BUS[net] + 0.4)
+    cuts("V2", sources[0] - 0.125, 11.4, sources[0] + 0.125, 12.0, 0.19, 0.29, 0.03)
+    cuts("V2", drains[0] - 0.125, BUS[net] - 0.4, drains[0] + 0.125, BUS[net] + 0.4, 0.19, 0.29, 0.03)
+rect("M2", 26.75, 7.07, 33.6, 7.33)
+rect("M2", 33.2, 7.07, 33.6, 59.0)
+cuts("V2", 33.2, 58.2, 33.6, 59.0, 0.19, 0.29, 0.06)
+gate, sources, drains = mos("nmos", 28.6, 73.0, 1, 0.13, 1, 75.4, 76.6)
+rect("M3", 26.0, 74.6, 29.6, 75.4)
+rect("M3", 25.0, 75.8, 29.6, 76.6)
+cuts("V2", sources[0] - 0.125, 74.6, sources[0] + 0.125, 75.4, 0.19, 0.29, 0.03)
+cuts("V2", drains[0] - 0.125, 75.8, drains[0] + 0.125, 76.6, 0.19, 0.29, 0.03)
+rect("M2", gate[0], 72.47, 35.2, 72.73)
+stack(34.4, 72.2, 35.2, 73.0, "M2", "M4")
+rect("M4", 34.4, 66.8, 35.2, 73.0)
+
 label("g3", "M3", -25.5, BUS["g3"])
 label("sp", "M3", -25.5, BUS["sp"])
 label("sn", "M3", 25.5, BUS["sn"])
