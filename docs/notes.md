@@ -104,6 +104,12 @@ quad's base feed or QC's base at its operating value restored an ordinary loop, 
 circuit with MR's gate held had a right-half-plane pole. The bench now breaks the loop at MFO's
 drain, which every path into vg_cg shares, and reads 99.2 deg there.
 
+**Floating nodes in power-down.** With the extracted core, the wake-up bench at tt, 1.14 V and
+-20 C lost its enabled operating point and then the power-down point that its enable step starts
+from ("trouble with xq3"). With the chain off, the quad emitters (e3, e4) and the LO tail float, held
+only by leakage. Three 1 um NMOS clamps driven by hdrg, which is high while disabled, now hold them at
+vss. The gain moved by less than 0.01 dB and the power-down current at 85 C rose from 1.44 to 1.50 uA.
+
 ## Layout
 
 **The npn13G2 generator's cells failed DRC.** With Nx=8 the PCell drew Via1 cuts that break V1.a
