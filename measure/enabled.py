@@ -10,27 +10,39 @@ from .ngspice import BenchError, environment, finish, spice_environment, start, 
 # first wakes its own circuit from it, LO static and RF quiet, and starts from that state.
 WAKE_STOP = 3e-6            # six times the slowest wake-up seen (0.46 us at ss_cold)
 WAKE_STEP = 1e-9
-ENABLE_LINE = re.compile(r"^Ven en 0 \{vdd\}$", re.M)
+ENABLE_LINE = re.compile(r"^Ven en 0 .*$", re.M)
+SUPPLIES = ("vlna", "vmix", "vlo", "vbias")
 LO_LINE = re.compile(r"^Xlo lop lon 0 lo_\w+.*$", re.M)
 RF_LINE = re.compile(r"^Vrf (\S+) (\S+) .*$", re.M)
 IC_LINE = re.compile(r"^\.ic v\(([\w.]+)\) = (\S+)$")
 FALLBACK = re.compile(r"gmin stepping|source stepping|transient op", re.I)
+ANALYSIS = re.compile(r"^Doing analysis at", re.M)
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
 
 
-def wake_circuit(circuit):
-    """The bench's own circuit with the enable stepped up at 10 ns, the LO static and the RF source quiet."""
+def wake_circuit(circuit, ramp=False):
+    """The bench's own circuit with the LO static and the RF source quiet, and the enable stepped up at
+    10 ns, or held high while the supplies ramp."""
     if len(ENABLE_LINE.findall(circuit)) != 1:
-        raise BenchError("the bench needs exactly one enable source 'Ven en 0 {vdd}'")
+        raise BenchError("the bench needs exactly one enable source 'Ven en 0 ...'")
     if len(LO_LINE.findall(circuit)) > 1 or len(RF_LINE.findall(circuit)) > 1:
         raise BenchError("the bench has more than one LO or RF source")
-    circuit = ENABLE_LINE.sub("Ven en 0 pwl(0 0 10n 0 10.1n {vdd})", circuit)
+    enable = "Ven en 0 {vdd}\n.csparam wake_vdd={vdd}" if ramp else "Ven en 0 pwl(0 0 10n 0 10.1n {vdd})"
+    circuit = ENABLE_LINE.sub(enable, circuit)
     circuit = LO_LINE.sub("Xlo lop lon 0 lo_static", circuit)
     return RF_LINE.sub(r"Vrf \1 \2 dc 0", circuit)
 
 
-def wake_deck(circuit, ic_path):
-    return "\n".join(["enabled point: enable step from power-down", wake_circuit(circuit), ".control",
+def ramp_lines():
+    """Control lines that ramp every supply pin from 0 over 0.5 us."""
+    lines = ["let ramp = vector(6)", "let ramp[1] = 0", "let ramp[2] = 0.5u", "let ramp[3] = wake_vdd",
+             "let ramp[4] = 1", "let ramp[5] = wake_vdd"]
+    return lines + [f"alter @v.xsup.{supply}[pwl] = ramp" for supply in SUPPLIES]
+
+
+def wake_deck(circuit, ic_path, ramp=False):
+    title = "enabled point: supply ramp with the enable high" if ramp else "enabled point: enable step from power-down"
+    return "\n".join([title, wake_circuit(circuit, ramp), ".control", *(ramp_lines() if ramp else []),
                       f"tran {WAKE_STEP:g} {WAKE_STOP:g}", f"wrnodev {ic_path}", ".endc", ".end"]) + "\n"
 
 
@@ -57,18 +69,24 @@ def nodesets(ic_text, per_line=8):
     return [".nodeset " + " ".join(values[first:first + per_line]) for first in range(0, len(values), per_line)]
 
 
-def enabled_nodesets(circuit, folder, env, name="wake"):
+def enabled_nodesets(circuit, folder, env, name="wake", ramp=False):
     ic_path = folder / f"{name}.ic"
     if ic_path.exists():
         ic_path.unlink()
-    finish(start(wake_deck(circuit, ic_path), name, folder, env), folder)
+    finish(start(wake_deck(circuit, ic_path, ramp), name, folder, env), folder)
     if not ic_path.is_file():
         raise BenchError(f"the enable step wrote no {ic_path.name}")
     return nodesets(ic_path.read_text())
 
 
-def check_direct(log_text, name):
-    """The analyses must start from the nodeset itself; a fallback means the woken state did not hold."""
+def check_direct(log_text, name, first_only=False):
+    """The analyses (or the first alone) must start from the nodeset itself; a fallback means the woken
+    state did not hold."""
+    if first_only:
+        starts = [match.start() for match in ANALYSIS.finditer(log_text)]
+        if not starts:
+            raise BenchError(f"{name}: the log shows no analysis")
+        log_text = log_text[:starts[1]] if len(starts) > 1 else log_text
     found = FALLBACK.search(log_text)
     if found:
         raise BenchError(f"{name}: the operating point needed '{found.group(0)}' despite the nodeset")
@@ -100,7 +118,7 @@ def split_control(circuit):
     return parts[0], ".control" + parts[1]
 
 
-def run(bench):
+def run(bench, ramp=False):
     header, cells, folder = environment()
     root = Path.cwd()
     deck_path = root / "benches" / f"{bench}.sp"
@@ -112,10 +130,11 @@ def run(bench):
     circuit = f'.include "{header}"\n.include "{cells}"\n{circuit}'
     env = spice_environment(folder)
 
-    lines = enabled_nodesets(circuit, folder, env)
+    lines = enabled_nodesets(circuit, folder, env, ramp=ramp)
     text = "\n".join([deck_text.splitlines()[0], circuit, *lines, control]) + "\n"
     log = finish(start(text, bench, folder, env), folder)
-    check_direct(log, bench)
+    # a bench woken by the ramp takes its enabled point first; its own transients start from power-down
+    check_direct(log, bench, first_only=ramp)
     figures = dict(FIGURE.findall(log))
     if bench in benchpost.BENCHES:
         figures |= {name: f"{value:.6g}" for name, value in benchpost.BENCHES[bench](folder).items()}
@@ -127,11 +146,13 @@ def run(bench):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: python3 -m measure.enabled BENCH", file=sys.stderr)
+    ramp = "--from-ramp" in argv
+    names = [word for word in argv if word != "--from-ramp"]
+    if len(names) != 1 or names[0].startswith("-"):
+        print("usage: python3 -m measure.enabled BENCH [--from-ramp]", file=sys.stderr)
         return 2
     try:
-        run(argv[0])
+        run(names[0], ramp)
     except (BenchError, netlist.NetlistError, OSError, ValueError, KeyError) as problem:
         print(f"enabled: {problem}", file=sys.stderr)
         return 1

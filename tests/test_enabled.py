@@ -35,11 +35,24 @@ def test_wake_circuit_steps_the_enable_and_quiets_the_sources():
     assert "xdut rfin lop lon ifp ifn" in woken
 
 
-@pytest.mark.parametrize("circuit", [CIRCUIT.replace("Ven en 0 {vdd}", "Ven en 0 pwl(0 0 1n {vdd})"),
-                                     CIRCUIT + "Ven en 0 {vdd}\n"])
-def test_wake_circuit_needs_one_plain_enable(circuit):
+@pytest.mark.parametrize("circuit", [CIRCUIT.replace("Ven en 0 {vdd}\n", ""), CIRCUIT + "Ven en 0 {vdd}\n"])
+def test_wake_circuit_needs_one_enable(circuit):
     with pytest.raises(BenchError):
         enabled.wake_circuit(circuit)
+
+
+def test_ramp_holds_the_enable_high_and_ramps_every_supply(tmp_path):
+    stepped = CIRCUIT.replace("Ven en 0 {vdd}", "Ven en 0 pwl(0 0 100p {vdd})")
+    woken = enabled.wake_circuit(stepped, ramp=True)
+    assert "Ven en 0 {vdd}\n.csparam wake_vdd={vdd}" in woken
+    assert "pwl(0 0 100p" not in woken
+    deck = enabled.wake_deck(stepped, tmp_path / "wake.ic", ramp=True)
+    for supply in ("vlna", "vmix", "vlo", "vbias"):
+        assert f"alter @v.xsup.{supply}[pwl] = ramp" in deck
+    assert "let ramp[2] = 0.5u" in deck and "let ramp[3] = wake_vdd" in deck
+    assert deck.index("alter @v.xsup.vlna") < deck.index("tran ")
+    plain = enabled.wake_deck(stepped, tmp_path / "wake.ic")
+    assert "alter" not in plain and "Ven en 0 pwl(0 0 10n 0 10.1n {vdd})" in plain
 
 
 def test_wake_circuit_refuses_two_lo_sources():
@@ -79,6 +92,19 @@ def test_check_direct_catches_each_fallback():
             enabled.check_direct(f"first line\n{note}\n", "gain")
 
 
+def test_check_direct_can_judge_the_first_analysis_alone():
+    log = ("Doing analysis at TEMP = 27\nNo. of Data Rows : 1\nDoing analysis at TEMP = 27\n"
+           "Note: Starting dynamic gmin stepping\nInitial Transient Solution\n")
+    enabled.check_direct(log, "wakeup", first_only=True)
+    with pytest.raises(BenchError):
+        enabled.check_direct(log, "wakeup")
+    first_fails = "Doing analysis at TEMP = 27\nNote: Starting source stepping\nDoing analysis at TEMP = 27\n"
+    with pytest.raises(BenchError):
+        enabled.check_direct(first_fails, "wakeup", first_only=True)
+    with pytest.raises(BenchError):
+        enabled.check_direct("no analysis here\n", "wakeup", first_only=True)
+
+
 def test_inline_resolves_the_top_and_refuses_a_missing_file(tmp_path):
     (tmp_path / "benches").mkdir()
     (tmp_path / "benches" / "board.sp").write_text("* board\n")
@@ -103,4 +129,6 @@ def test_main_fails_without_the_environment(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
     assert enabled.main(["gain"]) == 1
+    assert enabled.main(["wakeup", "--from-ramp"]) == 1
     assert enabled.main([]) == 2
+    assert enabled.main(["--from-ramp"]) == 2
