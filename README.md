@@ -68,7 +68,9 @@ Everything that is not met or not built is listed in `signoff/pending`, which CI
 
 Every bench that starts enabled (gain, s11, quiescent, stability, nf, loops) first wakes its own
 circuit from the power-down point with the LO static and then starts from a .nodeset of every node
-of that run (measure/enabled.py). No nodeset or gmin is tuned on the corners. `make crossings` runs
+of that run (measure/enabled.py). The wake-up bench takes its enabled reference from a supply ramp
+with the enable held high instead, so that the reference never comes from the enable path it judges.
+No nodeset or gmin is tuned on the corners. `make crossings` runs
 the block decks and the quiescent, gain, wakeup, nf and loops benches at five crossings of the
 specification's ranges, outside CI; docs/crossings.md records that run.
 

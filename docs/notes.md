@@ -110,6 +110,14 @@ from ("trouble with xq3"). With the chain off, the quad emitters (e3, e4) and th
 only by leakage. Three 1 um NMOS clamps driven by hdrg, which is high while disabled, now hold them at
 vss. The gain moved by less than 0.01 dB and the power-down current at 85 C rose from 1.44 to 1.50 uA.
 
+**Wake-up reference from scratch.** The clamps cured that point, but the next crossings run failed
+the same way at ss with bcs passives, 1.14 V and -20 C. The wake-up bench took its enabled reference
+from a plain op from scratch, the one operating point left outside the wake-up method, and a failed
+first op also spoiled the power-down point after it. The reference cannot come from the enable step
+that the bench judges, since a branch that never starts would then match itself. It now starts from
+the .nodeset of a supply ramp with the enable held high (measure/enabled.py --from-ramp), and that
+first operating point must converge directly.
+
 ## Layout
 
 **The npn13G2 generator's cells failed DRC.** With Nx=8 the PCell drew Via1 cuts that break V1.a
