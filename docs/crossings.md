@@ -17,17 +17,17 @@ The diodes follow the process. The slow_cold point has the settings of the signe
 
 ## Run
 
-We ran `make crossings` on 2026-12-24 from 03:45:37 to 03:51:26 UTC. It took 350 s and ended with
-SIGNOFF PASS. The CG pair's saturation margin needs device probes, so it comes from
-`signoff sim benches/crossings.toml headroom --schematic -j 3`, run at 03:54:54 UTC. Every figure
-comes from the schematic of all five blocks, since no layout is extracted yet.
+We ran `make crossings` on 2026-12-24 from 05:55:45 to 06:15:24 UTC. It took 1178 s and ended with
+SIGNOFF PASS. The mixer core in every bench of that run is the extraction of its drawn layout, and
+pad_rf, lna, xfmr and bias are their schematics. The CG pair's saturation margin needs device
+probes, so it comes from `signoff sim benches/crossings.toml headroom --schematic -j 5`, run at
+06:20 UTC on the schematic core.
 
-Every enabled bench (quiescent, gain, nf, headroom) reached its operating point at every point by
-the enable step from power-down followed by a .nodeset of every node. No analysis fell back on gmin
-stepping, source stepping or a transient operating point. The power-down point that starts each
-enable step is found by ngspice's own dynamic gmin stepping. The points tt_low_cold and ss_bcs_cold
-lost the enabled point under the earlier fixed nodeset with gmin of 1e-11 S, and they now converge
-like the others.
+Every enabled bench (quiescent, gain, nf, loops) reached its operating point at every point by the
+enable step from power-down followed by a .nodeset of every node, with no fallback on gmin stepping,
+source stepping or a transient operating point. The wake-up bench took its enabled reference from a
+supply ramp with the enable held high, and that point also converged directly. The power-down point
+that starts each enable step is found by ngspice's own dynamic gmin stepping.
 
 ## Results
 
@@ -36,73 +36,76 @@ so it is judged at slow_cold and ss_bcs_cold and printed elsewhere.
 
 | point | bench | figure | value | limit | status |
 |---|---|---|---|---|---|
-| slow_cold | gain | gain_db | 22.96 dB | 20 to 26 dB | met |
-| slow_cold | nf | nf_dsb_db | 1.75 dB | at most 8 dB | met |
+| slow_cold | gain | gain_db | 22.90 dB | 20 to 26 dB | met |
+| slow_cold | nf | nf_dsb_db | 1.79 dB | at most 8 dB | met |
 | slow_cold | wakeup | settle_us | 0.456 us | at most 1 us | met |
 | slow_cold | wakeup | timer_us | 0.413 us | none | printed |
 | slow_cold | quiescent | vb_max_v | 0.984 V | at most 1.05 V | met |
-| slow_cold | quiescent | vbc_max_v | 0.144 V | at most 0.3 V | met |
-| slow_cold | quiescent | cg_vds_min_mv | 160.5 mV | none | printed |
-| slow_cold | headroom | cg_sat_margin_mv | 33.9 mV | none | printed |
-| fast_hot_low | gain | gain_db | 23.11 dB | 20 to 26 dB | met |
+| slow_cold | quiescent | vbc_max_v | 0.137 V | at most 0.3 V | met |
+| slow_cold | quiescent | cg_vds_min_mv | 161.0 mV | none | printed |
+| slow_cold | loops | phase_margin_deg (CG loop, vbq loop) | 91.1 deg (100.2, 91.1) | at least 45 deg | met |
+| slow_cold | headroom | cg_sat_margin_mv | 33.9 mV | none | printed, schematic core |
+| fast_hot_low | gain | gain_db | 23.04 dB | 20 to 26 dB | met |
 | fast_hot_low | nf | nf_dsb_db | 2.15 dB | at most 8 dB | met |
 | fast_hot_low | wakeup | settle_us | 0.399 us | at most 1 us | met |
 | fast_hot_low | wakeup | timer_us | 0.374 us | none | printed |
 | fast_hot_low | quiescent | vb_max_v | 0.948 V | at most 1.05 V | met |
-| fast_hot_low | quiescent | vbc_max_v | 0.174 V | none here | printed |
-| fast_hot_low | quiescent | cg_vds_min_mv | 229.1 mV | none | printed |
-| fast_hot_low | headroom | cg_sat_margin_mv | 51.3 mV | none | printed |
-| ss_bcs_cold | gain | gain_db | 21.45 dB | 20 to 26 dB | met |
-| ss_bcs_cold | nf | nf_dsb_db | 1.85 dB | at most 8 dB | met |
+| fast_hot_low | quiescent | vbc_max_v | 0.165 V | none here | printed |
+| fast_hot_low | quiescent | cg_vds_min_mv | 229.9 mV | none | printed |
+| fast_hot_low | loops | phase_margin_deg (CG loop, vbq loop) | 92.6 deg (97.4, 92.6) | at least 45 deg | met |
+| fast_hot_low | headroom | cg_sat_margin_mv | 51.3 mV | none | printed, schematic core |
+| ss_bcs_cold | gain | gain_db | 21.42 dB | 20 to 26 dB | met |
+| ss_bcs_cold | nf | nf_dsb_db | 1.83 dB | at most 8 dB | met |
 | ss_bcs_cold | wakeup | settle_us | 0.314 us | at most 1 us | met |
 | ss_bcs_cold | wakeup | timer_us | 0.279 us | none | printed |
 | ss_bcs_cold | quiescent | vb_max_v | 0.976 V | at most 1.05 V | met |
-| ss_bcs_cold | quiescent | vbc_max_v | 0.116 V | at most 0.3 V | met |
-| ss_bcs_cold | quiescent | cg_vds_min_mv | 159.4 mV | none | printed |
-| ss_bcs_cold | headroom | cg_sat_margin_mv | 28.1 mV | none | printed |
-| ff_wcs_hot | gain | gain_db | 24.99 dB | 20 to 26 dB | met |
-| ff_wcs_hot | nf | nf_dsb_db | 1.99 dB | at most 8 dB | met |
+| ss_bcs_cold | quiescent | vbc_max_v | 0.109 V | at most 0.3 V | met |
+| ss_bcs_cold | quiescent | cg_vds_min_mv | 160.0 mV | none | printed |
+| ss_bcs_cold | loops | phase_margin_deg (CG loop, vbq loop) | 91.7 deg (98.4, 91.7) | at least 45 deg | met |
+| ss_bcs_cold | headroom | cg_sat_margin_mv | 28.1 mV | none | printed, schematic core |
+| ff_wcs_hot | gain | gain_db | 24.90 dB | 20 to 26 dB | met |
+| ff_wcs_hot | nf | nf_dsb_db | 2.02 dB | at most 8 dB | met |
 | ff_wcs_hot | wakeup | settle_us | 0.603 us | at most 1 us | met |
 | ff_wcs_hot | wakeup | timer_us | 0.575 us | none | printed |
 | ff_wcs_hot | quiescent | vb_max_v | 0.959 V | at most 1.05 V | met |
-| ff_wcs_hot | quiescent | vbc_max_v | 0.089 V | none here | printed |
-| ff_wcs_hot | quiescent | cg_vds_min_mv | 230.4 mV | none | printed |
-| ff_wcs_hot | headroom | cg_sat_margin_mv | 57.2 mV | none | printed |
-| tt_low_cold | gain | gain_db | 22.17 dB | 20 to 26 dB | met |
-| tt_low_cold | nf | nf_dsb_db | 1.79 dB | at most 8 dB | met |
+| ff_wcs_hot | quiescent | vbc_max_v | 0.082 V | none here | printed |
+| ff_wcs_hot | quiescent | cg_vds_min_mv | 231.0 mV | none | printed |
+| ff_wcs_hot | loops | phase_margin_deg (CG loop, vbq loop) | 91.1 deg (99.3, 91.1) | at least 45 deg | met |
+| ff_wcs_hot | headroom | cg_sat_margin_mv | 57.2 mV | none | printed, schematic core |
+| tt_low_cold | gain | gain_db | 22.13 dB | 20 to 26 dB | met |
+| tt_low_cold | nf | nf_dsb_db | 1.81 dB | at most 8 dB | met |
 | tt_low_cold | wakeup | settle_us | 0.401 us | at most 1 us | met |
 | tt_low_cold | wakeup | timer_us | 0.368 us | none | printed |
 | tt_low_cold | quiescent | vb_max_v | 0.983 V | at most 1.05 V | met |
-| tt_low_cold | quiescent | vbc_max_v | 0.138 V | none here | printed |
-| tt_low_cold | quiescent | cg_vds_min_mv | 163.8 mV | none | printed |
-| tt_low_cold | headroom | cg_sat_margin_mv | 26.7 mV | none | printed |
+| tt_low_cold | quiescent | vbc_max_v | 0.131 V | none here | printed |
+| tt_low_cold | quiescent | cg_vds_min_mv | 164.3 mV | none | printed |
+| tt_low_cold | loops | phase_margin_deg (CG loop, vbq loop) | 91.2 deg (99.6, 91.2) | at least 45 deg | met |
+| tt_low_cold | headroom | cg_sat_margin_mv | 26.7 mV | none | printed, schematic core |
 
-The loops bench was added to the configuration afterwards and run alone with
-`signoff sim benches/crossings.toml loops -j 5` on 2026-12-24, on the schematic.
+The gain has its least margin at ss_bcs_cold (1.42 dB above 20 dB) and at ff_wcs_hot (1.10 dB below
+26 dB). The wake-up is slowest at ff_wcs_hot, where the timer itself runs 0.575 us. The CG pair keeps
+at least 26.7 mV of saturation margin, least at tt_low_cold. The quiescent bench draws 9.40 mW at
+ff_wcs_hot, though the power row binds at the typical corner only.
 
-| point | loops phase_margin_deg | CG loop | vbq loop | limit | status |
-|---|---|---|---|---|---|
-| slow_cold | 90.9 deg | 100.0 deg | 90.9 deg | at least 45 deg | met |
-| fast_hot_low | 92.4 deg | 97.2 deg | 92.4 deg | at least 45 deg | met |
-| ss_bcs_cold | 91.5 deg | 98.2 deg | 91.5 deg | at least 45 deg | met |
-| ff_wcs_hot | 91.0 deg | 99.2 deg | 91.0 deg | at least 45 deg | met |
-| tt_low_cold | 91.0 deg | 99.5 deg | 91.0 deg | at least 45 deg | met |
+## Failures met and mended
 
-Its first run broke the CG loop at the replica's gate and could not read a margin at ff_wcs_hot,
-where the return ratio started at -180 deg. The circuit itself settled there. A second path
-through the CG pair and vbq stays closed at that break point, so the bench now breaks the loop at
-the folding PMOS drain (docs/notes.md).
+Three runs failed before this one, and each mend is in docs/notes.md.
 
-No block was changed at the crossings. The gain has its least margin at ss_bcs_cold (1.45 dB
-above 20 dB) and at ff_wcs_hot (1.0 dB below 26 dB). The wake-up is slowest at ff_wcs_hot, where
-the timer itself runs 0.575 us. The CG pair keeps at least 26.7 mV of saturation margin, least at
-tt_low_cold. The quiescent bench draws 9.42 mW at ff_wcs_hot, though the power row binds at the
-typical corner only.
+- The loops bench first broke the CG loop at the replica's gate and could not read a margin at
+  ff_wcs_hot, where the return ratio there started at -180 deg although the circuit settled. It now
+  breaks the loop at the folding PMOS drain, which every path into vg_cg shares.
+- On the extracted core, the wake-up bench lost its operating points at tt_low_cold ("trouble with
+  xq3"). The quad emitters and the LO tail floated with the chain off. Power-down clamps now hold
+  them at vss.
+- The next run failed the same way at ss_bcs_cold, because the wake-up bench took its enabled
+  reference from a plain op from scratch. It now starts from the supply-ramp woken state.
+
+Each mended point stays a row of benches/crossings.toml.
 
 ## Block decks
 
-Each deck's log was checked for errors, aborts and "timestep too small", as `make blocks` does, and
-all 30 runs passed. These decks print figures without limits. Their main figures follow.
+The same `make crossings` run ran every block deck at the five points. Each deck's log was checked
+for errors, aborts and "timestep too small", as `make blocks` does, and all 30 runs passed. These decks print figures without limits. Their main figures follow.
 
 | deck | figure | slow_cold | fast_hot_low | ss_bcs_cold | ff_wcs_hot | tt_low_cold |
 |---|---|---|---|---|---|---|
