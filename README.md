@@ -42,24 +42,24 @@ resistors, capacitors and HBTs wcs) and ff_hot (ff, 1.26 V, 85 C, bcs). The powe
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| receive after wake-up, 2 MHz IF, typical | at least 20, at most 26 | 23.166 | dB | tt | 23.166 | 23.166 | met on the schematic |
-| receive after wake-up, 2 MHz IF | at least 20, at most 26 | 23.324 | dB | ff_hot | 22.836 | 23.324 | met on the schematic |
-| conversion voltage gain, RF input to differential IF, two periods of a 10 MHz test IF | at least 20, at most 26 | 23.384 | dB | ff_hot | 22.907 | 23.384 | met on the schematic |
-| DSB noise figure estimate at 1 MHz IF | at most 8 | 2.0913 | dB | ff_hot | 1.7929 | 2.0913 | met on the schematic |
+| receive after wake-up, 2 MHz IF, typical | at least 20, at most 26 | 23.164 | dB | tt | 23.164 | 23.164 | met on the schematic |
+| receive after wake-up, 2 MHz IF | at least 20, at most 26 | 23.323 | dB | ff_hot | 22.834 | 23.323 | met on the schematic |
+| conversion voltage gain, RF input to differential IF, two periods of a 10 MHz test IF | at least 20, at most 26 | 23.382 | dB | ff_hot | 22.905 | 23.382 | met on the schematic |
+| DSB noise figure estimate at 1 MHz IF | at most 8 | 2.0916 | dB | ff_hot | 1.7931 | 2.0916 | met on the schematic |
 | input reflection, worst over 2.400 to 2.4835 GHz | at most -10 | -18.014 | dB | ss_cold | -19.526 | -18.014 | met on the schematic |
 | two-tone IIP3 at 2 MHz IF, model cascade of block two-tone runs | at least -20 |  | dBm |  |  |  | not measured |
 | model conversion gain against the transistors, magnitude of the difference | at most 1 |  | dB |  |  |  | not measured |
-| enable to every branch current within 1% of final, LO static | at most 1 | 0.45607 | us | ss_cold | 0.41056 | 0.45607 | met on the schematic |
+| enable to every branch current within 1% of final, LO static | at most 1 | 0.45606 | us | ss_cold | 0.41051 | 0.45606 | met on the schematic |
 | active power, LO running | at most 10 | 7.7267 | mW | tt | 7.7267 | 7.7267 | met on the schematic |
-| supply current with enable low and the reference off, 85 C | at most 5 | 1.4367 | uA | ff_hot temp=85 | 0.034755 | 1.4367 | met on the schematic |
-| quad base bias, highest mean base voltage | at most 1.05 | 0.9843 | V | ss_cold | 0.95183 | 0.9843 | met on the schematic |
-| largest base-collector forward bias of any quad transistor, LO running | at most 0.3 | 0.13735 | V | ss_cold | 0.13735 | 0.13735 | met on the schematic |
-| ring-down 20 ns after a current kick into the LNA load and the mixer input, LO static | at most -40 | -106.19 | dB | ff_hot | -116.47 | -106.19 | met on the schematic |
-| phase margin of the bias feedback loops (vg_cg replica loop, vbq shunt loop), the smaller, from a loop-breaking AC run | at least 45 | 91.076 | deg | ss_cold | 91.076 | 92.048 | met on the schematic |
-| nf_stretch | at most 6.5 | 2.0913 | dB | ff_hot | 1.7929 | 2.0913 | met on the schematic (stretch) |
+| supply current with enable low and the reference off, 85 C | at most 5 | 1.4987 | uA | ff_hot temp=85 | 0.035335 | 1.4987 | met on the schematic |
+| quad base bias, highest mean base voltage | at most 1.05 | 0.9843 | V | ss_cold | 0.95185 | 0.9843 | met on the schematic |
+| largest base-collector forward bias of any quad transistor, LO running | at most 0.3 | 0.13739 | V | ss_cold | 0.13739 | 0.13739 | met on the schematic |
+| ring-down 20 ns after a current kick into the LNA load and the mixer input, LO static | at most -40 | -106.17 | dB | ff_hot | -116.46 | -106.17 | met on the schematic |
+| phase margin of the bias feedback loops (vg_cg replica loop, vbq shunt loop), the smaller, from a loop-breaking AC run | at least 45 | 91.078 | deg | ss_cold | 91.078 | 92.049 | met on the schematic |
+| nf_stretch | at most 6.5 | 2.0916 | dB | ff_hot | 1.7931 | 2.0916 | met on the schematic (stretch) |
 | iip3_stretch | at least -16 |  | dBm |  |  |  | not measured (stretch) |
-| untrimmed IF DC offset, sigma of 20 mismatch samples | no limit | 2.453 | mV | tt, sigma of 20 samples | 2.453 | 2.453 | measured on the schematic (stretch) |
-| LO leakage to the RF input, worst of 20 mismatch samples | no limit | -123.25 | dBm | tt sample 1 | -133.91 | -98.855 | measured on the schematic (stretch) |
+| untrimmed IF DC offset, sigma of 20 mismatch samples | no limit | 2.2597 | mV | tt, sigma of 20 samples | 2.2597 | 2.2597 | measured on the schematic (stretch) |
+| LO leakage to the RF input, worst of 20 mismatch samples | no limit | -112.92 | dBm | tt sample 1 | -120.37 | -97.901 | measured on the schematic (stretch) |
 
 The noise figure is an estimate from .noise, as ngspice has no periodic noise analysis. It leaves out
 the LO buffer's noise near the LO harmonics, which the quad converts during its crossings, so it
@@ -79,10 +79,10 @@ specification's ranges, outside CI; docs/crossings.md records that run.
 ![mixer_core layout](docs/img/mixer_core_layout.png)
 
 The mixer core is drawn by layout/mixer_core.py and covers 18786 um2 (mixer_core.area_um2 in the
-run of `signoff run signoff/mixer_core.toml` on 2026-12-24). The CG pair is interdigitated between
+run of `signoff run signoff/mixer_core.toml` in .ci/run on 2026-12-24). The CG pair is interdigitated between
 dummies over its two boost capacitors, the quad is a common-centroid array of 32 one-emitter npn13G2
 kit cells, and the LO buffer is mirrored about the same axis. In that run the kit's DRC deck found no
-error and LVS matched 30 devices and 14 ports. Its gain row (core_gain) stays open with a 'tool:'
+error and LVS matched 33 devices and 14 ports. Its gain row (core_gain) stays open with a 'tool:'
 reason, because the analog configuration refuses a bench whose other blocks have no layout; the
 gain row of signoff/mote_quad.toml, on the same extracted core, stands in. `make rules` measures
 LU.b and the wide-line spacing rules on the drawn core with the project's own script, and CI runs

@@ -138,5 +138,6 @@ ring (Sal.e, salicide block against Activ). They moved outside it.
 quad device's emitter strap is short and the other's long, mirrored between the two nets. The feed
 of XRBP runs about 18 um more Metal4 than that of XRBN, and the two base coupling capacitors join
 their base lines 1.2 um apart in height. With the extracted core, the sigma of the untrimmed IF
-offset over 20 mismatch samples at tt read 2.45 mV, against 1.88 mV on the schematic; how much of
-that the wiring adds has not been separated from the layout's device splitting.
+offset over 20 mismatch samples at tt reads 2.26 mV in the clean-clone sign-off run of 2026-12-24,
+against 1.88 mV on the schematic. How much of that the wiring adds has not been separated from the
+layout's device splitting.
