@@ -6,8 +6,9 @@ from . import benchpost, netlist
 from .ngspice import BenchError, environment, finish, spice_environment, start, top_subckt
 
 # From scratch, Newton needs gmin or source stepping at every corner and still fails at some
-# mismatch samples and crossings. The power-down point always converges, so each enabled bench
-# first wakes its own circuit from it, LO static and RF quiet, and starts from that state.
+# mismatch samples and crossings. Solved first in a fresh run, the power-down point converged at
+# every corner, crossing and sample tried, so each enabled bench first wakes its own circuit from
+# it, LO static and RF quiet, and starts from that state.
 WAKE_STOP = 3e-6            # six times the slowest wake-up seen (0.46 us at ss_cold)
 WAKE_STEP = 1e-9
 ENABLE_LINE = re.compile(r"^Ven en 0 .*$", re.M)

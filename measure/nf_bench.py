@@ -24,7 +24,6 @@ CELLS = ("pad_rf", "lna", "xfmr", "mixer_core", "bias")
 BENCH_GROUPS = {"rsrc": "source", "xlg": "lg", "xload": "loads", "xiref": "bias", "xlo": "lo_source"}
 
 
-
 # SETUP
 
 def corner_temperature(header_text):

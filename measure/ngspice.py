@@ -42,12 +42,12 @@ def spice_environment(folder):
 
 
 def start(deck_text, name, folder, env):
-    # line-buffered, so the notes on stderr stay in order with the analyses on stdout
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     for stale in folder.glob(f"{name}*.raw"):
         stale.unlink()
     log = open(folder / f"{name}.log", "w")
+    # line-buffered, so the notes on stderr stay in order with the analyses on stdout
     process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", str(deck)], cwd=folder, env=env, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     return name, process, log
 

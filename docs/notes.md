@@ -79,8 +79,9 @@ deck now starts from the .nodeset of the woken state described below.
 **A nodeset and gmin tuned on three corners.** The enabled benches reached their operating point only
 with a hand .nodeset of eight nodes and gmin=1e-11. At tt and at ss with bcs passives, both at 1.14 V
 and -20 C, s11 and quiescent then lost it ("trouble with xq1"). Without the recipe, plain Newton
-needed gmin stepping at every corner and failed at 3 of 20 mismatch samples at tt. The power-down
-point always converges, so measure/enabled.py wakes each bench's own circuit from it (LO static,
+needed gmin stepping at every corner and failed at 3 of 20 mismatch samples at tt. Solved first in
+a fresh run, the power-down point converged everywhere we tried, so measure/enabled.py wakes each
+bench's own circuit from it (LO static,
 RF quiet, 3 us) and writes the final node voltages as .nodeset lines for the bench's own analyses.
 All 20 samples now converge directly, and a bench fails if its operating point still needs stepping.
 
