@@ -4,13 +4,21 @@ CONFIG := signoff/mote_quad.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := receive gain s11 quiescent wakeup powerdown stability nf loops
 
-.PHONY: setup test signoff pending blocks crossings headroom layout layout_png rules $(BENCHES) clean
+.PHONY: setup model test signoff pending blocks crossings headroom layout layout_png rules $(BENCHES) clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-test: setup
+test: setup model
 	$(PYTHON) -m pytest -q tests
+
+# the Verilog-A model, compiled from source for any x86-64 (no host-specific instructions)
+MODEL := build/model/mote_quad.osdi
+model: $(MODEL)
+
+$(MODEL): model/mote_quad.va
+	@mkdir -p build/model
+	openvaf --target_cpu generic model/mote_quad.va -o $@
 
 $(BENCHES): setup
 	signoff sim $(CONFIG) $@ --corner tt
