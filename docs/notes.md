@@ -142,3 +142,16 @@ their base lines 1.2 um apart in height. With the extracted core, the sigma of t
 offset over 20 mismatch samples at tt reads 2.26 mV in the clean-clone sign-off run of 2026-12-24,
 against 1.88 mV on the schematic. How much of that the wiring adds has not been separated from the
 layout's device splitting.
+
+## Model
+
+**Two-tone IM3 of the model 1.3 to 1.5 dB high.** At a 5 ps maximum step, the model's IM3 at
+30 dB below iip3_v read 1.3 to 1.5 dB above its own equation, and 1 and 4 MHz disagreed. With the
+board's 40 ps LO edges, tanh(v / 0.05) changes sign in about 5 ps, so one step spanned the whole
+crossing and the Fourier projection took the error of each crossing. At a 2 ps step both IM3 lines
+read within 0.02 dB of the equation (4.4 to 5.3 s a run); the model decks use 2 ps.
+
+**IF error of reltol times vcm.** At the default reltol the model's gain with lo_width 0.2 read
+0.03 dB low, and single points of the IF were 1.5 mV off the equation at the LO crossings. The IF
+nodes sit at vcm (1 V), so Newton stopped once each side moved less than 1 mV. The model decks set
+reltol=1e-6 and vntol=1e-9, which leave 2 uV.
