@@ -248,3 +248,112 @@ def split_top(top, name="nf_top", extra=("nf_vbp", "nf_vbn")):
     cells = {item.name: item.model for item in top.instances() if item.name.startswith("x")}
     return text, cells
 
+
+
+# BLOCK CUTS AND REDUCTION
+
+CUT_NODE = "cut_d"
+_BLOCK = r"(?ims)^[ \t]*\.subckt[ \t]+{name}\b.*?^[ \t]*\.ends\b[^\n]*"
+
+
+def replace_subckt(text, cell):
+    """The netlist text with the one definition of cell.name replaced by cell.text()."""
+    blocks = re.findall(_BLOCK.format(name=re.escape(cell.name)), text)
+    if len(blocks) != 1:
+        raise NetlistError(f"the netlist holds {len(blocks)} definitions of .subckt {cell.name}, not 1")
+    return text.replace(blocks[0], cell.text(), 1)
+
+
+def cut_at_cascode(text, cell="lna", output="out", extra=()):
+    """The netlist with the cascode's drain, the one MOS drain on the cell's output port, moved to a
+    new node joined to the output by a 0 V source Vcut: i(v.x...vcut) is the cascode drain current
+    and nothing else, the tank's own current stays outside it. extra: lines added to the cell
+    (a source that drives the cut node, say)."""
+    lna = subckt(text, cell)
+    if output not in lna.ports:
+        raise NetlistError(f"{cell} has no port {output}")
+    drains = [item for item in lna.instances() if is_mos(item) and item.nodes and item.nodes[0] == output]
+    if len(drains) != 1:
+        raise NetlistError(f"{cell}: {len(drains)} MOS drains sit on {output}, the cut needs exactly one (the cascode)")
+    taken = {node for item in lna.instances() for node in item.nodes} | set(lna.ports)
+    if CUT_NODE in taken:
+        raise NetlistError(f"{cell} already uses the node name {CUT_NODE}")
+    cascode = drains[0]
+    body = []
+    for line in lna.body:
+        if parse_instance(line) == cascode:
+            words = line.split()
+            if words[1].lower() != output:
+                raise NetlistError(f"cannot move the drain of {line!r}")
+            line = " ".join([words[0], CUT_NODE, *words[2:]])
+        body.append(line)
+    body += [f"Vcut {CUT_NODE} {output} 0", *extra]
+    return replace_subckt(text, Subckt(lna.name, lna.ports, body)), cascode.name
+
+
+_SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def si_number(word):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg]?)", word.strip(), re.I)
+    if not match:
+        raise NetlistError(f"not a number: {word!r}")
+    return float(match.group(1)) * _SI[match.group(2).lower()]
+
+
+JUNCTION = ("as", "ad", "ps", "pd")
+
+
+def merge_parallel(text, cell):
+    """The netlist with the cell's MOS fingers that share all four nets, model and every parameter
+    but the junction geometry merged into one instance with m = count and the mean junction
+    areas and perimeters, which keeps every total; fingers with all four terminals on one net,
+    which carry no current and no charge, are dropped. Exact for a model whose junctions scale with
+    area and perimeter; each finger's own mismatch draw is lost, so not for mismatch runs.
+    Returns (text, instances before, instances after)."""
+    core = subckt(text, cell)
+    groups, order, body = {}, [], []
+    before = 0
+    for line in core.body:
+        item = parse_instance(line)
+        if item is None or not is_mos(item) or not item.name.startswith("x"):
+            body.append(line)
+            continue
+        before += 1
+        if len(item.nodes) != 4:
+            raise NetlistError(f"{cell}: {item.name} has {len(item.nodes)} terminals, not 4")
+        if len(set(item.nodes)) == 1:
+            continue
+        words = _words(line)
+        params = {}
+        for word in words[1:]:
+            if "=" in word:
+                key, value = word.split("=", 1)
+                params[key.lower()] = value
+        if "m" in params:
+            raise NetlistError(f"{cell}: {item.name} already has a multiplier")
+        missing = [key for key in JUNCTION if key not in params]
+        if missing:
+            raise NetlistError(f"{cell}: {item.name} lacks {', '.join(missing)}")
+        key = (tuple(item.nodes), item.model, tuple(sorted((k, v) for k, v in params.items() if k not in JUNCTION)))
+        if key not in groups:
+            groups[key] = {"name": words[0], "params": params, "sums": dict.fromkeys(JUNCTION, 0.0), "count": 0}
+            order.append(key)
+            body.append(key)
+        group = groups[key]
+        group["count"] += 1
+        for junction in JUNCTION:
+            group["sums"][junction] += si_number(params[junction])
+    lines = []
+    for entry in body:
+        if isinstance(entry, str):
+            lines.append(entry)
+            continue
+        group = groups[entry]
+        nodes, model, _ = entry
+        params = dict(group["params"])
+        for junction in JUNCTION:
+            params[junction] = f"{group['sums'][junction] / group['count']:.6g}"
+        params["m"] = str(group["count"])
+        lines.append(" ".join([group["name"], *nodes, model, *(f"{k}={v}" for k, v in params.items())]))
+    return replace_subckt(text, Subckt(core.name, core.ports, lines)), before, len(order)

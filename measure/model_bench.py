@@ -1,0 +1,408 @@
+"""The model bench: block two-tone runs on transistors at the corner, their cascade into the
+parameters of model/mote_quad.va, the model's own runs, and its gain against the transistors.
+
+Both block runs are cut at one variable, the cascode drain current, through a 0 V source at the
+cascode's drain (design review R4), so the tank's circulating current is counted once:
+  1. front end: pad and LNA, loaded by the transformer and the mixer core with the LO static;
+     two tones from the 50 ohm source; output the cut current.
+  2. mixer: the transformer and the mixer core with the LO running, driven at the cut node by two
+     tone currents in parallel with the quiet LNA, whose output network stays in place; output the
+     differential IF.
+The tones sit at 2.444 and 2.448 GHz with the LO at 2.438 GHz: IF tones of 6 and 10 MHz put the
+lower third-order product at the 2 MHz IF, inside the channel, where no second-order product of
+the two tones falls (those lie at 4, 12, 16 and 20 MHz), and every tone, product and LO harmonic
+repeats in 0.5 us, the record's length. The IF is read through a measurement probe, an ideal
+high-impedance second-order 100 MHz low-pass that loads nothing, so that the LO-rate ripple on the
+IF nodes does not leak into the projections; its known response is divided out. At most -45 dBm a tone (R7), and the IM3 slope is
+printed from a second level 5 dB lower. With --step-check (make model_steps, outside CI) each
+block's higher level is run again at half the time step, and the change that makes to the IM3 and
+to the cascade's intercept is printed beside the figures.
+"""
+import concurrent.futures
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import benchpost, enabled, fourier, netlist, twotone
+from .ngspice import BenchError, board_parts, environment, finish, print_figures, spice_environment, start, top_subckt
+
+F_LO = 2.438e9
+TONES = (2.444e9, 2.448e9)
+IF_TONES = (TONES[0] - F_LO, TONES[1] - F_LO)
+IM3_RF = twotone.products(*TONES)
+IM3_IF = (IM3_RF[0] - F_LO, IM3_RF[1] - F_LO)
+# The tones start at t = 0; their onset leaves a transient that decays in about 17 ns and, left in
+# the record, spreads a floor 73 dB below the IF tones over the whole spectrum (seen at tt with the
+# record at 20 ns: 4 uV at 8 and 24 MHz, where no product lies; from 100 ns on, below 0.04 uV).
+SETTLE = 150e-9
+RECORD = 0.5e-6                # one whole period of every tone, product and LO harmonic
+P_HIGH_DBM = -45.0
+P_LOW_DBM = -50.0
+STEP = 5e-12
+RELTOL = 1e-4
+F_TEST_IF = 10e6               # the gain bench's test IF
+P_GAIN_DBM = -60.0
+GAIN_STOP = 2 / F_TEST_IF      # two IF periods, the second projected
+# the model's switching function changes sign within a few ps of the LO's 40 ps edges
+MODEL_STEP = 2e-12
+MODEL_OPTIONS = "reltol=1e-6 vntol=1e-9"
+F_NOISE_IF = 1e6
+PROBE_CORNER = 100e6
+PARALLEL = 4
+IF_LOAD = (20e3, 2e-12)        # the bench's IF load per side (benches/board.sp if_load)
+SOURCE_OHM = 50.0
+CELLS = ("pad_rf", "lna", "xfmr", "mixer_core", "bias")
+
+
+# DECKS
+
+def chain_lines(header, cells, board, top_text, rf_lines, lo, probe_rfin=True):
+    """The whole chain on the bench: supplies, board, sources, IF load. rfin is reached through a
+    0 V source so that the current into the chip can be read."""
+    return [f'.include "{header}"', f'.include "{cells}"', f'.include "{board}"', top_text, "",
+            "Xsup vdd_lna vdd_mix vdd_lo vdd_bias 0 supplies",
+            "* SOURCES AND LOADS", *rf_lines,
+            "Rs rf_s rf_b 50",
+            "Xlg rf_b rf_pin board_lg",
+            "Vpin rf_pin rfin 0" if probe_rfin else "Rpin rf_pin rfin 0",
+            lo,
+            "Xiref iref 0 iref_src",
+            "Ven en 0 {vdd}",
+            "Xload ifp ifn 0 if_load",
+            "xdut rfin lop lon ifp ifn iref en vdd_lna vdd_mix vdd_lo vdd_bias 0 mote_quad"]
+
+
+def tone_lines(emf):
+    """Two equal tones in series from the 50 ohm source, or a quiet source when emf is 0."""
+    if emf == 0:
+        return ["Vrf rf_s 0 dc 0"]
+    return [f"Vrf rf_s rf_t dc 0 sin(0 {emf:.9g} {TONES[0]:.9g})",
+            f"Vrf2 rf_t 0 dc 0 sin(0 {emf:.9g} {TONES[1]:.9g})"]
+
+
+def injection_lines():
+    """The mixer run's drive: two tone currents into the cut node, amplitude {icut}."""
+    return [f"Icut1 {netlist.CUT_NODE} vss dc 0 sin(0 {{icut}} {TONES[0]:.9g})",
+            f"Icut2 {netlist.CUT_NODE} vss dc 0 sin(0 {{icut}} {TONES[1]:.9g})"]
+
+
+CUT_CURRENT = "i(v.xdut.xlna.vcut)"
+IF_PROBE = "v(if_probe)"
+
+
+def if_probe_lines():
+    """The measurement probe on the IF: v(ifp, ifn) through two buffered 1 kohm RC sections with
+    their pole at PROBE_CORNER, read as v(if_probe). Its input draws no current."""
+    c = 1 / (2 * math.pi * 1e3 * PROBE_CORNER)
+    return ["* IF MEASUREMENT PROBE, loads nothing", "Eprobe1 probe_a 0 ifp ifn 1", "Rprobe1 probe_a probe_b 1k",
+            f"Cprobe1 probe_b 0 {c:.6g}", "Eprobe2 probe_c 0 probe_b 0 1", "Rprobe2 probe_c if_probe 1k", f"Cprobe2 if_probe 0 {c:.6g}"]
+
+
+def probe_gain(frequency):
+    """|H| of the IF probe at frequency."""
+    return 1 / (1 + (frequency / PROBE_CORNER) ** 2)
+
+
+def transient_deck(title, lines, nodesets, saves, data, step, params=()):
+    stop = SETTLE + RECORD
+    return "\n".join([title, *params, *lines, *nodesets, f".save {' '.join(saves)}", ".control",
+                      f"option reltol={RELTOL:g}", f"tran {step:g} {stop:.9g} 0 {step:g}",
+                      "set wr_singlescale", "set wr_vecnames", f"wrdata {data} {' '.join(saves)}",
+                      ".endc", ".end"]) + "\n"
+
+
+def ports_deck(lines, nodesets, data):
+    """Small-signal run, LO static: the RF port and the cut current at the lower tone (source EMF
+    1 V, so the available amplitude is 0.5 V), then the IF port with 1 A between ifp and ifn at
+    the lower IF tone, then the IF common mode at the operating point."""
+    return "\n".join(["model bench: RF and IF ports, LO static", *lines, "Iif ifn ifp dc 0 ac 0", *nodesets, ".control",
+                      f"ac lin 1 {TONES[0]:.9g} {TONES[0]:.9g}",
+                      "let zin_re = real(v(rfin)/i(vpin))", "let zin_im = imag(v(rfin)/i(vpin))",
+                      "let pin_ratio = abs(v(rfin))/0.5", f"let cut_gain = abs({CUT_CURRENT})/0.5",
+                      f"echo zin_re = $&zin_re > {data}", f"echo zin_im = $&zin_im >> {data}",
+                      f"echo pin_ratio = $&pin_ratio >> {data}", f"echo cut_gain = $&cut_gain >> {data}",
+                      "alter vrf acmag=0", "alter iif acmag=1",
+                      f"ac lin 1 {IF_TONES[0]:.9g} {IF_TONES[0]:.9g}",
+                      "let zif_re = real(v(ifp)-v(ifn))", "let zif_im = imag(v(ifp)-v(ifn))",
+                      f"echo zif_re = $&zif_re >> {data}", f"echo zif_im = $&zif_im >> {data}",
+                      ".endc", ".end"]) + "\n"
+
+
+def model_lines(board, params, rf_lines, lo):
+    model = " ".join(f"{key}={value:.9g}" for key, value in params.items())
+    return [f'.include "{board}"', *rf_lines, "Rs rf_s rf_b 50", "Xlg rf_b rfin board_lg", lo,
+            "Xload ifp ifn 0 if_load", "N1 rfin lop lon ifp ifn 0 mq", f".model mq mote_quad {model}",
+            *if_probe_lines(), f".options {MODEL_OPTIONS}"]
+
+
+def model_tran_deck(title, board, osdi, params, rf_lines, stop, data):
+    return "\n".join([title, *model_lines(board, params, rf_lines, f"Xlo lop lon 0 lo_src flo={F_LO:.9g}"),
+                      ".control", f"pre_osdi {osdi}", f"tran {MODEL_STEP:g} {stop:.9g} 0 {MODEL_STEP:g}",
+                      "set wr_singlescale", "set wr_vecnames", f"wrdata {data} {IF_PROBE} v(ifp) v(ifn)", ".endc", ".end"]) + "\n"
+
+
+def model_noise_deck(board, osdi, params, data):
+    return "\n".join(["model bench: the model's IF noise, LO static", *model_lines(board, params, ["Vrf rf_s 0 dc 0 ac 1"], "Xlo lop lon 0 lo_static"),
+                      ".control", f"pre_osdi {osdi}", f"noise v(ifp,ifn) vrf lin 1 {F_NOISE_IF:g} {F_NOISE_IF:g} 1",
+                      "setplot noise1", "set wr_singlescale", "set wr_vecnames", f"wrdata {data} onoise_spectrum", ".endc", ".end"]) + "\n"
+
+
+# FIGURES
+
+def read_record(path, columns):
+    table = benchpost.read_table(path)
+    t = benchpost.column(table, "time", path)
+    if t[-1] < (SETTLE + RECORD) * (1 - 1e-9):
+        raise BenchError(f"{Path(path).name} stops at {t[-1]:g} s, before the end of its record")
+    return t, [benchpost.column(table, name, path) for name in columns]
+
+
+def front_end_figures(path, emf):
+    """The cut current's two-tone figures; the input is the available amplitude, emf/2."""
+    t, (current,) = read_record(path, [CUT_CURRENT])
+    found = twotone.two_tone(t, current, TONES, IM3_RF, SETTLE, SETTLE + RECORD)
+    return found | {"input": emf / 2}
+
+
+def if_figures(path, extra=()):
+    """Two-tone figures of the probed IF, and the IF common mode: its mean over the record and how
+    far the mean of the record's second half moved from the first's (the settling check)."""
+    t, columns = read_record(path, [IF_PROBE, "v(ifp)", "v(ifn)", *extra])
+    found = twotone.two_tone(t, columns[0], IF_TONES, IM3_IF, SETTLE, SETTLE + RECORD, probe_gain)
+    common = (columns[1] + columns[2]) / 2
+    found["vcm"] = fourier.mean(t, common, SETTLE, SETTLE + RECORD)
+    found["drift"] = fourier.window_drift(t, common, SETTLE + RECORD / 2, SETTLE + RECORD)
+    return found, t, columns[3:]
+
+
+def mixer_figures(path):
+    """The IF's two-tone figures against the cut current that the drive produced."""
+    found, t, (current,) = if_figures(path, [CUT_CURRENT])
+    drive = twotone.tone_amplitudes(t, current, TONES, SETTLE, SETTLE + RECORD)
+    found["input"] = (drive[TONES[0]] + drive[TONES[1]]) / 2
+    return found
+
+
+def block_summary(high, low, halved=None):
+    """A block's transfer, intercept (from the product at the 2 MHz IF), IM3 slope and, given a run
+    at half the step, the change of the IM3 ratio in dB."""
+    slope = twotone.im3_slope(low["input"], low["im3_low"], high["input"], high["im3_low"])
+    slope_high = twotone.im3_slope(low["input"], low["im3_high"], high["input"], high["im3_high"])
+    summary = {"transfer": high["fundamental"] / high["input"],
+               "intercept": twotone.intercept(high["input"], high["fundamental"], high["im3_low"]),
+               "intercept_upper": twotone.intercept(high["input"], high["fundamental"], high["im3_high"]),
+               "slope": slope, "slope_upper": slope_high}
+    if halved is not None:
+        summary["intercept_halved"] = twotone.intercept(halved["input"], halved["fundamental"], halved["im3_low"])
+        summary["step_db"] = twotone.change_db(high["ratio_low"], halved["ratio_low"])
+    return summary
+
+
+def read_values(path):
+    try:
+        return benchpost.read_params(path)
+    except (FileNotFoundError, ValueError) as problem:
+        raise BenchError(str(problem)) from None
+
+
+def model_parameters(ports, front, mixer, nf_db, vcm):
+    """The cascade of the block runs, mapped onto the model's parameters at its RF pin."""
+    z_in = complex(ports["zin_re"], ports["zin_im"])
+    rin, cin = twotone.series_rc(z_in, TONES[0])
+    z_load = twotone.load_impedance(IF_TONES[0], *IF_LOAD)
+    rout = twotone.output_resistance(complex(ports["zif_re"], ports["zif_im"]), 2 * z_load)
+    gain_loaded = front["transfer"] * mixer["transfer"]          # IF over the available amplitude
+    gain_open = twotone.open_gain(gain_loaded, rout, z_load)
+    rho = ports["pin_ratio"]                                      # |v(rfin)| over the available amplitude
+    a_cascade = twotone.cascade_intercept(front["intercept"], front["transfer"], mixer["intercept"])
+    factor = 10 ** (nf_db / 10)
+    params = {"gain_db": 20 * math.log10(gain_open / rho), "iip3_v": a_cascade * rho,
+              "if_noise": twotone.if_noise_density(factor, gain_open, SOURCE_OHM),
+              "rin": rin, "cin": cin, "rout": rout, "vcm": vcm}
+    return params, gain_loaded, a_cascade
+
+
+def nf_estimate(folder, cells, env):
+    """The nf bench's estimate at this corner, run again here (benches share no results): its gain
+    transient is also the whole chain's conversion gain on transistors."""
+    sub = folder / "nf"
+    sub.mkdir(exist_ok=True)
+    child = dict(env, SIGNOFF_DIR=str(sub), SIGNOFF_NETLIST=str(cells))
+    done = subprocess.run([sys.executable, "-m", "measure.nf_bench"], env=child, capture_output=True, text=True)
+    (sub / "nf_bench.out").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"the nf estimate failed: {(done.stderr or done.stdout).strip()[-300:]}")
+    return {name: float(value) for name, value in enabled.FIGURE.findall(done.stdout)}
+
+
+def run(step_check=False):
+    header, cells_path, folder = environment()
+    root = Path.cwd()
+    board = board_parts(root)
+    osdi = root / "build" / "model" / "mote_quad.osdi"
+    if not osdi.is_file():
+        raise BenchError(f"the compiled model {osdi} is missing: run make model")
+    top_text = top_subckt(root).text()
+    text = cells_path.read_text()
+    found = netlist.subckts(text)
+    missing = [cell for cell in CELLS if cell not in found]
+    if missing:
+        raise BenchError(f"the netlist lacks .subckt {', '.join(missing)}")
+    merged, before, after = netlist.merge_parallel(text, "mixer_core")
+    print(f"model bench: corner {os.environ.get('SIGNOFF_CORNER', '?')}; mixer_core fingers merged, {before} MOS instances into {after}")
+    cut, cascode = netlist.cut_at_cascode(merged)
+    inject, _ = netlist.cut_at_cascode(merged, extra=injection_lines())
+    cut_path, inject_path = folder / "cells_cut.spice", folder / "cells_inject.spice"
+    cut_path.write_text(cut)
+    inject_path.write_text(inject)
+    env = spice_environment(folder)
+
+    def lines(cells, rf, lo):
+        return chain_lines(header, cells, board, top_text, rf, lo)
+
+    static, running = "Xlo lop lon 0 lo_static", f"Xlo lop lon 0 lo_src flo={F_LO:.9g}"
+    nodesets = enabled.enabled_nodesets("\n".join(lines(cut_path, tone_lines(0), static)), folder, env, "model_wake")
+
+    with concurrent.futures.ThreadPoolExecutor(1) as background:
+        noise_job = background.submit(nf_estimate, folder, cut_path, env)
+        ports_lines = lines(cut_path, ["Vrf rf_s 0 dc 0 ac 1"], static)
+        ports_log = finish(start(ports_deck(ports_lines, nodesets, folder / "ports.txt"), "ports", folder, env), folder)
+        enabled.check_direct(ports_log, "ports")
+        ports = read_values(folder / "ports.txt")
+        for key in ("zin_re", "zin_im", "pin_ratio", "cut_gain", "zif_re", "zif_im"):
+            if key not in ports:
+                raise BenchError(f"the ports run printed no {key}")
+
+        runs = []
+        plan = [("front_high", P_HIGH_DBM, STEP), ("mixer_high", P_HIGH_DBM, STEP),
+                ("front_low", P_LOW_DBM, STEP), ("mixer_low", P_LOW_DBM, STEP)]
+        if step_check:
+            plan = [("front_high_half", P_HIGH_DBM, STEP / 2), ("mixer_high_half", P_HIGH_DBM, STEP / 2), *plan]
+        for name, level, step in plan:
+            emf = 2 * fourier.available_amplitude(level)
+            if name.startswith("front"):
+                deck = transient_deck(f"model bench: front end two-tone at {level:g} dBm a tone, LO static",
+                                      lines(cut_path, tone_lines(emf), static), nodesets, ["v(rfin)", CUT_CURRENT],
+                                      folder / f"{name}.dat", step)
+            else:
+                icut = ports["cut_gain"] * emf / 2
+                deck = transient_deck(f"model bench: mixer two-tone, cut current of {level:g} dBm a tone, LO running",
+                                      lines(inject_path, tone_lines(0), running) + if_probe_lines(), nodesets, [IF_PROBE, "v(ifp)", "v(ifn)", CUT_CURRENT],
+                                      folder / f"{name}.dat", step, [f".param icut={icut:.9g}"])
+            runs.append((name, emf, deck))
+
+        def simulate(item):
+            name, emf, deck = item
+            log = finish(start(deck, name, folder, env), folder)
+            enabled.check_direct(log, name)
+            return name, emf
+
+        with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
+            done = dict(pool.map(simulate, runs))
+        nf = noise_job.result()
+
+    front = {name: front_end_figures(folder / f"{name}.dat", done[name]) for name in done if name.startswith("front")}
+    mixer = {name: mixer_figures(folder / f"{name}.dat") for name in done if name.startswith("mixer")}
+    first = block_summary(front["front_high"], front["front_low"], front.get("front_high_half"))
+    second = block_summary(mixer["mixer_high"], mixer["mixer_low"], mixer.get("mixer_high_half"))
+    for key in ("nf_dsb_db", "nf_gain_db"):
+        if key not in nf:
+            raise BenchError(f"the nf estimate printed no {key}")
+    params, gain_cascade, a_cascade = model_parameters(ports, first, second, nf["nf_dsb_db"], mixer["mixer_high"]["vcm"])
+
+    # the model on the same board
+    gain_emf = 2 * fourier.available_amplitude(P_GAIN_DBM)
+    model_runs = [
+        ("model_gain", model_tran_deck("model bench: the model's conversion gain at the test IF", board, osdi, params,
+                                       [f"Vrf rf_s 0 dc 0 sin(0 {gain_emf:.9g} {F_LO + F_TEST_IF:.9g})"], GAIN_STOP, folder / "model_gain.dat")),
+        ("model_high", model_tran_deck("model bench: the model's two-tone", board, osdi, params,
+                                       tone_lines(2 * fourier.available_amplitude(P_HIGH_DBM)), SETTLE + RECORD, folder / "model_high.dat")),
+        ("model_low", model_tran_deck("model bench: the model's two-tone, 5 dB lower", board, osdi, params,
+                                      tone_lines(2 * fourier.available_amplitude(P_LOW_DBM)), SETTLE + RECORD, folder / "model_low.dat")),
+        ("model_noise", model_noise_deck(board, osdi, params, folder / "model_noise.txt")),
+    ]
+    with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
+        list(pool.map(lambda item: finish(start(item[1], item[0], folder, env), folder), model_runs))
+
+    table = benchpost.read_table(folder / "model_gain.dat")
+    t = benchpost.column(table, "time")
+    vif = benchpost.column(table, "v(ifp)") - benchpost.column(table, "v(ifn)")
+    period = 1 / F_TEST_IF
+    model_gain_db = fourier.if_gain_db(t, vif, vif * 0, F_TEST_IF, period, 2 * period, gain_emf)
+    model_levels = {}
+    for name, level in (("model_high", P_HIGH_DBM), ("model_low", P_LOW_DBM)):
+        found, _, _ = if_figures(folder / f"{name}.dat")
+        model_levels[name] = found | {"input": fourier.available_amplitude(level)}
+    high, low = model_levels["model_high"], model_levels["model_low"]
+    model_iip3 = twotone.intercept(high["input"], high["fundamental"], high["im3_low"])
+    noise_table = benchpost.read_table(folder / "model_noise.txt")
+    onoise = float(benchpost.column(noise_table, "onoise_spectrum")[0])
+    model_nf = 10 * math.log10(twotone.noise_factor(onoise, 10 ** (model_gain_db / 20)))
+
+    chain_gain_db = nf["nf_gain_db"]
+    figures = {
+        "front_gain_ms": first["transfer"] * 1e3,
+        "front_iip3_dbm": twotone.available_dbm(first["intercept"]),
+        "front_iip3_upper_dbm": twotone.available_dbm(first["intercept_upper"]),
+        "front_im3_slope": first["slope"],
+        "front_im3_slope_upper": first["slope_upper"],
+        "mixer_gain_ohm": second["transfer"],
+        "mixer_iip3_ma": second["intercept"] * 1e3,
+        "mixer_iip3_upper_ma": second["intercept_upper"] * 1e3,
+        "mixer_im3_slope": second["slope"],
+        "mixer_im3_slope_upper": second["slope_upper"],
+        "mixer_if_cm_drift_mv": mixer["mixer_high"]["drift"] * 1e3,
+        "cascade_gain_db": 20 * math.log10(gain_cascade),
+        "chain_gain_db": chain_gain_db,
+        "cascade_error_db": abs(20 * math.log10(gain_cascade) - chain_gain_db),
+        "cascade_iip3_dbm": twotone.available_dbm(a_cascade),
+        "pin_ratio": ports["pin_ratio"],
+        "param_gain_db": params["gain_db"],
+        "param_iip3_mv": params["iip3_v"] * 1e3,
+        "param_if_noise_nv": params["if_noise"] * 1e9,
+        "param_rin_ohm": params["rin"],
+        "param_cin_ff": params["cin"] * 1e15,
+        "param_rout_ohm": params["rout"],
+        "param_vcm_v": params["vcm"],
+        "nf_estimate_db": nf["nf_dsb_db"],
+        "model_nf_db": model_nf,
+        "model_gain_db": model_gain_db,
+        "gain_error_db": abs(model_gain_db - chain_gain_db),
+        "iip3_dbm": twotone.available_dbm(model_iip3),
+        "model_im3_slope": twotone.im3_slope(low["input"], low["im3_low"], high["input"], high["im3_low"]),
+    }
+    if step_check:
+        a_halved = twotone.cascade_intercept(first["intercept_halved"], first["transfer"], second["intercept_halved"])
+        figures |= {"front_step_db": first["step_db"], "mixer_step_db": second["step_db"],
+                    "cascade_step_db": twotone.available_dbm(a_halved) - twotone.available_dbm(a_cascade)}
+    print_figures(figures)
+    write_curve(folder / "twotone.csv", front, mixer, model_levels, first, gain_cascade)
+
+
+def write_curve(path, front, mixer, model_levels, first, gain_cascade):
+    """Two-tone output and IM3 at the 2 MHz IF against the available power a tone, for the datasheet:
+    the model's runs, and the transistor cascade's prediction at the block levels."""
+    rows = ["source,pin_dbm,fundamental_dbv,im3_dbv"]
+    for name, level in model_levels.items():
+        rows.append(f"model,{twotone.available_dbm(level['input']):.4f},{20 * math.log10(level['fundamental']):.4f},{20 * math.log10(level['im3_low']):.4f}")
+    path.write_text("\n".join(rows) + "\n")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv not in ([], ["--step-check"]):
+        print("usage: python3 -m measure.model_bench [--step-check]", file=sys.stderr)
+        return 2
+    try:
+        run("--step-check" in argv)
+    except (BenchError, netlist.NetlistError, ValueError, KeyError, OSError) as problem:
+        print(f"model_bench: {problem}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
