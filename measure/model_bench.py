@@ -41,8 +41,10 @@ SETTLE = 150e-9
 RECORD = 0.5e-6                # one whole period of every tone, product and LO harmonic
 P_HIGH_DBM = -45.0
 P_LOW_DBM = -50.0
+# At -50 dBm a tone, tt, the mixer's IM3 read 1.30 uV at 5 ps and reltol 1e-4, but 1.04 uV at
+# 2.5 ps and 1.05 uV at reltol 1e-5: the error that the step check must show is small only with both.
 STEP = 5e-12
-RELTOL = 1e-4
+RELTOL = 1e-5
 F_TEST_IF = 10e6               # the gain bench's test IF
 P_GAIN_DBM = -60.0
 GAIN_STOP = 2 / F_TEST_IF      # two IF periods, the second projected
