@@ -119,7 +119,8 @@ def split_control(circuit):
     return parts[0], ".control" + parts[1]
 
 
-def run(bench, ramp=False):
+def bench_parts(bench):
+    """A bench deck of benches/ as (title, circuit with the signoff header and cells, control block, run folder)."""
     header, cells, folder = environment()
     root = Path.cwd()
     deck_path = root / "benches" / f"{bench}.sp"
@@ -129,10 +130,25 @@ def run(bench, ramp=False):
     deck_text = deck_path.read_text()
     circuit, control = split_control(inline(deck_text, root, top_text))
     circuit = f'.include "{header}"\n.include "{cells}"\n{circuit}'
+    return deck_text.splitlines()[0], circuit, control, folder
+
+
+def add_control(control, lines):
+    """The control block with more lines before its .endc."""
+    parts = re.split(r"^\.endc\s*$", control, flags=re.M)
+    if len(parts) != 2:
+        raise BenchError("the control block needs one .endc")
+    return "\n".join([parts[0].rstrip("\n"), *lines, ".endc" + parts[1]])
+
+
+def run(bench, ramp=False, extra_control=()):
+    title, circuit, control, folder = bench_parts(bench)
     env = spice_environment(folder)
+    if extra_control:
+        control = add_control(control, extra_control)
 
     lines = enabled_nodesets(circuit, folder, env, ramp=ramp)
-    text = "\n".join([deck_text.splitlines()[0], circuit, *lines, control]) + "\n"
+    text = "\n".join([title, circuit, *lines, control]) + "\n"
     log = finish(start(text, bench, folder, env), folder)
     # a bench woken by the ramp takes its enabled point first; its own transients start from power-down
     check_direct(log, bench, first_only=ramp)
@@ -143,6 +159,7 @@ def run(bench, ramp=False):
         raise BenchError(f"{bench} printed no figure")
     for name, value in figures.items():
         print(f"{name} = {value}")
+    return figures
 
 
 def main(argv=None):

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import os
 import re
@@ -101,11 +102,11 @@ def frozen_lines(common, nodesets=()):
             *nodesets]
 
 
-def rf_noise_deck(common, folder, nodesets=()):
+def rf_noise_deck(common, folder, nodesets=(), if_frequency=F_NOISE_IF):
     lines = ["nf RF-path noise, quad frozen hard on", *frozen_lines(common, nodesets), ".control", "set filetype=ascii",
              f"alter vbp dc={FROZEN_ON / 2:.6g}", f"alter vbn dc={FROZEN_ON / 2:.6g}"]
     for harmonic in noise.HARMONICS:
-        low, high = harmonic * F_LO - F_NOISE_IF, harmonic * F_LO + F_NOISE_IF
+        low, high = harmonic * F_LO - if_frequency, harmonic * F_LO + if_frequency
         lines += [f"noise v(ifp,ifn) vrf lin 2 {low:.9g} {high:.9g} 1",
                   "setplot noise1",
                   f"write {folder / f'nf_rf_{harmonic}.raw'}",
@@ -114,7 +115,7 @@ def rf_noise_deck(common, folder, nodesets=()):
     return "\n".join(lines) + "\n"
 
 
-def if_noise_deck(common, mixer, levels, folder, nodesets=()):
+def if_noise_deck(common, mixer, levels, folder, nodesets=(), if_frequency=F_NOISE_IF):
     base = f"v(xnf.xcore.{mixer.base_p}) - v(xnf.xcore.{mixer.base_n})"
     lines = ["nf IF noise, quad frozen at the LO phases", *frozen_lines(common, nodesets), ".control", "set filetype=ascii"]
     for phase, level in enumerate(levels):
@@ -130,7 +131,7 @@ def if_noise_deck(common, mixer, levels, folder, nodesets=()):
                   f"let nf_base_{phase:02d} = {base}",
                   f"print nf_base_{phase:02d}",
                   "destroy all",
-                  f"noise v(ifp,ifn) vrf lin 1 {F_NOISE_IF:.9g} {F_NOISE_IF:.9g} 1",
+                  f"noise v(ifp,ifn) vrf lin 1 {if_frequency:.9g} {if_frequency:.9g} 1",
                   "setplot noise1",
                   f"write {folder / f'nf_if_{phase:02d}.raw'}",
                   "destroy all"]
@@ -199,14 +200,14 @@ def rf_bands(folder, group):
     return bands
 
 
-def if_spectra(folder, log_text, group, levels):
+def if_spectra(folder, log_text, group, levels, if_frequency=F_NOISE_IF):
     psd, achieved = [], []
     for phase in range(len(levels)):
         spectra = noise.read_noise_output(folder / f"nf_if_{phase:02d}.raw")
         if len(spectra) != 1:
             raise BenchError(f"nf_if_{phase:02d}.raw should hold one analysis")
         spectrum = spectra[0]
-        spectrum.index(F_NOISE_IF)
+        spectrum.index(if_frequency)
         sums = noise.group_psd(spectrum, group)
         require_groups(sums, IF_GROUPS, f"nf_if_{phase:02d}.raw")
         psd.append(sum(value for name, value in sums.items() if name not in RF_PATH))
@@ -227,7 +228,18 @@ def shares_db(rf_shares, if_term):
     return steps
 
 
-def run():
+@dataclasses.dataclass
+class Setup:
+    common: object           # (rf_source, lo) -> the bench's circuit lines
+    group: object            # generator name -> noise group
+    mixer: object
+    folder: Path
+    env: dict
+    nodesets: list
+
+
+def prepare():
+    """The bench's circuit at this corner and its woken state."""
     header, cells_path, folder = environment()
     root = Path.cwd()
     board = board_parts(root)
@@ -244,19 +256,17 @@ def run():
 
     env = spice_environment(folder)
     nodesets = enabled.enabled_nodesets("\n".join(frozen_lines(common)), folder, env, "nf_wake")
-    gain_text, vemf = gain_deck(common, mixer, folder, nodesets)
-    runs = [start(gain_text, "nf_gain", folder, env), start(rf_noise_deck(common, folder, nodesets), "nf_rf", folder, env)]
-    enabled.check_direct(finish(runs[0], folder), "nf_gain")
-    finish(runs[1], folder)
+    return Setup(common, group, mixer, folder, env, nodesets)
 
-    gain = gain_figures(folder, vemf, mixer)
-    bands = rf_bands(folder, group)
+
+def estimate(setup, gain, folder, if_log, if_frequency=F_NOISE_IF):
+    """Figures from the finished RF-path and IF noise runs in folder, at one IF."""
+    bands = rf_bands(folder, setup.group)
     require_groups(bands[1], RF_PATH, "nf_rf_1.raw")
     rf_shares = noise.rf_group_factors(bands)
     f_rf = noise.rf_noise_factor(bands, RF_PATH)
 
-    if_log = finish(start(if_noise_deck(common, mixer, gain["levels"], folder, nodesets), "nf_if", folder, env), folder)
-    psd, achieved = if_spectra(folder, if_log, group, gain["levels"])
+    psd, achieved = if_spectra(folder, if_log, setup.group, gain["levels"], if_frequency)
     s_if = noise.phase_average(psd, gain["weights"])
     if_term = noise.if_noise_term(s_if, gain["gain"])
     factor = noise.dsb_noise_factor(f_rf, if_term)
@@ -271,8 +281,20 @@ def run():
         "nf_base_drift_mv": gain["base_drift"] * 1e3,
         "nf_freeze_error_mv": float(np.max(abs(achieved - gain["levels"]))) * 1e3,
     }
-    figures |= {f"nf_share_{name}_db": value for name, value in shares_db(rf_shares, if_term).items()}
-    print_figures(figures)
+    return figures | {f"nf_share_{name}_db": value for name, value in shares_db(rf_shares, if_term).items()}
+
+
+def run():
+    setup = prepare()
+    folder, env = setup.folder, setup.env
+    gain_text, vemf = gain_deck(setup.common, setup.mixer, folder, setup.nodesets)
+    runs = [start(gain_text, "nf_gain", folder, env), start(rf_noise_deck(setup.common, folder, setup.nodesets), "nf_rf", folder, env)]
+    enabled.check_direct(finish(runs[0], folder), "nf_gain")
+    finish(runs[1], folder)
+
+    gain = gain_figures(folder, vemf, setup.mixer)
+    if_log = finish(start(if_noise_deck(setup.common, setup.mixer, gain["levels"], folder, setup.nodesets), "nf_if", folder, env), folder)
+    print_figures(estimate(setup, gain, folder, if_log))
 
 
 def main():
