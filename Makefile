@@ -4,7 +4,7 @@ CONFIG := signoff/mote_quad.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := receive gain s11 quiescent wakeup powerdown stability nf loops
 
-.PHONY: setup test signoff pending blocks crossings headroom layout layout_png rules $(BENCHES) clean
+.PHONY: setup test signoff pending blocks crossings headroom layout layout_png rules datasheet datasheet_table $(BENCHES) clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -55,6 +55,25 @@ blocks:
 crossings: setup layout
 	@status=0; $(MAKE) --no-print-directory blocks CORNERS="$(CROSSINGS)" || status=1; \
 	  signoff run benches/crossings.toml -j 3 || status=1; exit $$status
+
+# the datasheet's curves and S1P file from a run at tt, outside CI; its benches run two ngspice
+# processes each, so the run takes one bench at a time
+TODAY := $(shell date -u +%Y-%m-%d)
+DATASHEET_RUN := build/signoff/datasheet
+
+datasheet: setup layout
+	@status=0; signoff run benches/datasheet.toml -j 1 || status=1; \
+	  $(PYTHON) -m measure.datasheet_plots $(DATASHEET_RUN) --label "make datasheet, $(TODAY)" || status=1; \
+	  $(PYTHON) -m measure.datasheet_table $(DATASHEET_RUN) --date $(TODAY) --command "make datasheet" \
+	    > $(DATASHEET_RUN)/table.md && echo "wrote $(DATASHEET_RUN)/table.md" || status=1; exit $$status
+
+# the results table of docs/datasheet.md from a finished run
+RUN ?= build/signoff/mote_quad
+DATE ?= $(TODAY)
+COMMAND ?= signoff run signoff/mote_quad.toml
+
+datasheet_table: setup
+	$(PYTHON) -m measure.datasheet_table $(RUN) --date "$(DATE)" --command "$(COMMAND)" --into docs/datasheet.md
 
 pending:
 	@cat signoff/pending
