@@ -20,6 +20,7 @@ BAND_GHZ = (2.4, 2.4835)
 GAIN_LIMITS_DB = (20.0, 26.0)
 S11_LIMIT_DB = -10.0
 WAKEUP_LIMIT_US = 1.0
+WAKEUP_HEADROOM = 1.3
 PINS = (("lna_ma", "vdd_lna"), ("mix_ma", "vdd_mix"), ("lo_ma", "vdd_lo"), ("bias_ma", "vdd_bias"))
 SIZE_IN = (6.4, 4.0)
 DPI = 100
@@ -99,7 +100,7 @@ def new_figure(title, caption):
     axes.set_title(title, fontsize=11)
     axes.grid(True, color="0.85", linewidth=0.6)
     figure.text(0.01, 0.01, caption, fontsize=7, color="0.3", ha="left", va="bottom")
-    figure.subplots_adjust(left=0.11, right=0.97, top=0.91, bottom=0.2)
+    figure.subplots_adjust(left=0.13, right=0.97, top=0.91, bottom=0.2)
     return figure, axes
 
 
@@ -133,7 +134,9 @@ def s11_figure(curve, caption):
 
 
 def nf_figure(curve, caption):
-    figure, axes = new_figure("DSB noise figure estimate over IF (from .noise, not a periodic noise analysis)", caption)
+    figure, axes = new_figure("DSB noise figure estimate over IF", caption)
+    axes.text(0.02, 0.04, "estimate from .noise with the quad frozen, not a periodic noise analysis",
+              transform=axes.transAxes, fontsize=7, color="0.3")
     axes.plot(curve["if_mhz"], curve["nf_dsb_db"], "o-", color="tab:blue", label="DSB NF estimate")
     axes.plot(curve["if_mhz"], curve["nf_rf_db"], "s--", color="tab:orange", label="RF path alone (source to CG pair)")
     axes.set_xlabel("IF (MHz)")
@@ -155,6 +158,18 @@ def wakeup_figure(curve, marks, caption):
     axes.axvline(every, color="0.2", linestyle="--", linewidth=1, label=f"every branch within 1 %: {every:.3f} us")
     axes.axvline(WAKEUP_LIMIT_US, color="0.6", linestyle=":", linewidth=1, label="specification, 1 us")
     axes.set_xlim(0.0, float(np.max(curve["time_us"])))
+
+    # the edge's charging spike would flatten the settling, so the axis stops above the final currents
+    top = WAKEUP_HEADROOM * max(marks[pin][0] for _, pin in PINS)
+    axes.set_ylim(min(0.0, float(min(np.min(curve[column]) for column, _ in PINS))) - 0.1, top)
+    clipped = []
+    for column, pin in PINS:
+        peak = int(np.argmax(curve[column]))
+        if curve[column][peak] > top:
+            clipped.append(f"{pin} peaks at {curve[column][peak]:.1f} mA at {curve['time_us'][peak] * 1e3:.1f} ns")
+    if clipped:
+        axes.text(0.98, 0.04, "off scale: " + ", ".join(clipped), transform=axes.transAxes, fontsize=7,
+                  color="0.3", ha="right")
     axes.set_xlabel("time after the enable step (us)")
     axes.set_ylabel("supply current (mA)")
     axes.legend(fontsize=7, loc="center right")

@@ -115,3 +115,17 @@ def test_an_active_reflection_is_refused():
     data = {"frequency_hz": np.array([1e9, 2e9]), "s11_re": np.array([0.5, 1.2]), "s11_im": np.array([0.0, 0.0])}
     with pytest.raises(datasheet_plots.CurveError, match="above 1"):
         datasheet_plots.s1p_network(data, ["test"])
+
+
+def test_an_edge_spike_is_clipped_and_named():
+    marks = datasheet_plots.read_settle(RUN / "spec" / "wakeup" / "tt" / "wakeup_settle.csv")
+    columns = ("time_us", "lna_ma", "mix_ma", "lo_ma", "bias_ma")
+    data = curve("wakeup", "wakeup.csv", columns)
+    data["mix_ma"] = data["mix_ma"].copy()
+    data["mix_ma"][1] = 6.5
+    figure = datasheet_plots.wakeup_figure(data, marks, "caption")
+    assert figure.axes[0].get_ylim()[1] == pytest.approx(1.3 * 2.5)
+    notes = [text.get_text() for text in figure.axes[0].texts]
+    assert notes == ["off scale: vdd_mix peaks at 6.5 mA at 100.0 ns"]
+    plain = datasheet_plots.wakeup_figure(curve("wakeup", "wakeup.csv", columns), marks, "caption")
+    assert not plain.axes[0].texts
