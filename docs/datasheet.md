@@ -1,0 +1,211 @@
+# mote-quad datasheet
+
+mote-quad is a 2.4 GHz low-IF receiver front end for the radio of a duty-cycled IEEE 802.15.4
+sensor node, in IHP SG13G2. A cascode LNA drives the mixer through a 4:2 transformer, so the RF
+current reaches the switches without a second transconductor. The mixer input is a common-gate MOS
+pair whose gates follow the opposite source through cross-coupled capacitors, which doubles its
+transconductance. The switching quad is npn13G2, whose flicker corner lies far below the 1 to 3 MHz
+channel. A CML buffer drives the quad's bases through coupling capacitors, and a bias generator
+with a timed fast-settle path wakes the chain from power-down in under half a microsecond at the
+sign-off corners.
+
+```
+ 50 ohm --[Lg 9.5 nH, board]--+-- pad_rf --- lna ---+--- xfmr 4:2 ---+ sp sn
+                                                    |  (primary to   |
+                                                    |   vdd_lna)     |        ifp, ifn
+ lop, lon --------------------------------------+   |     mixer_core: CG pair + boost caps,
+                                                +-------> npn quad, RL under a header, CML LO buffer
+ iref (10 uA), en --- bias: PTAT core, vbq replica, CG replica loop, enable timer
+                      -> ib_lna, vg_cg, vbq, ib_lo, en_mix
+```
+
+## Features
+
+The figures in this list come from the sign-off run of 2026-12-24 in the README, on the schematic
+blocks around the extracted mixer core, except those marked tt, which come from the `make
+datasheet` run below.
+
+- 2.400 to 2.4835 GHz, single-ended 50 ohm input through an off-chip 9.5 nH gate inductor
+- Conversion gain of 22.9 to 23.4 dB over the three sign-off corners, flat within 0.1 dB across the
+  band at tt
+- DSB noise figure estimate of 1.8 to 2.1 dB at 1 MHz IF, flat from 0.5 to 5 MHz at tt
+- S11 below -18 dB across the band at every sign-off corner
+- 7.7 mW from 1.2 V with the LO running
+- Wake-up from power-down to every branch current within 1 % in at most 0.46 us at the sign-off
+  corners
+- Power-down current of at most 1.5 uA at 85 C
+- Separate supply pins for the LNA, the mixer, the LO buffer and the bias
+- Mixer core drawn and extracted, 18786 um2
+
+## Pins
+
+| Pin | Type | Description |
+|---|---|---|
+| rfin | RF input | Single-ended RF input. Bond wire (1 nH), pad and the kit's ESD diodes to vdd_lna and vss, on-chip DC block. Drive it from 50 ohm through the off-chip 9.5 nH gate inductor. |
+| lop, lon | LO input | Differential LO, 2 MHz below the channel. AC-coupled on chip through 1 pF into 5 kohm of gate bias. |
+| ifp, ifn | IF output | Differential IF from the 180 ohm quad loads. Sits near 1.0 V at tt. Drives 20 kohm and 2 pF per side to vss. |
+| iref | bias input | 10 uA reference current into the chip. The pin sits near 0.70 V at tt, enabled or not. |
+| en | digital input | Enable, CMOS level referred to vdd_bias. High is active, low powers every branch down. |
+| vdd_lna | supply | LNA and the transformer's primary, 2.6 mA at tt |
+| vdd_mix | supply | CG pair, quad and IF loads through the header switch, 2.0 mA at tt |
+| vdd_lo | supply | CML LO buffer, 1.3 mA at tt |
+| vdd_bias | supply | Bias generator and enable logic, 0.3 mA at tt |
+| vss | ground | Common ground of every block |
+
+The supply currents are the enabled operating point of the wake-up bench with the LO static, in
+the `make datasheet` run below.
+
+## Absolute limits and operating conditions
+
+The operating range is the specification's. No stress beyond it was simulated, so no absolute
+maximum ratings are given beyond the range itself. Every supply pin must stay at or below 1.26 V,
+which keeps every npn13G2 below breakdown.
+
+| Condition | Min | Typ | Max | Unit | Note |
+|---|---|---|---|---|---|
+| supply, each of vdd_lna, vdd_mix, vdd_lo, vdd_bias | 1.14 | 1.2 | 1.26 | V | each pin through its own bond (1 nH, 0.5 ohm in the benches) |
+| temperature | -20 | 27 | 85 | C | |
+| RF input frequency | 2400 | | 2483.5 | MHz | |
+| LO frequency | 2398 | | 2481.5 | MHz | channel less 2 MHz |
+| LO drive, per side | | 0.4 | | V p-p | square with 40 ps edges from 50 ohm per side |
+| reference current into iref | | 10 | | uA | source of 10 Mohm and 2 pF in the benches |
+| IF load, per side to vss | | 20 kohm and 2 pF | | | |
+| off-chip gate inductor Lg | | 9.5 | | nH | Q of 30 at 2.44 GHz |
+
+## Results
+
+The results table gives each row of the specification at the three sign-off corners: tt (tt,
+1.2 V, 27 C), ss_cold (ss, 1.14 V, -20 C, resistors, capacitors and HBTs wcs) and ff_hot (ff,
+1.26 V, 85 C, bcs). "schematic blocks, extracted core" means pad_rf, lna, xfmr and bias simulated
+as their schematics around the extraction of the drawn mixer core. "model" means the Verilog-A
+model. The table is written by measure/datasheet_table.py from a run's report.json and
+spec/values.csv (`make datasheet_table RUN=build/signoff/mote_quad DATE=... COMMAND=...`).
+
+The table below comes from the `make datasheet` run of 2026-12-24 at tt (SIGNOFF PASS, 28
+minutes). That run covers tt only and leaves out the model and the mismatch samples, so it holds
+no figure at ss_cold or ff_hot and none for the model or mismatch rows. The power-down row runs at
+85 C. The figures at every corner stand in the README, from the sign-off run of 2026-12-24. The
+final sign-off run replaces this table.
+
+<!-- results table: written by measure/datasheet_table.py, do not edit by hand -->
+
+| Row | Limit | tt | ss_cold | ff_hot | Unit | Source | Status |
+|---|---|---|---|---|---|---|---|
+| receive after wake-up, 2 MHz IF, typical | 20 to 26 | 23.16 | n/a | n/a | dB | schematic blocks, extracted core | met |
+| receive after wake-up, 2 MHz IF | 20 to 26 | 23.16 | not measured | not measured | dB | schematic blocks, extracted core | met |
+| conversion voltage gain, RF input to differential IF, two periods of a 10 MHz test IF | 20 to 26 | 23.22 | not measured | not measured | dB | schematic blocks, extracted core | met |
+| DSB noise figure estimate at 1 MHz IF | at most 8 | 1.914 | not measured | not measured | dB | schematic blocks, extracted core | met |
+| input reflection, worst over 2.400 to 2.4835 GHz | at most -10 | -18.8 | not measured | not measured | dB | schematic blocks, extracted core | met |
+| two-tone IIP3 at 2 MHz IF, model cascade of block two-tone runs | at least -20 | not measured | not measured | not measured | dBm | model | not measured |
+| model conversion gain against the transistors, magnitude of the difference | at most 1 | not measured | not measured | not measured | dB | model | not measured |
+| enable to every branch current within 1% of final, LO static | at most 1 | 0.4321 | not measured | not measured | us | schematic blocks, extracted core | met |
+| active power, LO running | at most 10 | 7.727 | n/a | n/a | mW | schematic blocks, extracted core | met |
+| supply current with enable low and the reference off, 85 C | at most 5 | 0.2764 | not measured | not measured | uA | schematic blocks, extracted core | met |
+| quad base bias, highest mean base voltage | at most 1.05 | 0.9705 | not measured | not measured | V | schematic blocks, extracted core | met |
+| largest base-collector forward bias of any quad transistor, LO running | at most 0.3 | n/a | not measured | n/a | V | schematic blocks, extracted core | not measured |
+| ring-down 20 ns after a current kick into the LNA load and the mixer input, LO static | at most -40 | -116.5 | not measured | not measured | dB | schematic blocks, extracted core | met |
+| phase margin of the bias feedback loops (vg_cg replica loop, vbq shunt loop), the smaller, from a loop-breaking AC run | at least 45 | 91.15 | not measured | not measured | deg | schematic blocks, extracted core | met |
+| DSB noise figure estimate at 1 MHz IF | at most 6.5 (stretch) | 1.914 | not measured | not measured | dB | schematic blocks, extracted core | met (stretch) |
+| two-tone IIP3 at 2 MHz IF, model cascade of block two-tone runs | at least -16 (stretch) | not measured | not measured | not measured | dBm | model | not measured |
+| untrimmed IF DC offset, sigma of 20 mismatch samples | no limit (stretch) | not measured | n/a | n/a | mV | schematic blocks, extracted core | not measured |
+| LO leakage to the RF input, worst of 20 mismatch samples | no limit (stretch) | not measured | n/a | n/a | dBm | schematic blocks, extracted core | not measured |
+
+Run: `make datasheet` on 2026-12-24, configuration datasheet, verdict PASS. n/a marks a corner at which the specification does not set the row.
+
+<!-- end of results table -->
+
+## Gain reference plane
+
+The conversion gain is the differential IF amplitude over the available amplitude of the 50 ohm
+source (half its EMF), at the board side of Lg. S11, the IIP3 in dBm and the noise figure refer to
+the same plane. The gain benches also print gain_pad_db, the IF amplitude over the RF voltage at
+the on-chip pad node. It reads about 11 dB lower (12.0 to 12.2 dB across the band at tt), because
+the series input network's Q lifts the pad voltage above the source's available amplitude.
+
+## Curves
+
+Every curve below comes from `make datasheet` on 2026-12-24 (`signoff run benches/datasheet.toml
+-j 1`, then measure/datasheet_plots.py), at tt, with pad_rf, lna, xfmr and bias as their schematics
+around the extracted mixer core. Each bench takes its operating point as the sign-off benches do,
+by waking its own circuit from the power-down point.
+
+### Conversion gain over the band
+
+![conversion gain over the band](img/gain_band.png)
+
+Each channel is run with the LO 2 MHz below it and a tone at the LO plus the 10 MHz test IF, by the
+gain bench's method: two IF periods from the operating point, the second projected. The gain is
+23.16 to 23.25 dB over the five channels and falls by 0.09 dB from 2405 to 2480 MHz. At 2440 MHz the
+curve is the gain bench itself (23.22 dB). gain_pad_db rises from 12.0 to 12.2 dB across the band.
+
+### Input reflection and the S1P file
+
+![S11 over frequency](img/s11.png)
+
+S11 is swept from 1.5 to 3.5 GHz in 10 MHz steps by an .ac run of the s11 bench's circuit, with
+the 50 ohm port at the board side of Lg. At tt it is at most -18.8 dB across the band, reaches
+-20.8 dB at 2.45 GHz and stays below -10 dB from 2.25 to 2.70 GHz.
+
+The input at tt is also given as a Touchstone file, [mote_quad_tt.s1p](mote_quad_tt.s1p), at the
+same plane, Lg included. measure/datasheet_plots.py writes it with scikit-rf from this sweep and
+names itself and the run in the file's comment lines.
+
+### Noise figure estimate over IF
+
+![noise figure estimate over IF](img/nf_if.png)
+
+The noise figure is an estimate from .noise, by the nf bench's method at each IF (0.5, 1, 2, 3 and
+5 MHz). ngspice has no periodic noise analysis. The RF path's noise is taken at the RF sidebands
+and at those of the third and fifth LO harmonics with the quad frozen on. The quad, loads and LO
+buffer are taken at the IF output with the quad frozen at 32 LO phases, weighted by dwell time.
+The estimate leaves out the LO buffer's noise near the LO harmonics, which the quad converts during
+its crossings, so it probably reads low. The CG pair's own low-frequency noise is left out too,
+as commutation moves it away from the IF. The estimate moves from 1.94 dB at 0.5 MHz to 1.89 dB at
+5 MHz, so the flicker noise of the quad, loads and LO buffer adds little even at 0.5 MHz. The
+conversion gain in the IF term is the 10 MHz test IF's gain at every IF.
+
+### Wake-up
+
+![supply currents after the enable step](img/wakeup.png)
+
+The enable steps at t = 0 from power-down with the LO static and iref running. Each supply pin's
+current is plotted against time, with its own 1 % settle time marked. The dashed line is the wake-up
+row's figure, the last time any of the 63 judged branches (the four supply pins and every device
+of the bias block) lies outside 1 % of its enabled value. At tt it is 0.43 us, set by the bias
+block, whose pin settles last (0.42 us) just after the timer releases the fast-settle switches at
+0.40 us. The LNA, mixer and LO pins settle by 0.23 us. At the enable edge vdd_mix draws a spike
+of 6.6 mA for about a nanosecond as the header switch turns on. The plot clips it and names its
+peak.
+
+The wake-up time was run at these corners only:
+
+- 0.41 to 0.46 us at tt, ss_cold and ff_hot, in the sign-off run of 2026-12-24
+- 0.31 to 0.60 us at the five crossings of docs/crossings.md, slowest at ff with wcs passives,
+  1.26 V and 85 C, where the timer itself runs 0.575 us
+
+### Layout
+
+![mixer_core layout](img/mixer_core_layout.png)
+
+The mixer core covers 18786 um2 (mixer_core.area_um2 in the run of `signoff run
+signoff/mixer_core.toml` of 2026-12-24, in the README). `make layout_png` draws the picture from
+the layout script's GDS. The other blocks are not drawn.
+
+## Linearity and the model
+
+<!-- linearity: two-tone output and IM3 against input power, from the model and the transistors -->
+
+Not characterised yet. The two-tone curves and the IIP3 come from the Verilog-A model and its
+block two-tone bench, which are not built, so the IIP3 and model-agreement rows read not measured.
+
+## Not characterised
+
+- IIP3 and the model's agreement with the transistors (see above)
+- Compression and overload. At -20 dBm in band, the 802.15.4 maximum, the quad saturates at
+  ss_cold (R10 in docs/review.md). The largest input with full gain has not been simulated here.
+- The curves at ss_cold and ff_hot. The curves are at tt only, and the other corners appear in
+  the results table as single figures.
+- Image rejection, since the polyphase IF stage is not part of this block
+- Supply rejection, ESD robustness beyond the kit diodes at rfin, and the other pins' ESD
+- The LNA, transformer and bias layouts. Those blocks are schematics with estimated wire loads,
+  and every coil and the transformer are lumped models with Q of 8, not field-solved.
