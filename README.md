@@ -74,6 +74,10 @@ No nodeset or gmin is tuned on the corners. `make crossings` runs
 the block decks and the quiescent, gain, wakeup, nf and loops benches at five crossings of the
 specification's ranges, outside CI; docs/crossings.md records that run.
 
+The datasheet, docs/datasheet.md, gives the pins, the operating conditions, the results table and
+the main curves at tt: conversion gain over the band, S11 with an S1P file of the input, the noise
+figure estimate over IF and the supply currents during wake-up.
+
 ## Layout
 
 ![mixer_core layout](docs/img/mixer_core_layout.png)
@@ -99,8 +103,10 @@ make test       # the measurement code's tests
 
 Both install the Python packages in requirements.txt first. `make gain` (or any other bench name)
 runs one bench at tt, `make blocks` runs the block decks in benches/blocks at the three corners
-into build/blocks, `make crossings` runs the crossings, and `make headroom` prints the CG pair's
-VDS - VDSsat on the schematic core, all outside CI. The benches and sign-off need
+into build/blocks, `make crossings` runs the crossings, `make headroom` prints the CG pair's
+VDS - VDSsat on the schematic core, and `make datasheet` runs benches/datasheet.toml at tt and
+redraws the datasheet's curves and S1P file, all outside CI. `make datasheet_table` writes the
+results table of a finished sign-off run into the datasheet. The benches and sign-off need
 `signoff`, the project's sign-off command, with ngspice, OpenVAF, KLayout and the IHP SG13G2 kit
 under $PDK_ROOT. `make signoff` runs it whole on each configuration in signoff/, as CI does
 (.ci/run). Only a run whose last line reads SIGNOFF PASS is signed off. While the model and the
@@ -112,8 +118,8 @@ other blocks' layouts are missing, the last line is SIGNOFF OPEN.
 |---|---|
 | ip/ | the blocks, one hand-written SPICE subcircuit each |
 | layout/ | the klayout.db script that draws mixer_core (`make layout`), its picture's renderer (`make layout_png`) and the own rule check (`make rules`) |
-| benches/ | one ngspice deck a bench, with the board parts in board.sp; block decks in benches/blocks/; the crossings configuration crossings.toml |
-| measure/ | the measurement code: Fourier projection, settling, the NF estimate and its bench, the bias loops bench, the enabled operating point |
+| benches/ | one ngspice deck a bench, with the board parts in board.sp; block decks in benches/blocks/; the crossings configuration crossings.toml and the datasheet's datasheet.toml |
+| measure/ | the measurement code: Fourier projection, settling, the NF estimate and its bench, the bias loops bench, the enabled operating point, the datasheet's curve benches, plots and results table |
 | signoff/ | the sign-off configuration, the locked limits' copy and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases/, planted faults in tests/faults/ |
-| docs/ | design notes (notes.md), the design review table (review.md, introduced in doc/design_review.rst) and the crossings record (crossings.md); docs/img/ holds the layout's picture |
+| docs/ | design notes (notes.md), the design review table (review.md, introduced in doc/design_review.rst), the crossings record (crossings.md) and the datasheet (datasheet.md) with its S1P file; docs/img/ holds the layout's picture and the datasheet's curves |

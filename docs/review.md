@@ -31,5 +31,5 @@ that now covers it. Status is what the latest runs show, each naming its run.
 |---|---|---|---|---|---|
 | B1 | tt and ss with bcs passives at 1.14 V and -20 C: s11 and quiescent lost the enabled operating point ("trouble with xq1"), because the nodeset and gmin=1e-11 had been tuned on the three corners | bench fails at a crossing | the nodeset file and the gmin option are gone; every enabled bench (gain, s11, quiescent, stability, headroom, nf, loops) first wakes its own circuit from the power-down point with the LO static (measure/enabled.py) and starts from a .nodeset of every node of that run, and fails if the operating point still needs gmin or source stepping; the wake-up bench takes its enabled reference from a supply ramp with the enable high instead, so that the reference never comes from the enable path it judges; power-down clamps on e3, e4 and the LO tail leave no node floating with the chain off | tests/test_enabled.py; `make crossings` (docs/crossings.md); quiescent at tt over 20 mismatch samples, where plain Newton had lost 3 | built |
 | B2 | no row judged the bias loops: the 5 pF moved from vg_cg to nc takes the CG replica loop from 98 to 41 to 45 deg | instability unseen | locked row bias_loops, the smaller phase margin of the two loops at every corner; the loops bench breaks the folding PMOS drain (MFO, which every path into vg_cg shares) and the shunt npn base (QR) with Tian probes in an AC run of the whole enabled chain, woken by the same enable step and .nodeset as the other enabled benches | loops at tt, ss_cold and ff_hot and at the five crossings; tests/test_loops.py; fault tests/faults/folding_pmos_length.patch (MFO 5 um long: 39.0, 45.5, 32.1 deg) caught by spec:bias_loops | built, met: CG loop 97.3 to 100.0 deg, vbq loop 90.9 to 92.4 deg |
-| B3 | the gain over the on-chip pad node reads 10 to 14 dB, against 20 to 26 dB from the source's available amplitude | misread reference | none to the rows; the gain bench prints gain_pad_db beside gain_db | gain bench; the datasheet states the reference plane | gain_pad_db printed; datasheet not written yet |
-| B4 | the README claimed a wake-up under half a microsecond, while ff with wcs passives at 1.26 V and 85 C reads 0.60 us | claim wider than its runs | claims name the corners and runs they come from | README | done |
+| B3 | the gain over the on-chip pad node reads 10 to 14 dB, against 20 to 26 dB from the source's available amplitude | misread reference | none to the rows; the gain bench prints gain_pad_db beside gain_db | gain bench; the datasheet states the reference plane | gain_pad_db printed; docs/datasheet.md states the reference plane once and plots gain_pad_db beside the gain over the band (make datasheet, 2026-12-24) |
+| B4 | the README claimed a wake-up under half a microsecond, while ff with wcs passives at 1.26 V and 85 C reads 0.60 us | claim wider than its runs | claims name the corners and runs they come from | README and docs/datasheet.md | done: each wake-up figure names its run and corners |
