@@ -39,7 +39,7 @@ rules: setup layout
 layout_png: layout
 	$(PYTHON_EXE) layout/render.py build/gds/mixer_core.gds docs/img/mixer_core_layout.png
 
-signoff: setup layout
+signoff: setup layout model
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # block decks at each corner, outside CI: build/blocks/CORNER/DECK.log

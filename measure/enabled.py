@@ -119,9 +119,21 @@ def split_control(circuit):
     return parts[0], ".control" + parts[1]
 
 
-def bench_parts(bench):
+def merged_cells(cells, folder):
+    """The cells with the extracted mixer core's parallel fingers merged (netlist.merge_parallel), in
+    the run folder. Exact at a corner; not for mismatch samples, where each finger draws its own."""
+    text, before, after = netlist.merge_parallel(cells.read_text(), "mixer_core")
+    path = folder / "cells_merged.spice"
+    path.write_text(text)
+    print(f"note: mixer_core fingers merged, {before} MOS instances into {after}")
+    return path
+
+
+def bench_parts(bench, merge=False):
     """A bench deck of benches/ as (title, circuit with the signoff header and cells, control block, run folder)."""
     header, cells, folder = environment()
+    if merge:
+        cells = merged_cells(cells, folder)
     root = Path.cwd()
     deck_path = root / "benches" / f"{bench}.sp"
     if not deck_path.is_file():
@@ -141,17 +153,20 @@ def add_control(control, lines):
     return "\n".join([parts[0].rstrip("\n"), *lines, ".endc" + parts[1]])
 
 
-def run(bench, ramp=False, extra_control=()):
-    title, circuit, control, folder = bench_parts(bench)
+def run(bench, ramp=False, extra_control=(), merge=False, plain=False):
+    """Run a bench deck from the enabled point (or, plain, as it stands: a bench that starts from
+    power-down itself); merge: with the mixer core's fingers merged, at corners only."""
+    title, circuit, control, folder = bench_parts(bench, merge)
     env = spice_environment(folder)
     if extra_control:
         control = add_control(control, extra_control)
 
-    lines = enabled_nodesets(circuit, folder, env, ramp=ramp)
+    lines = [] if plain else enabled_nodesets(circuit, folder, env, ramp=ramp)
     text = "\n".join([title, circuit, *lines, control]) + "\n"
     log = finish(start(text, bench, folder, env), folder)
     # a bench woken by the ramp takes its enabled point first; its own transients start from power-down
-    check_direct(log, bench, first_only=ramp)
+    if not plain:
+        check_direct(log, bench, first_only=ramp)
     figures = dict(FIGURE.findall(log))
     if bench in benchpost.BENCHES:
         figures |= {name: f"{value:.6g}" for name, value in benchpost.BENCHES[bench](folder).items()}
@@ -164,13 +179,13 @@ def run(bench, ramp=False, extra_control=()):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    ramp = "--from-ramp" in argv
-    names = [word for word in argv if word != "--from-ramp"]
-    if len(names) != 1 or names[0].startswith("-"):
-        print("usage: python3 -m measure.enabled BENCH [--from-ramp]", file=sys.stderr)
+    options = {"--from-ramp", "--merged", "--plain"}
+    names = [word for word in argv if word not in options]
+    if len(names) != 1 or names[0].startswith("-") or ("--plain" in argv and "--from-ramp" in argv):
+        print("usage: python3 -m measure.enabled BENCH [--from-ramp | --plain] [--merged]", file=sys.stderr)
         return 2
     try:
-        run(names[0], ramp)
+        run(names[0], "--from-ramp" in argv, merge="--merged" in argv, plain="--plain" in argv)
     except (BenchError, netlist.NetlistError, OSError, ValueError, KeyError) as problem:
         print(f"enabled: {problem}", file=sys.stderr)
         return 1

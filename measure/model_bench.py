@@ -37,14 +37,17 @@ IM3_IF = (IM3_RF[0] - F_LO, IM3_RF[1] - F_LO)
 # The tones start at t = 0; their onset leaves a transient that decays in about 17 ns and, left in
 # the record, spreads a floor 73 dB below the IF tones over the whole spectrum (seen at tt with the
 # record at 20 ns: 4 uV at 8 and 24 MHz, where no product lies; from 100 ns on, below 0.04 uV).
-SETTLE = 150e-9
+SETTLE = 100e-9
 RECORD = 0.5e-6                # one whole period of every tone, product and LO harmonic
 P_HIGH_DBM = -45.0
 P_LOW_DBM = -50.0
-# At -50 dBm a tone, tt, the mixer's IM3 read 1.30 uV at 5 ps and reltol 1e-4, but 1.04 uV at
-# 2.5 ps and 1.05 uV at reltol 1e-5: the error that the step check must show is small only with both.
+# Each block at the cheapest setting that agreed with its runs at half the step (tt, -50 dBm a
+# tone, lower and upper IM3): front end 1.03 and 1.00 nA at 5 ps and reltol 1e-4 against 1.04 and
+# 1.04 at 2.5 ps (1e-4) and 1.04 and 1.03 at 2.5 ps (1e-5), while 5 ps at 1e-5 read 1.31 and 1.29;
+# mixer 1.05 and 1.01 uV at 5 ps and 1e-5 against 1.04 and 1.01 at 2.5 ps (1e-4), while 5 ps at
+# 1e-4 read 1.30 and 1.14.
 STEP = 5e-12
-RELTOL = 1e-5
+RELTOL = {"front": 1e-4, "mixer": 1e-5}
 F_TEST_IF = 10e6               # the gain bench's test IF
 P_GAIN_DBM = -60.0
 GAIN_STOP = 2 / F_TEST_IF      # two IF periods, the second projected
@@ -108,10 +111,10 @@ def probe_gain(frequency):
     return 1 / (1 + (frequency / PROBE_CORNER) ** 2)
 
 
-def transient_deck(title, lines, nodesets, saves, data, step, params=()):
+def transient_deck(title, lines, nodesets, saves, data, step, reltol, params=()):
     stop = SETTLE + RECORD
     return "\n".join([title, *params, *lines, *nodesets, f".save {' '.join(saves)}", ".control",
-                      f"option reltol={RELTOL:g}", f"tran {step:g} {stop:.9g} 0 {step:g}",
+                      f"option reltol={reltol:g}", f"tran {step:g} {stop:.9g} 0 {step:g}",
                       "set wr_singlescale", "set wr_vecnames", f"wrdata {data} {' '.join(saves)}",
                       ".endc", ".end"]) + "\n"
 
@@ -254,7 +257,7 @@ def run(step_check=False):
     if missing:
         raise BenchError(f"the netlist lacks .subckt {', '.join(missing)}")
     merged, before, after = netlist.merge_parallel(text, "mixer_core")
-    print(f"model bench: corner {os.environ.get('SIGNOFF_CORNER', '?')}; mixer_core fingers merged, {before} MOS instances into {after}")
+    print(f"note: model bench at {os.environ.get('SIGNOFF_CORNER', '?')}; mixer_core fingers merged, {before} MOS instances into {after}")
     cut, cascode = netlist.cut_at_cascode(merged)
     inject, _ = netlist.cut_at_cascode(merged, extra=injection_lines())
     cut_path, inject_path = folder / "cells_cut.spice", folder / "cells_inject.spice"
@@ -288,12 +291,12 @@ def run(step_check=False):
             if name.startswith("front"):
                 deck = transient_deck(f"model bench: front end two-tone at {level:g} dBm a tone, LO static",
                                       lines(cut_path, tone_lines(emf), static), nodesets, ["v(rfin)", CUT_CURRENT],
-                                      folder / f"{name}.dat", step)
+                                      folder / f"{name}.dat", step, RELTOL["front"])
             else:
                 icut = ports["cut_gain"] * emf / 2
                 deck = transient_deck(f"model bench: mixer two-tone, cut current of {level:g} dBm a tone, LO running",
                                       lines(inject_path, tone_lines(0), running) + if_probe_lines(), nodesets, [IF_PROBE, "v(ifp)", "v(ifn)", CUT_CURRENT],
-                                      folder / f"{name}.dat", step, [f".param icut={icut:.9g}"])
+                                      folder / f"{name}.dat", step, RELTOL["mixer"], [f".param icut={icut:.9g}"])
             runs.append((name, emf, deck))
 
         def simulate(item):

@@ -238,9 +238,12 @@ class Setup:
     nodesets: list
 
 
-def prepare():
-    """The bench's circuit at this corner and its woken state."""
+def prepare(merge=False):
+    """The bench's circuit at this corner and its woken state; merge: with the mixer core's fingers
+    merged (enabled.merged_cells), at corners only."""
     header, cells_path, folder = environment()
+    if merge:
+        cells_path = enabled.merged_cells(cells_path, folder)
     root = Path.cwd()
     board = board_parts(root)
     temp = corner_temperature(header.read_text())
@@ -284,8 +287,8 @@ def estimate(setup, gain, folder, if_log, if_frequency=F_NOISE_IF):
     return figures | {f"nf_share_{name}_db": value for name, value in shares_db(rf_shares, if_term).items()}
 
 
-def run():
-    setup = prepare()
+def run(merge=False):
+    setup = prepare(merge)
     folder, env = setup.folder, setup.env
     gain_text, vemf = gain_deck(setup.common, setup.mixer, folder, setup.nodesets)
     runs = [start(gain_text, "nf_gain", folder, env), start(rf_noise_deck(setup.common, folder, setup.nodesets), "nf_rf", folder, env)]
@@ -297,9 +300,13 @@ def run():
     print_figures(estimate(setup, gain, folder, if_log))
 
 
-def main():
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv not in ([], ["--merged"]):
+        print("usage: python3 -m measure.nf_bench [--merged]", file=sys.stderr)
+        return 2
     try:
-        run()
+        run("--merged" in argv)
     except (BenchError, netlist.NetlistError, noise.NoiseFormatError, rawfile.RawFormatError, ValueError, KeyError, OSError) as problem:
         print(f"nf_bench: {problem}", file=sys.stderr)
         return 1

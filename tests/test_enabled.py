@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from measure import enabled
@@ -132,3 +134,17 @@ def test_main_fails_without_the_environment(monkeypatch):
     assert enabled.main(["wakeup", "--from-ramp"]) == 1
     assert enabled.main([]) == 2
     assert enabled.main(["--from-ramp"]) == 2
+
+
+def test_main_refuses_a_plain_run_from_the_ramp():
+    assert enabled.main(["receive", "--plain", "--from-ramp"]) == 2
+    assert enabled.main(["--merged"]) == 2
+
+
+def test_merged_cells_land_in_the_run_folder(tmp_path, capsys):
+    cells = tmp_path / "cells.spice"
+    cells.write_text((Path(__file__).parent / "cases" / "lna_cut.sp").read_text())
+    path = enabled.merged_cells(cells, tmp_path)
+    assert path == tmp_path / "cells_merged.spice"
+    assert "m=2" in path.read_text()
+    assert "5 MOS instances into 3" in capsys.readouterr().out

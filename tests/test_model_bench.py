@@ -122,6 +122,6 @@ def test_decks_name_their_parts():
     assert "Vpin rf_pin rfin 0" in text and "Xload ifp ifn 0 if_load" in text
     assert f"sin(0 0.01 {mb.TONES[0]:.9g})" in text and f"sin(0 0.01 {mb.TONES[1]:.9g})" in text
     assert mb.tone_lines(0) == ["Vrf rf_s 0 dc 0"]
-    deck = mb.transient_deck("t", lines, [".nodeset v(a)=1"], ["v(ifp)"], "x.dat", 5e-12)
-    assert "tran 5e-12" in deck and ".nodeset v(a)=1" in deck and deck.rstrip().endswith(".end")
+    deck = mb.transient_deck("t", lines, [".nodeset v(a)=1"], ["v(ifp)"], "x.dat", 5e-12, 1e-5)
+    assert "tran 5e-12" in deck and "option reltol=1e-05" in deck and ".nodeset v(a)=1" in deck and deck.rstrip().endswith(".end")
     assert all(f"{{icut}} {tone:.9g}" in line for line, tone in zip(mb.injection_lines(), mb.TONES))

@@ -83,7 +83,7 @@ def test_corner_temperature_from_the_header(monkeypatch):
 def test_missing_environment_fails_without_figures(monkeypatch, capsys):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
-    assert nf_bench.main() == 1
+    assert nf_bench.main([]) == 1
     captured = capsys.readouterr()
     assert " = " not in captured.out
     assert "SIGNOFF_HEADER" in captured.err
@@ -260,3 +260,7 @@ def test_a_failed_simulation_stops_the_bench(tmp_path):
     bad = "bad deck\nV1 a 0 1\nX1 a 0 nosuchcell\n.control\nop\n.endc\n.end\n"
     with pytest.raises(nf_bench.BenchError, match="bad.sp"):
         nf_bench.finish(nf_bench.start(bad, "bad", tmp_path, env), tmp_path)
+
+
+def test_main_refuses_an_unknown_option():
+    assert nf_bench.main(["--fast"]) == 2
