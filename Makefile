@@ -4,7 +4,7 @@ CONFIG := signoff/mote_quad.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := receive gain s11 quiescent wakeup powerdown stability nf loops
 
-.PHONY: setup model test signoff pending blocks crossings headroom layout layout_png rules datasheet datasheet_table $(BENCHES) clean
+.PHONY: setup model test signoff pending blocks crossings headroom layout layout_png rules datasheet datasheet_table model_record $(BENCHES) clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -88,3 +88,11 @@ pending:
 
 clean:
 	rm -rf build spec
+
+# the model bench's step check, the whole chain's two-tone and the model's sweep at the three
+# corners, outside CI; then the datasheet's linearity curve from the tt run
+MODEL_RECORD_RUN := build/signoff/model_record
+
+model_record: setup layout model
+	@status=0; signoff run benches/model_record.toml -j 3 || status=1; \
+	  $(PYTHON) -m measure.datasheet_plots $(MODEL_RECORD_RUN) --linearity --label "make model_record, $(TODAY)" || status=1; exit $$status

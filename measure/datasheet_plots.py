@@ -182,6 +182,78 @@ def save(figure, path):
     return path
 
 
+def read_twotone(path):
+    """{source: {column: array}} of the model bench's twotone.csv, both sources present, rising levels."""
+    path = Path(path)
+    try:
+        lines = [fields for fields in csv.reader(path.read_text().splitlines()) if fields]
+    except OSError as error:
+        raise CurveError(f"cannot read the curve {path}: {error.strerror}") from None
+    header = ["source", "pin_dbm", "fundamental_dbv", "im3_dbv"]
+    if not lines or lines[0] != header:
+        raise CurveError(f"{path} does not start with {','.join(header)}")
+    found = {}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != 4:
+            raise CurveError(f"{path} line {number}: {len(fields)} fields, not 4")
+        try:
+            values = [float(value) for value in fields[1:]]
+        except ValueError:
+            raise CurveError(f"{path} line {number}: not a number in {','.join(fields)}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise CurveError(f"{path} line {number}: nan or inf")
+        found.setdefault(fields[0], []).append(values)
+    missing = [source for source in ("model", "transistors") if source not in found]
+    if missing:
+        raise CurveError(f"{path} holds no {' or '.join(missing)} rows")
+    curves = {}
+    for source, rows in found.items():
+        data = np.array(sorted(rows))
+        curves[source] = {name: data[:, column] for column, name in enumerate(header[1:])}
+    return curves
+
+
+def intercept_dbm(curve, index):
+    """Input intercept from one level of a two-tone curve: Pin + (fundamental - IM3)/2."""
+    return float(curve["pin_dbm"][index] + (curve["fundamental_dbv"][index] - curve["im3_dbv"][index]) / 2)
+
+
+def linearity_figure(curves, level_dbm, caption):
+    """Two-tone output and IM3 at the 2 MHz IF against the available power a tone, with the model's
+    1:1 and 3:1 lines drawn from its point at level_dbm up to its intercept."""
+    figure, axes = new_figure("Two-tone IF output and IM3 at 2 MHz IF", caption)
+    model, chain = curves["model"], curves["transistors"]
+    at = int(np.argmin(abs(model["pin_dbm"] - level_dbm)))
+    if abs(model["pin_dbm"][at] - level_dbm) > 1e-6:
+        raise CurveError(f"the model's curve has no point at {level_dbm:g} dBm")
+    iip3 = intercept_dbm(model, at)
+    line = np.array([model["pin_dbm"][0], iip3])
+    axes.plot(line, model["fundamental_dbv"][at] + (line - level_dbm), ":", color="tab:blue", linewidth=0.8)
+    axes.plot(line, model["im3_dbv"][at] + 3 * (line - level_dbm), ":", color="tab:red", linewidth=0.8)
+    axes.plot(model["pin_dbm"], model["fundamental_dbv"], "-", color="tab:blue", label="model, fundamental")
+    axes.plot(model["pin_dbm"], model["im3_dbv"], "-", color="tab:red", label="model, IM3 at 2 MHz")
+    axes.plot(chain["pin_dbm"], chain["fundamental_dbv"], "o", color="tab:blue", label="whole chain on transistors, fundamental")
+    axes.plot(chain["pin_dbm"], chain["im3_dbv"], "s", color="tab:red", label="whole chain on transistors, IM3 at 2 MHz")
+    chain_at = int(np.argmax(chain["pin_dbm"]))
+    axes.text(0.02, 0.96, f"IIP3 {iip3:.1f} dBm (model, from {level_dbm:g} dBm); "
+              f"{intercept_dbm(chain, chain_at):.1f} dBm (whole chain, from {chain['pin_dbm'][chain_at]:g} dBm)",
+              transform=axes.transAxes, fontsize=7, va="top")
+    axes.set_xlabel("available power a tone (dBm), tones at 2.444 and 2.448 GHz, LO 2.438 GHz")
+    axes.set_ylabel("differential IF amplitude (dBV)")
+    axes.legend(fontsize=7, loc="lower right")
+    return figure
+
+
+def make_linearity(run, images, run_label, level_dbm=-45.0):
+    run = Path(run)
+    source = source_of(load_report(run))
+    caption = f"model with parameters from block runs, and {CAPTIONS[source]}; tt (1.2 V, 27 C); {run_label}"
+    curves = read_twotone(bench_folder(run, "model") / "twotone.csv")
+    images = Path(images)
+    images.mkdir(parents=True, exist_ok=True)
+    return [save(linearity_figure(curves, level_dbm, caption), images / "twotone.png")]
+
+
 # S1P
 
 def s1p_network(curve, comment_lines):
@@ -234,9 +306,11 @@ def main(argv=None):
     parser.add_argument("--label", required=True, help="the run, named by its command and date")
     parser.add_argument("--images", default="docs/img")
     parser.add_argument("--s1p", default="docs/mote_quad_tt.s1p")
+    parser.add_argument("--linearity", action="store_true", help="only the two-tone curve, from a run of benches/model_record.toml")
     args = parser.parse_args(argv)
     try:
-        for path in make_all(args.run, args.images, args.s1p, args.label):
+        made = make_linearity(args.run, args.images, args.label) if args.linearity else make_all(args.run, args.images, args.s1p, args.label)
+        for path in made:
             print(f"wrote {path}")
     except (CurveError, ReportError) as problem:
         print(f"datasheet_plots: {problem}", file=sys.stderr)

@@ -14,7 +14,8 @@ the two tones falls (those lie at 4, 12, 16 and 20 MHz), and every tone, product
 repeats in 0.5 us, the record's length. The IF is read through a measurement probe, an ideal
 high-impedance second-order 100 MHz low-pass that loads nothing, so that the LO-rate ripple on the
 IF nodes does not leak into the projections; its known response is divided out. At most -45 dBm a tone (R7), and the IM3 slope is
-printed from a second level 5 dB lower. With --step-check (make model_steps, outside CI) each
+printed from a second level 5 dB lower. With --chain (the datasheet's run) the whole chain is run
+with the same tones at both levels as well, and the model over a sweep of levels. With --step-check (make model_steps, outside CI) each
 block's higher level is run again at half the time step, and the change that makes to the IM3 and
 to the cascade's intercept is printed beside the figures.
 """
@@ -57,6 +58,7 @@ MODEL_OPTIONS = "reltol=1e-6 vntol=1e-9"
 F_NOISE_IF = 1e6
 PROBE_CORNER = 100e6
 PARALLEL = 4
+SWEEP_DBM = (-60, -55, -50, -45, -40, -35, -30, -25)   # the model's curve for the datasheet (--chain)
 IF_LOAD = (20e3, 2e-12)        # the bench's IF load per side (benches/board.sp if_load)
 SOURCE_OHM = 50.0
 CELLS = ("pad_rf", "lna", "xfmr", "mixer_core", "bias")
@@ -243,7 +245,7 @@ def nf_estimate(folder, cells, env):
     return {name: float(value) for name, value in enabled.FIGURE.findall(done.stdout)}
 
 
-def run(step_check=False):
+def run(step_check=False, chain=False):
     header, cells_path, folder = environment()
     root = Path.cwd()
     board = board_parts(root)
@@ -286,9 +288,15 @@ def run(step_check=False):
                 ("front_low", P_LOW_DBM, STEP), ("mixer_low", P_LOW_DBM, STEP)]
         if step_check:
             plan = [("front_high_half", P_HIGH_DBM, STEP / 2), ("mixer_high_half", P_HIGH_DBM, STEP / 2), *plan]
+        if chain:
+            plan = [("chain_high", P_HIGH_DBM, STEP), ("chain_low", P_LOW_DBM, STEP), *plan]
         for name, level, step in plan:
             emf = 2 * fourier.available_amplitude(level)
-            if name.startswith("front"):
+            if name.startswith("chain"):
+                deck = transient_deck(f"model bench: whole chain two-tone at {level:g} dBm a tone, LO running",
+                                      lines(cut_path, tone_lines(emf), running) + if_probe_lines(), nodesets,
+                                      [IF_PROBE, "v(ifp)", "v(ifn)"], folder / f"{name}.dat", step, RELTOL["mixer"])
+            elif name.startswith("front"):
                 deck = transient_deck(f"model bench: front end two-tone at {level:g} dBm a tone, LO static",
                                       lines(cut_path, tone_lines(emf), static), nodesets, ["v(rfin)", CUT_CURRENT],
                                       folder / f"{name}.dat", step, RELTOL["front"])
@@ -329,6 +337,10 @@ def run(step_check=False):
                                       tone_lines(2 * fourier.available_amplitude(P_LOW_DBM)), SETTLE + RECORD, folder / "model_low.dat")),
         ("model_noise", model_noise_deck(board, osdi, params, folder / "model_noise.txt")),
     ]
+    sweep = {f"model_sweep_{-level:g}": level for level in SWEEP_DBM} if chain else {}
+    model_runs += [(name, model_tran_deck(f"model bench: the model's two-tone at {level:g} dBm a tone", board, osdi, params,
+                                          tone_lines(2 * fourier.available_amplitude(level)), SETTLE + RECORD, folder / f"{name}.dat"))
+                   for name, level in sweep.items()]
     with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
         list(pool.map(lambda item: finish(start(item[1], item[0], folder, env), folder), model_runs))
 
@@ -384,25 +396,33 @@ def run(step_check=False):
         figures |= {"front_step_db": first["step_db"], "mixer_step_db": second["step_db"],
                     "cascade_step_db": twotone.available_dbm(a_halved) - twotone.available_dbm(a_cascade)}
     print_figures(figures)
-    write_curve(folder / "twotone.csv", front, mixer, model_levels, first, gain_cascade)
+    if chain:
+        rows = {("model", level): if_figures(folder / f"{name}.dat")[0] for name, level in sweep.items()}
+        for name, level in (("chain_high", P_HIGH_DBM), ("chain_low", P_LOW_DBM)):
+            rows[("transistors", level)] = if_figures(folder / f"{name}.dat")[0]
+        high, low = rows[("transistors", P_HIGH_DBM)], rows[("transistors", P_LOW_DBM)]
+        print_figures({"chain_iip3_dbm": twotone.available_dbm(twotone.intercept(fourier.available_amplitude(P_HIGH_DBM), high["fundamental"], high["im3_low"])),
+                       "chain_im3_slope": twotone.im3_slope(fourier.available_amplitude(P_LOW_DBM), low["im3_low"],
+                                                            fourier.available_amplitude(P_HIGH_DBM), high["im3_low"])})
+        write_curve(folder / "twotone.csv", rows)
 
 
-def write_curve(path, front, mixer, model_levels, first, gain_cascade):
-    """Two-tone output and IM3 at the 2 MHz IF against the available power a tone, for the datasheet:
-    the model's runs, and the transistor cascade's prediction at the block levels."""
-    rows = ["source,pin_dbm,fundamental_dbv,im3_dbv"]
-    for name, level in model_levels.items():
-        rows.append(f"model,{twotone.available_dbm(level['input']):.4f},{20 * math.log10(level['fundamental']):.4f},{20 * math.log10(level['im3_low']):.4f}")
-    path.write_text("\n".join(rows) + "\n")
+def write_curve(path, rows):
+    """The datasheet's two-tone curve: {(source, available dBm a tone): two-tone figures} as CSV of
+    the differential IF fundamental and the IM3 at the 2 MHz IF, in dBV."""
+    lines = ["source,pin_dbm,fundamental_dbv,im3_dbv"]
+    for (source, level), found in sorted(rows.items()):
+        lines.append(f"{source},{level:.2f},{20 * math.log10(found['fundamental']):.4f},{20 * math.log10(found['im3_low']):.4f}")
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if argv not in ([], ["--step-check"]):
-        print("usage: python3 -m measure.model_bench [--step-check]", file=sys.stderr)
+    if not set(argv) <= {"--step-check", "--chain"} or len(set(argv)) != len(argv):
+        print("usage: python3 -m measure.model_bench [--step-check] [--chain]", file=sys.stderr)
         return 2
     try:
-        run("--step-check" in argv)
+        run("--step-check" in argv, "--chain" in argv)
     except (BenchError, netlist.NetlistError, ValueError, KeyError, OSError) as problem:
         print(f"model_bench: {problem}", file=sys.stderr)
         return 1

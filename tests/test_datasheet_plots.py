@@ -129,3 +129,38 @@ def test_an_edge_spike_is_clipped_and_named():
     assert notes == ["off scale: vdd_mix peaks at 6.5 mA at 100.0 ns"]
     plain = datasheet_plots.wakeup_figure(curve("wakeup", "wakeup.csv", columns), marks, "caption")
     assert not plain.axes[0].texts
+
+
+TWOTONE = """source,pin_dbm,fundamental_dbv,im3_dbv
+model,-55,-45,-125
+model,-45,-35,-95
+transistors,-50,-40.1,-110.3
+transistors,-45,-35.1,-95.2
+"""
+
+
+def test_linearity_curve_and_its_intercepts(tmp_path):
+    path = tmp_path / "twotone.csv"
+    path.write_text(TWOTONE)
+    curves = datasheet_plots.read_twotone(path)
+    assert curves["model"]["pin_dbm"] == pytest.approx([-55, -45])
+    # -45 dBm + (-35 - -95)/2 = -15 dBm
+    assert datasheet_plots.intercept_dbm(curves["model"], 1) == pytest.approx(-15.0)
+    figure = datasheet_plots.linearity_figure(curves, -45.0, "caption")
+    x, y = line(figure, "model, IM3")
+    assert x == pytest.approx([-55, -45]) and y == pytest.approx([-125, -95])
+    assert "-15.0 dBm (model" in figure.axes[0].texts[0].get_text()
+    with pytest.raises(datasheet_plots.CurveError, match="no point"):
+        datasheet_plots.linearity_figure(curves, -40.0, "caption")
+
+
+@pytest.mark.parametrize("text, message", [
+    (TWOTONE.replace("transistors", "chain"), "no transistors"),
+    (TWOTONE.replace("-95.2", "x"), "not a number"),
+    ("source,pin\n", "does not start"),
+])
+def test_a_garbled_twotone_file_fails(tmp_path, text, message):
+    path = tmp_path / "twotone.csv"
+    path.write_text(text)
+    with pytest.raises(datasheet_plots.CurveError, match=message):
+        datasheet_plots.read_twotone(path)

@@ -125,3 +125,17 @@ def test_decks_name_their_parts():
     deck = mb.transient_deck("t", lines, [".nodeset v(a)=1"], ["v(ifp)"], "x.dat", 5e-12, 1e-5)
     assert "tran 5e-12" in deck and "option reltol=1e-05" in deck and ".nodeset v(a)=1" in deck and deck.rstrip().endswith(".end")
     assert all(f"{{icut}} {tone:.9g}" in line for line, tone in zip(mb.injection_lines(), mb.TONES))
+
+
+def test_curve_file_sorts_sources_and_levels(tmp_path):
+    found = {"fundamental": 0.01, "im3_low": 1e-5}
+    mb.write_curve(tmp_path / "c.csv", {("transistors", -45.0): found, ("model", -50.0): found, ("model", -60.0): found})
+    lines = (tmp_path / "c.csv").read_text().splitlines()
+    assert lines[0] == "source,pin_dbm,fundamental_dbv,im3_dbv"
+    assert lines[1].startswith("model,-60.00,-40.0000,-100.0000")
+    assert lines[3].startswith("transistors,-45.00")
+
+
+def test_main_refuses_unknown_options():
+    assert mb.main(["--fast"]) == 2
+    assert mb.main(["--chain", "--chain"]) == 2
