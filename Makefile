@@ -4,7 +4,7 @@ CONFIG := signoff/mote_quad.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := receive gain s11 quiescent wakeup powerdown stability nf loops
 
-.PHONY: setup test signoff pending blocks crossings headroom layout layout_png rules $(BENCHES) clean
+.PHONY: setup test signoff pending blocks crossings headroom overload layout layout_png rules $(BENCHES) clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -18,6 +18,10 @@ $(BENCHES): setup
 # CG pair VDS - VDSsat from device probes, which need the schematic core
 headroom: setup
 	signoff sim $(CONFIG) headroom --schematic --corner tt,ss_cold,ff_hot
+
+# VBC and compression with -60, -30 and -20 dBm in band at ss_cold, extracted core, outside CI
+overload: setup layout
+	signoff sim benches/overload.toml overload --corner ss_cold
 
 layout:
 	@mkdir -p build/gds
