@@ -81,7 +81,8 @@ def worst_junction(t, base_collector, t_start, t_stop):
 
 
 def level_figures(folder, junctions):
-    """Gain, the gain of the window before, the IF mean's drift and the worst VBC of one run."""
+    """Gain, the gain of the window before, the drift of the IF's differential and common means, and the
+    worst VBC of one run."""
     params = benchpost.read_params(folder / f"{DECK}.params")
     fif, vemf, t1, tw = benchpost._need(params, "fif", "vemf", "t1", "tw")
     table = benchpost.read_table(folder / f"{DECK}.dat")
@@ -89,7 +90,8 @@ def level_figures(folder, junctions):
     t = benchpost.column(table, "time", path)
     if t[-1] < (t1 + tw) * (1 - 1e-9):
         raise ValueError(f"{path} stops at {t[-1]:g} s, before the window's end at {t1 + tw:g} s")
-    vif = benchpost.column(table, "v(ifp)", path) - benchpost.column(table, "v(ifn)", path)
+    ifp, ifn = benchpost.column(table, "v(ifp)", path), benchpost.column(table, "v(ifn)", path)
+    vif = ifp - ifn
     reference = vemf / 2.0
     now = abs(fourier.phasor(t, vif, fif, t1, t1 + tw))
     before = abs(fourier.phasor(t, vif, fif, t1 - tw, t1))
@@ -99,6 +101,8 @@ def level_figures(folder, junctions):
     return {"gain_db": fourier.gain_db(now, reference),
             "gain_before_db": fourier.gain_db(before, reference),
             "if_mean_drift_mv": 1e3 * fourier.window_drift(t, vif, t1, t1 + tw),
+            # the collectors' common mean sets VBC, and a large tone moves it
+            "if_cm_drift_mv": 1e3 * fourier.window_drift(t, (ifp + ifn) / 2, t1, t1 + tw),
             "vbc_max_v": worst,
             "worst_junction": label}
 
@@ -117,7 +121,7 @@ def record(results, reference=REFERENCE_DBM):
             lines.append(f"{level:g} dBm: FAILED, no figure: {result}")
             continue
         lines.append(f"{level:g} dBm: worst base-collector junction {result['worst_junction']} (base net - collector net)")
-        for name in ("vbc_max_v", "gain_db", "gain_before_db", "if_mean_drift_mv"):
+        for name in ("vbc_max_v", "gain_db", "gain_before_db", "if_mean_drift_mv", "if_cm_drift_mv"):
             figures[f"{name}_{tag}"] = result[name]
     base = results.get(reference)
     for level, result in results.items():
@@ -193,7 +197,7 @@ def run():
             results[level] = f"no usable output: {problem}"
     figures, lines = record(results)
     print(f"overload: corner {os.environ.get('SIGNOFF_CORNER', '?')}, tone at 2.440 GHz, LO 2.438 GHz, IF 2 MHz")
-    print("compression = gain at -60 dBm less gain at the level, in dB: positive means compressed")
+    print("compression: the gain at -60 dBm less the gain at the level, in dB; positive means compressed, negative expanded")
     for line in lines:
         print(line)
     print_figures(figures)

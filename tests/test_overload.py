@@ -61,7 +61,23 @@ def test_clipped_sine_compresses_by_the_clipped_fundamental(tmp_path):
 def test_the_if_mean_drift_is_the_window_less_the_one_before(tmp_path):
     step = sine(10.0)
     folder = write_run(tmp_path / "m30", lambda t: step(t) + np.where(t < T1, 0.0, 3e-3))
-    assert overload.level_figures(folder, JUNCTIONS)["if_mean_drift_mv"] == pytest.approx(3.0, abs=0.02)
+    figures = overload.level_figures(folder, JUNCTIONS)
+    assert figures["if_mean_drift_mv"] == pytest.approx(3.0, abs=0.02)
+    assert figures["if_cm_drift_mv"] == pytest.approx(0.0, abs=0.02)
+
+
+def test_the_common_mean_drift_follows_both_collectors(tmp_path):
+    folder = write_run(tmp_path / "m20", sine(10.0))
+    table = (folder / "overload.dat").read_text().splitlines()
+    rows = [table[0]]
+    for line in table[1:]:
+        t, ifp, ifn, *rest = (float(word) for word in line.split())
+        fall = -0.1 if t >= T1 else 0.0
+        rows.append(" ".join(f"{v:.12e}" for v in (t, ifp + fall, ifn + fall, *rest)))
+    (folder / "overload.dat").write_text("\n".join(rows) + "\n")
+    figures = overload.level_figures(folder, JUNCTIONS)
+    assert figures["if_cm_drift_mv"] == pytest.approx(-100.0, abs=0.2)
+    assert figures["if_mean_drift_mv"] == pytest.approx(0.0, abs=0.02)
 
 
 @pytest.mark.parametrize("high,low", [("bp", "bn"), ("bn", "bp")])
