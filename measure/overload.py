@@ -81,7 +81,7 @@ def worst_junction(t, base_collector, t_start, t_stop):
 
 
 def level_figures(folder, junctions):
-    """Gain, the gain of the window before, the drift of the IF's differential and common means, and the
+    """Gain, the gain of the window before, the IF's third harmonic against its fundamental, the drift of the IF's differential and common means, and the
     worst VBC of one run."""
     params = benchpost.read_params(folder / f"{DECK}.params")
     fif, vemf, t1, tw = benchpost._need(params, "fif", "vemf", "t1", "tw")
@@ -95,11 +95,13 @@ def level_figures(folder, junctions):
     reference = vemf / 2.0
     now = abs(fourier.phasor(t, vif, fif, t1, t1 + tw))
     before = abs(fourier.phasor(t, vif, fif, t1 - tw, t1))
+    third = abs(fourier.phasor(t, vif, 3 * fif, t1, t1 + tw))
     vbc = {label: benchpost.column(table, base, path) - benchpost.column(table, collector, path)
            for label, (base, collector) in junctions.items()}
     label, worst = worst_junction(t, vbc, t1, t1 + tw)
     return {"gain_db": fourier.gain_db(now, reference),
             "gain_before_db": fourier.gain_db(before, reference),
+            "if_h3_dbc": fourier.gain_db(third, now),
             "if_mean_drift_mv": 1e3 * fourier.window_drift(t, vif, t1, t1 + tw),
             # the collectors' common mean sets VBC, and a large tone moves it
             "if_cm_drift_mv": 1e3 * fourier.window_drift(t, (ifp + ifn) / 2, t1, t1 + tw),
@@ -121,7 +123,7 @@ def record(results, reference=REFERENCE_DBM):
             lines.append(f"{level:g} dBm: FAILED, no figure: {result}")
             continue
         lines.append(f"{level:g} dBm: worst base-collector junction {result['worst_junction']} (base net - collector net)")
-        for name in ("vbc_max_v", "gain_db", "gain_before_db", "if_mean_drift_mv", "if_cm_drift_mv"):
+        for name in ("vbc_max_v", "gain_db", "gain_before_db", "if_h3_dbc", "if_mean_drift_mv", "if_cm_drift_mv"):
             figures[f"{name}_{tag}"] = result[name]
     base = results.get(reference)
     for level, result in results.items():

@@ -56,6 +56,11 @@ def test_clipped_sine_compresses_by_the_clipped_fundamental(tmp_path):
     figures, _ = overload.record({-60.0: small, -20.0: clipped})
     assert figures["compression_db_m20"] == pytest.approx(-20 * math.log10(kept), abs=0.02)
     assert figures["compression_db_m20"] > 4.0
+    # its third harmonic: (4/pi)(sin(2a)/4 - sin(4a)/8 + sin(a) cos(3a)/3) of the peak, 12.9 dB under the fundamental
+    alpha = math.pi / 6
+    third = (4 / math.pi) * (math.sin(2 * alpha) / 4 - math.sin(4 * alpha) / 8 + math.sin(alpha) * math.cos(3 * alpha) / 3)
+    assert figures["if_h3_dbc_m20"] == pytest.approx(20 * math.log10(third / kept), abs=0.05)
+    assert figures["if_h3_dbc_m60"] < -80
 
 
 def test_the_if_mean_drift_is_the_window_less_the_one_before(tmp_path):
