@@ -100,7 +100,9 @@ make test       # the measurement code's tests
 Both install the Python packages in requirements.txt first. `make gain` (or any other bench name)
 runs one bench at tt, `make blocks` runs the block decks in benches/blocks at the three corners
 into build/blocks, `make crossings` runs the crossings, and `make headroom` prints the CG pair's
-VDS - VDSsat on the schematic core, all outside CI. The benches and sign-off need
+VDS - VDSsat on the schematic core, all outside CI.
+`make overload` prints the quad's VBC, gain and compression at ss_cold with -60, -30 and -20 dBm in band, outside CI (record: docs/overload.md).
+The benches and sign-off need
 `signoff`, the project's sign-off command, with ngspice, OpenVAF, KLayout and the IHP SG13G2 kit
 under $PDK_ROOT. `make signoff` runs it whole on each configuration in signoff/, as CI does
 (.ci/run). Only a run whose last line reads SIGNOFF PASS is signed off. While the model and the
@@ -112,8 +114,8 @@ other blocks' layouts are missing, the last line is SIGNOFF OPEN.
 |---|---|
 | ip/ | the blocks, one hand-written SPICE subcircuit each |
 | layout/ | the klayout.db script that draws mixer_core (`make layout`), its picture's renderer (`make layout_png`) and the own rule check (`make rules`) |
-| benches/ | one ngspice deck a bench, with the board parts in board.sp; block decks in benches/blocks/; the crossings configuration crossings.toml |
-| measure/ | the measurement code: Fourier projection, settling, the NF estimate and its bench, the bias loops bench, the enabled operating point |
+| benches/ | one ngspice deck a bench, with the board parts in board.sp; block decks in benches/blocks/; the crossings configuration crossings.toml and the overload configuration overload.toml |
+| measure/ | the measurement code: Fourier projection, settling, the NF estimate and its bench, the bias loops bench, the overload bench, the enabled operating point |
 | signoff/ | the sign-off configuration, the locked limits' copy and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases/, planted faults in tests/faults/ |
-| docs/ | design notes (notes.md), the design review table (review.md, introduced in doc/design_review.rst) and the crossings record (crossings.md); docs/img/ holds the layout's picture |
+| docs/ | design notes (notes.md), the design review table (review.md, introduced in doc/design_review.rst), the crossings record (crossings.md) and the overload record (overload.md); docs/img/ holds the layout's picture |
