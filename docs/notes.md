@@ -23,6 +23,13 @@ which cases fail moved with each change of the iteration limits. A first guess o
 itl6=200) converged all 32 operating points of the quiescent, stability, gain and s11 runs at every
 corner and sample. gmin adds about 10 pA a junction, far below every figure.
 
+**Quad saturates at the largest input.** With -20 dBm in band at ss_cold the worst quad junction is
+forward-biased by 0.523 V, against the 0.3 V that the specification states with no RF (`make overload`
+on the extracted core, 2026-12-24, docs/overload.md). The IF swings 0.23 V a side and the collectors'
+common mode falls 0.14 V as the quad's mean current rises with the tone. The gain does not compress
+there (it expands 0.42 dB). The fix is a low-gain mode, the first mode beyond the specification; it
+is not built.
+
 ## Bias
 
 **iref pin at 1.02 V at ss_cold.** The steering NMOS sat in series with the reference current with

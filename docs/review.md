@@ -17,7 +17,7 @@ that now covers it. Status is what the latest runs show, each naming its run.
 | R7 | 0.5 mA per CG side clips at -37 dBm per tone, so a usual two-tone level reads a poor IIP3 | false reading | 1.0 mA per side, two-tone at most -45 dBm per tone with the IM3 slope printed | model bench | current built; two-tone bench not built yet, pending |
 | R8 | a constant base-bias offset leaves the CG pair 11 mV from saturation at 85 C | gain and linearity loss | PTAT offset in vbq from a ratio of rppd resistors; vg_cg from a replica at the CG's own VDS | `make headroom` prints cg_sat_margin_mv from device probes on the schematic core; quiescent prints the pair's VDS from node voltages (cg_vds_min_mv), which also holds on the extracted core | built, 33.9 mV or more at all three corners (headroom run of 2026-12-24) |
 | R9 | fast-settle switches without a timer either stay closed or open while the bias still moves | wake-up row missed | RC timer of about 0.4 us in bias; iref held in a dummy diode while disabled; wake-up judged against an enabled operating point in the same deck | wakeup prints timer_us and settle_us at every corner | built, met |
-| R10 | -20 dBm in band saturates the quad at ss_cold, unseen by the vbc row | overload unseen | the vbc row stays the headroom statement; an overload record at -30 and -20 dBm | make target overload | not built yet, pending |
+| R10 | -20 dBm in band saturates the quad at ss_cold, unseen by the vbc row | overload unseen | the vbc row stays the headroom statement; an overload record at -30 and -20 dBm; a low-gain mode is the first mode beyond the specification | `make overload` (measure/overload.py, tests/test_overload.py), record docs/overload.md | built; run of 2026-12-24 at ss_cold on the extracted core: VBC 0.226 V at -30 dBm and 0.523 V at -20 dBm, as R10 expects; no compression (gain expands 0.04 and 0.42 dB); low-gain mode not built |
 
 ## Second review
 
