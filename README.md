@@ -106,7 +106,9 @@ runs one bench at tt, `make blocks` runs the block decks in benches/blocks at th
 into build/blocks, `make crossings` runs the crossings, `make headroom` prints the CG pair's
 VDS - VDSsat on the schematic core, and `make datasheet` runs benches/datasheet.toml at tt and
 redraws the datasheet's curves and S1P file, all outside CI. `make datasheet_table` writes the
-results table of a finished sign-off run into the datasheet. The benches and sign-off need
+results table of a finished sign-off run into the datasheet. `make overload` prints the quad's VBC,
+gain and compression at ss_cold with -60, -30 and -20 dBm in band (record: docs/overload.md).
+The benches and sign-off need
 `signoff`, the project's sign-off command, with ngspice, OpenVAF, KLayout and the IHP SG13G2 kit
 under $PDK_ROOT. `make signoff` runs it whole on each configuration in signoff/, as CI does
 (.ci/run). Only a run whose last line reads SIGNOFF PASS is signed off. While the model and the
@@ -118,8 +120,8 @@ other blocks' layouts are missing, the last line is SIGNOFF OPEN.
 |---|---|
 | ip/ | the blocks, one hand-written SPICE subcircuit each |
 | layout/ | the klayout.db script that draws mixer_core (`make layout`), its picture's renderer (`make layout_png`) and the own rule check (`make rules`) |
-| benches/ | one ngspice deck a bench, with the board parts in board.sp; block decks in benches/blocks/; the crossings configuration crossings.toml and the datasheet's datasheet.toml |
-| measure/ | the measurement code: Fourier projection, settling, the NF estimate and its bench, the bias loops bench, the enabled operating point, the datasheet's curve benches, plots and results table |
+| benches/ | one ngspice deck a bench, with the board parts in board.sp; block decks in benches/blocks/; the crossings configuration crossings.toml and the datasheet's datasheet.toml, the overload configuration overload.toml and the model's record model_record.toml |
+| measure/ | the measurement code: Fourier projection, settling, the NF estimate and its bench, the bias loops bench, the enabled operating point, the overload bench, the model bench and its two-tone arithmetic, the datasheet's curve benches, plots and results table |
 | signoff/ | the sign-off configuration, the locked limits' copy and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases/, planted faults in tests/faults/ |
-| docs/ | design notes (notes.md), the design review table (review.md, introduced in doc/design_review.rst), the crossings record (crossings.md) and the datasheet (datasheet.md) with its S1P file; docs/img/ holds the layout's picture and the datasheet's curves |
+| docs/ | design notes (notes.md), the design review table (review.md, introduced in doc/design_review.rst), the crossings record (crossings.md), the overload record (overload.md), the model (model.md) and the datasheet (datasheet.md) with its S1P file; docs/img/ holds the layout's picture and the datasheet's curves |
