@@ -83,3 +83,90 @@ no corner); all 25 tests passed.
 | common mode | operating point | vcm, and vcm/2 with rout to vss on each side | |
 | noise | .noise at v(ifp, ifn), IF open, 1 kHz to 100 MHz | 20 nV/sqrt(Hz) at rout 180 ohm, 7 nV/sqrt(Hz) at 1 kohm, flat | if_noise |
 | range | rout 0 or -180, iip3_v 0 or -0.1, lo_width 0, cin -1p, if_noise -1n | ngspice stops, "Parameter ... is out of bounds" | a failure |
+
+## Parameters from the transistors: the model bench
+
+The command bench `model` (measure/model_bench.py, listed in signoff/mote_quad.toml) runs at each
+sign-off corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so every parameter comes from block
+runs at that corner, on the extracted mixer core and the schematics of pad_rf, lna, xfmr and bias.
+Nothing is cached or taken from another bench.
+
+1. **Operating point.** The circuit is woken from power-down as every enabled bench is
+   (measure/enabled.py), and every run starts from a .nodeset of that state; a fallback to gmin or
+   source stepping fails the bench.
+2. **Ports.** An .ac run with the LO static gives the chip's input impedance at rfin and the ratio
+   of the pin voltage to the source's available amplitude (pin_ratio) at 2.444 GHz, the cascode's
+   drain current per available volt, and the IF port's differential impedance at 6 MHz, from which
+   the bench's 20 kohm || 2 pF load is taken away.
+3. **Block two-tone runs**, each cut at one variable, the cascode drain current, read through a
+   0 V source Vcut that the bench puts between the cascode's drain and the LNA's output node
+   (netlist.cut_at_cascode on a copy of the netlist), so that the tank's circulating current is
+   counted once (design review R4):
+   - front end: pad and LNA loaded by the transformer and mixer core with the LO static, two
+     tones from the 50 ohm source, output the cut current;
+   - mixer: transformer and mixer core with the LO running, driven by two tone currents into the
+     cut node beside the quiet LNA, whose output network stays in place; output the differential IF.
+   Tones: 2.444 and 2.448 GHz, LO 2.438 GHz. The IF tones of 6 and 10 MHz put the lower IM3
+   product at the 2 MHz IF, in the channel; no second-order product of the two tones lands on it
+   (those lie at 4, 12, 16 and 20 MHz), and everything repeats in 0.5 us. Levels -45 and -50 dBm a
+   tone (R7); each block's IM3 slope between them is printed, for both products.
+4. **Cascade.** The block gains multiply (cascade_gain_db, printed against the whole chain's gain
+   from the nf estimate's transient, cascade_error_db); the intercepts add as
+   1/A^2 = 1/A_front^2 + (G_front/I_mixer)^2, the worst case of two IM3 in phase.
+5. **Mapping** onto the model's pin-referred parameters: gain_db = open-circuit cascade gain over
+   pin_ratio; iip3_v = cascade intercept times pin_ratio; rin and cin from the input impedance;
+   rout and vcm from the IF port and the mixer run's IF common mode; if_noise from the nf
+   bench's estimate at the same corner (run again inside this bench) by
+   S = F 2 (G/2)^2 4 k T0 Rs, with G the open-circuit gain from the available amplitude.
+6. **The model's own runs** on the same board (50 ohm, Lg, lo_src, IF load): its conversion gain at
+   the gain bench's 10 MHz test IF (model_gain_db, against chain_gain_db: gain_error_db), its
+   two-tone with the same tones at both levels (iip3_dbm, from the 2 MHz product at -45 dBm, and
+   model_im3_slope), and its .noise (model_nf_db, against nf_estimate_db).
+
+Measurement choices, each from a failure recorded in docs/notes.md:
+- The IF is read through a measurement probe: an ideal high-impedance second-order 100 MHz
+  low-pass of v(ifp, ifn) that loads nothing; its known response is divided out. Without it the
+  LO-rate ripple on the IF nodes leaked into the projections: the model's own two-tone read
+  about 1 uV at 10 MHz IF, where it has no product, 83 dB below its tones, and its IM3 slope 2.68.
+- The record starts 100 ns after the tones do: their onset leaves a transient that, left in the
+  record, spread a floor 73 dB below the IF tones.
+- Accuracy: the front end runs at a 5 ps step and reltol 1e-4, the mixer at 5 ps and 1e-5, each
+  the cheapest setting that agreed with runs at half the step at tt and -50 dBm (within 0.3 dB on
+  the IM3); see the comment above STEP in measure/model_bench.py for the figures.
+- The extracted core's parallel fingers (188 MOS instances with identical nets, model and size)
+  are merged into 18 instances with m = count and the mean junction geometry, which keeps every
+  total (netlist.merge_parallel). It is exact at a corner, where no finger draws its own mismatch;
+  at tt the gain bench read 23.2231 dB both ways. The same merge serves the gain, receive, nf and
+  stability benches, which run at corners alone; quiescent, which runs the mismatch samples, reads
+  the extraction whole.
+
+### Results at the sign-off corners
+
+From the model bench in `.ci/run` on a clean clone, 2026-12-24 (`signoff run
+signoff/mote_quad.toml`): transistor figures on the extracted core with schematic pad_rf, lna,
+xfmr and bias; the model's figures from model/mote_quad.va with those parameters.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| front end: transfer to the cut current (mA/V) | 74.37 | 67.39 | 81.36 |
+| front end: IIP3, lower / upper product (dBm) | -1.37 / -1.30 | -3.00 / -2.85 | -0.13 / -0.23 |
+| front end: IM3 slope, lower / upper | 2.99 / 2.96 | 3.00 / 2.98 | 2.96 / 2.95 |
+| mixer: transfer from the cut current (V/A) | 194.9 | 207.5 | 181.4 |
+| mixer: intercept at the cut, lower / upper (mA) | 8.59 / 8.79 | 5.71 / 5.70 | 14.8 / 14.7 |
+| mixer: IM3 slope, lower / upper | 2.87 / 2.83 | 2.93 / 2.75 | **2.57 / 3.42** |
+| cascade gain against the whole chain (dB) | 23.225 / 23.223 | 22.911 / 22.905 | 23.379 / 23.382 |
+| cascade IIP3 (dBm) | -9.48 | -12.02 | -6.07 |
+| gain_db / iip3_v (mV) / if_noise (nV/sqrt(Hz)) | 12.99 / 348 / 11.54 | 12.59 / 263 / 10.98 | 13.20 / 511 / 11.98 |
+| rin (ohm) / cin (fF) / rout (ohm) / vcm (V) | 36.75 / 447.0 / 180.3 / 0.982 | 35.61 / 447.3 / 195.8 / 0.959 | 38.05 / 445.2 / 165.0 / 1.000 |
+| model: conversion gain at 10 MHz IF (dB) | 23.205 | 22.889 | 23.359 |
+| gain_error_db (row model_gain, at most 1) | 0.019 | 0.015 | 0.023 |
+| iip3_dbm (row iip3, at least -20) | -9.47 | -12.00 | -6.06 |
+| model: IM3 slope | 3.00 | 3.00 | 3.02 |
+| NF estimate / the model's NF (dB) | 1.914 / 1.937 | 1.793 / 1.817 | 2.092 / 2.114 |
+
+The cascade matches the whole chain within 0.006 dB at every corner (the review asks 0.2 dB at
+tt). The IM3 slopes are within 3 +- 0.3 except the mixer's at ff_hot, whose intercept is the
+highest: there the products at -50 dBm lie near 90 dB below the IF tones, where the transient's
+own error is of the same order (at tt, four settings of step and reltol spread the -50 dBm IM3 by
+0.7 dB), and the lower and upper products move apart. The intercept is taken at -45 dBm, where the
+products stand higher; the step check and the whole chain's own two-tone (below) bound it.

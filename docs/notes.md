@@ -162,3 +162,36 @@ read within 0.02 dB of the equation (4.4 to 5.3 s a run); the model decks use 2 
 0.03 dB low, and single points of the IF were 1.5 mV off the equation at the LO crossings. The IF
 nodes sit at vcm (1 V), so Newton stopped once each side moved less than 1 mV. The model decks set
 reltol=1e-6 and vntol=1e-9, which leave 2 uV.
+
+## Model bench
+
+**IM3 product on a second-order product.** The first tones, IF 4 and 6 MHz (and the plan's 2 and
+3 MHz), put the lower IM3 product on the tones' difference and the upper on the lower tone's
+second harmonic: with the IF tones at f1 = 2 (f2 - f1) the products coincide. Fix: IF tones of 6
+and 10 MHz, whose second-order products lie at 4, 12, 16 and 20 MHz, still with the lower IM3 at
+the 2 MHz IF and a 0.5 us record.
+
+**A floor from the tones' onset.** With the record 20 ns after the tones started, the mixer's IF
+held about 4 uV, 73 dB below the tones, at every multiple of 2 MHz, products or not (8 and 24 MHz
+included), and it grew one to one with the level, so the IM3 slope read 1.8 to 2.0. Run on to
+1.02 us, the second 0.5 us held 5 nV at 8 MHz: the onset leaves a transient (about 17 ns) whose
+tail, not periodic in the record, spreads over the spectrum. Fix: the record starts at 100 ns.
+
+**LO ripple in the projections.** The model's two-tone, free of any onset, still read 1 uV at
+10 MHz IF and an IM3 slope of 2.68: the trapezoid projection on the simulator's own uneven steps
+of the IF nodes, which carry the LO's harmonics, leaks a little of them into every bin. Fix: the
+IF is read through an ideal high-impedance 100 MHz second-order probe whose response is divided
+out; the model's slope then reads 3.00.
+
+**Accuracy of the mixer's IM3.** At tt, -50 dBm a tone, the mixer's lower IM3 read 1.30 uV at
+5 ps and reltol 1e-4, against 1.04 to 1.13 uV at 2.5 ps or reltol 1e-5; the front end's read
+1.31 nV at 5 ps and 1e-5, against 1.03 to 1.04 nV in the other three settings. Fix: each block at
+the cheapest setting that agreed with the half-step runs (front end 1e-4, mixer 1e-5, both 5 ps).
+Left: at ff_hot, where the mixer's products at -50 dBm lie about 90 dB below its tones, the slopes
+read 2.57 (lower) and 3.42 (upper), outside 3 +- 0.3; the intercept is taken at -45 dBm.
+
+**CI time.** The model bench at three corners, and again under its fault, took CI to 29 min
+on a clean clone, even with the gain, receive, nf and stability benches on the merged core. The extracted
+core's 188 finger instances cost more than the rest of the chain in every Newton step; merged
+where no mismatch is drawn (18 instances), the gain bench read the same 23.2231 dB at tt, and the
+receive bench 23.156 against 23.164 dB (its reltol is 1e-3) in 263 s against about 750 s.

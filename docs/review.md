@@ -11,10 +11,10 @@ that now covers it. Status is what the latest runs show, each naming its run.
 | R1 | enable low at 1.26 V, 85 C: vdd_mix feeds the 20 kohm bench loads through RL, 125 uA against 5 uA | binding row missed | PMOS header (240 um, under 10 ohm) above RL1 and RL2 in mixer_core, off with en_mix; its drop is in the headroom stack | powerdown row at every corner, each supply pin printed | built, met at tt, ss_cold and ff_hot |
 | R2 | a PULSE LO stores a rail on the coupling capacitors, so the bases sit 0.1 to 0.2 V high for tens of ns and base_bias, vbc, offset and leakage read start-up | false readings | LO sources start at their common midpoint (lo_src in benches/board.sp); windows open after the coupling constants (Rb Cc 1 ns, LO input 5 ns); every LO-driven bench prints its drift against the window before | tests/test_board.py checks the LO shape; gain prints gain_first_db, receive gain_window_before_db, quiescent vb_drift_mv and if_offset_drift_mv | built |
 | R3 | ff_hot: the 50 ohm source's noise is taken at 358 K, so a true 8.7 dB NF reads 7.9 dB | false pass | the source resistor is held at 290 K and the IF term uses T0 = 290 K | attenuator test at 85 C in tests/test_noise.py | built |
-| R4 | the model cascade counts the tank's circulating current twice: model gain 12 to 17 dB high | false model | both block runs cut at the cascode drain current | model bench, with the model | not built yet, pending |
+| R4 | the model cascade counts the tank's circulating current twice: model gain 12 to 17 dB high | false model | both block runs cut at the cascode drain current | model bench, with the model | done: both block runs cut by a 0 V source at the cascode's drain (measure/model_bench.py); the cascade matches the whole chain within 0.006 dB at all three corners (clean-clone sign-off run, 2026-12-24); tests/test_cascade_tank.py shows the cut on a known tank, and the tank's current reading more than 3 times high |
 | R5 | bcs resistors, lower wT and CG gm at ff_hot take the gain below 20 dB | binding row missed | LNA and CG currents are PTAT over an rppd resistor, so gm RL holds over resistor corners; gain budgeted per corner | gain and function rows at every corner | built; gain 22.9 to 23.4 dB over the three corners on the extracted core (clean-clone sign-off run of 2026-12-24), 21.5 to 25.0 dB at the crossings |
 | R6 | Lg of 9 nH with Q 2.5 to 3.5 is not reachable without detuning S11 or adding an on-chip coil | binding row at risk | input network of Q 1.5 to 2.5 with Lg 9.5 nH off chip, Ls 1.2 nH, 1 pF DC block | s11 row at every corner | built, met |
-| R7 | 0.5 mA per CG side clips at -37 dBm per tone, so a usual two-tone level reads a poor IIP3 | false reading | 1.0 mA per side, two-tone at most -45 dBm per tone with the IM3 slope printed | model bench | current built; two-tone bench not built yet, pending |
+| R7 | 0.5 mA per CG side clips at -37 dBm per tone, so a usual two-tone level reads a poor IIP3 | false reading | 1.0 mA per side, two-tone at most -45 dBm per tone with the IM3 slope printed | model bench | done: 1.0 mA a side; tones at -45 and -50 dBm, the IM3 slope printed for both products at every corner: within 3 +- 0.3 except the mixer's at ff_hot (2.57 and 3.42, products near the transient's floor), docs/model.md |
 | R8 | a constant base-bias offset leaves the CG pair 11 mV from saturation at 85 C | gain and linearity loss | PTAT offset in vbq from a ratio of rppd resistors; vg_cg from a replica at the CG's own VDS | `make headroom` prints cg_sat_margin_mv from device probes on the schematic core; quiescent prints the pair's VDS from node voltages (cg_vds_min_mv), which also holds on the extracted core | built, 33.9 mV or more at all three corners (headroom run of 2026-12-24) |
 | R9 | fast-settle switches without a timer either stay closed or open while the bias still moves | wake-up row missed | RC timer of about 0.4 us in bias; iref held in a dummy diode while disabled; wake-up judged against an enabled operating point in the same deck | wakeup prints timer_us and settle_us at every corner | built, met |
 | R10 | -20 dBm in band saturates the quad at ss_cold, unseen by the vbc row | overload unseen | the vbc row stays the headroom statement; an overload record at -30 and -20 dBm; a low-gain mode is the first mode beyond the specification | `make overload` (measure/overload.py, tests/test_overload.py), record docs/overload.md | built; run of 2026-12-24 at ss_cold on the extracted core: VBC 0.226 V at -30 dBm and 0.523 V at -20 dBm, as R10 expects; no compression (gain expands 0.04 and 0.42 dB); low-gain mode not built |
