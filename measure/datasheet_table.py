@@ -134,6 +134,9 @@ def row_corners(row, corners, typical):
 def cell(entries):
     if not entries:
         return NOT_MEASURED
+    if len(entries) > 3:
+        values = [value for value, _ in entries]
+        return f"{min(values):.4g} to {max(values):.4g} ({len(values)} samples)"
     parts = []
     for value, where in entries:
         extra = where.split(",", 1)[1].strip() if "," in where else ""

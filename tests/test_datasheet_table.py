@@ -88,3 +88,10 @@ def test_table_goes_between_the_markers(tmp_path):
     document.write_text("# Datasheet\n\nno markers\n")
     assert datasheet_table.main([str(CASE), "--limits", str(CASE / "limits.toml"), "--date", "d", "--command", "c",
                                  "--into", str(document)]) == 1
+
+
+def test_many_samples_print_as_a_range(tmp_path):
+    entries = [(-112.9, "tt sample 1"), (-97.9, "tt sample 2"), (-120.4, "tt sample 3"), (-101.0, "tt sample 4")]
+    assert datasheet_table.cell(entries) == "-120.4 to -97.9 (4 samples)"
+    assert datasheet_table.cell(list(reversed(entries))) == "-120.4 to -97.9 (4 samples)"
+    assert datasheet_table.cell(entries[:2]) == "-112.9; -97.9"

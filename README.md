@@ -34,49 +34,69 @@ The coils and the transformer are the project's lumped models, since the kit has
 ## Results
 
 From `signoff run signoff/mote_quad.toml` in .ci/run on a clean clone on 2026-12-24 (spec/table.md
-of that run). The mixer core in every bench is the extraction of its drawn layout (Magic, capacitance
-only); pad_rf, lna, xfmr and bias are their schematics, which is why signoff writes "on the
-schematic" in the status column. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -20 C,
+of that run; its last line read SIGNOFF PASS). The mixer core in every bench is the extraction of
+its drawn layout (Magic, capacitance only); pad_rf, lna, xfmr and bias are their schematics, which
+is why signoff writes "on the schematic" in the status column. The rows iip3 and model_gain come
+from the model bench: iip3 is the two-tone of the Verilog-A model (model/mote_quad.va) whose
+parameters the bench takes from block two-tone runs on transistors at the same corner, and
+model_gain compares that model's conversion gain with the whole chain on transistors. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -20 C,
 resistors, capacitors and HBTs wcs) and ff_hot (ff, 1.26 V, 85 C, bcs). The power-down row runs at
 85 C at each corner. Mismatch rows take 20 fixed-seed samples at tt.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| receive after wake-up, 2 MHz IF, typical | at least 20, at most 26 | 23.164 | dB | tt | 23.164 | 23.164 | met on the schematic |
-| receive after wake-up, 2 MHz IF | at least 20, at most 26 | 23.323 | dB | ff_hot | 22.834 | 23.323 | met on the schematic |
+| receive after wake-up, 2 MHz IF, typical | at least 20, at most 26 | 23.156 | dB | tt | 23.156 | 23.156 | met on the schematic |
+| receive after wake-up, 2 MHz IF | at least 20, at most 26 | 23.316 | dB | ff_hot | 22.834 | 23.316 | met on the schematic |
 | conversion voltage gain, RF input to differential IF, two periods of a 10 MHz test IF | at least 20, at most 26 | 23.382 | dB | ff_hot | 22.905 | 23.382 | met on the schematic |
-| DSB noise figure estimate at 1 MHz IF | at most 8 | 2.0916 | dB | ff_hot | 1.7931 | 2.0916 | met on the schematic |
+| DSB noise figure estimate at 1 MHz IF | at most 8 | 2.0917 | dB | ff_hot | 1.793 | 2.0917 | met on the schematic |
 | input reflection, worst over 2.400 to 2.4835 GHz | at most -10 | -18.014 | dB | ss_cold | -19.526 | -18.014 | met on the schematic |
-| two-tone IIP3 at 2 MHz IF, model cascade of block two-tone runs | at least -20 |  | dBm |  |  |  | not measured |
-| model conversion gain against the transistors, magnitude of the difference | at most 1 |  | dB |  |  |  | not measured |
+| two-tone IIP3 at 2 MHz IF, model cascade of block two-tone runs | at least -20 | -12.002 | dBm | ss_cold | -12.002 | -6.055 | met on the schematic |
+| model conversion gain against the transistors, magnitude of the difference | at most 1 | 0.022997 | dB | ff_hot | 0.015414 | 0.022997 | met on the schematic |
 | enable to every branch current within 1% of final, LO static | at most 1 | 0.45606 | us | ss_cold | 0.41051 | 0.45606 | met on the schematic |
 | active power, LO running | at most 10 | 7.7267 | mW | tt | 7.7267 | 7.7267 | met on the schematic |
 | supply current with enable low and the reference off, 85 C | at most 5 | 1.4987 | uA | ff_hot temp=85 | 0.035335 | 1.4987 | met on the schematic |
 | quad base bias, highest mean base voltage | at most 1.05 | 0.9843 | V | ss_cold | 0.95185 | 0.9843 | met on the schematic |
 | largest base-collector forward bias of any quad transistor, LO running | at most 0.3 | 0.13739 | V | ss_cold | 0.13739 | 0.13739 | met on the schematic |
-| ring-down 20 ns after a current kick into the LNA load and the mixer input, LO static | at most -40 | -106.17 | dB | ff_hot | -116.46 | -106.17 | met on the schematic |
+| ring-down 20 ns after a current kick into the LNA load and the mixer input, LO static | at most -40 | -106.18 | dB | ff_hot | -116.38 | -106.18 | met on the schematic |
 | phase margin of the bias feedback loops (vg_cg replica loop, vbq shunt loop), the smaller, from a loop-breaking AC run | at least 45 | 91.078 | deg | ss_cold | 91.078 | 92.049 | met on the schematic |
-| nf_stretch | at most 6.5 | 2.0916 | dB | ff_hot | 1.7931 | 2.0916 | met on the schematic (stretch) |
-| iip3_stretch | at least -16 |  | dBm |  |  |  | not measured (stretch) |
+| nf_stretch | at most 6.5 | 2.0917 | dB | ff_hot | 1.793 | 2.0917 | met on the schematic (stretch) |
+| iip3_stretch | at least -16 | -12.002 | dBm | ss_cold | -12.002 | -6.055 | met on the schematic (stretch) |
 | untrimmed IF DC offset, sigma of 20 mismatch samples | no limit | 2.2597 | mV | tt, sigma of 20 samples | 2.2597 | 2.2597 | measured on the schematic (stretch) |
 | LO leakage to the RF input, worst of 20 mismatch samples | no limit | -112.92 | dBm | tt sample 1 | -120.37 | -97.901 | measured on the schematic (stretch) |
 
 The noise figure is an estimate from .noise, as ngspice has no periodic noise analysis. It leaves out
 the LO buffer's noise near the LO harmonics, which the quad converts during its crossings, so it
-probably reads low. Rows iip3 and model_gain belong to the Verilog-A model, which is not built yet.
-Everything that is not met or not built is listed in `signoff/pending`, which CI prints.
+probably reads low. docs/model.md gives the model's equations, how the bench takes its parameters
+(the block runs cut at the cascode drain current, the cascade, the mapping) and every figure of the
+bench at the three corners; the IM3 slopes read within 3 +- 0.3 except the mixer block's at ff_hot
+(2.57 and 3.42), where its products at -50 dBm lie near the transient's own error. Three planted
+faults are caught in that run: the IF-load header's polarity (vbc), the folding PMOS of the CG
+replica loop drawn long (bias_loops) and the CG replica's current source typed 40u for 140u
+(iip3: -21.5 dBm at ss_cold). Everything that is not met or not built is listed in
+`signoff/pending`, which CI prints.
 
-Every bench that starts enabled (gain, s11, quiescent, stability, nf, loops) first wakes its own
+The design has no logic: the enable path is transistors inside bias (inverters and an RC timer), so
+the check's logic items (a self-checking bench, a reset test in Icarus, the OpenROAD flow and a
+fault in logic) have nothing to judge.
+
+Every bench that starts enabled (gain, s11, quiescent, stability, nf, loops, model) first wakes its own
 circuit from the power-down point with the LO static and then starts from a .nodeset of every node
 of that run (measure/enabled.py). The wake-up bench takes its enabled reference from a supply ramp
 with the enable held high instead, so that the reference never comes from the enable path it judges.
 No nodeset or gmin is tuned on the corners. `make crossings` runs
 the block decks and the quiescent, gain, wakeup, nf and loops benches at five crossings of the
-specification's ranges, outside CI; docs/crossings.md records that run.
+specification's ranges, outside CI; docs/crossings.md records that run. The benches that run at
+corners alone (receive, gain, nf, stability and model) read the extracted core with its parallel
+fingers merged into one instance each (exact where no mismatch is drawn; the gain bench reads the
+same 23.2231 dB at tt either way), which keeps CI under 30 minutes; quiescent, which also runs the
+mismatch samples, reads the extraction whole.
 
 The datasheet, docs/datasheet.md, gives the pins, the operating conditions, the results table and
 the main curves at tt: conversion gain over the band, S11 with an S1P file of the input, the noise
-figure estimate over IF and the supply currents during wake-up.
+figure estimate over IF, the two-tone output and IM3 of the model and of the whole chain on
+transistors, and the supply currents during wake-up. docs/overload.md records the quad at -30 and
+-20 dBm in band at ss_cold (`make overload`): VBC reaches 0.52 V at -20 dBm, beyond the 0.3 V that
+the specification states with no RF.
 
 ## Layout
 
@@ -107,18 +127,23 @@ into build/blocks, `make crossings` runs the crossings, `make headroom` prints t
 VDS - VDSsat on the schematic core, and `make datasheet` runs benches/datasheet.toml at tt and
 redraws the datasheet's curves and S1P file, all outside CI. `make datasheet_table` writes the
 results table of a finished sign-off run into the datasheet. `make overload` prints the quad's VBC,
-gain and compression at ss_cold with -60, -30 and -20 dBm in band (record: docs/overload.md).
+gain and compression at ss_cold with -60, -30 and -20 dBm in band (record: docs/overload.md), and
+`make model_record` runs the model bench at the three corners with its step check, the whole
+chain's own two-tone and the model's sweep, and draws the datasheet's linearity curve. `make model`
+compiles the Verilog-A model with OpenVAF (`make test` and `make signoff` do so first).
 The benches and sign-off need
 `signoff`, the project's sign-off command, with ngspice, OpenVAF, KLayout and the IHP SG13G2 kit
 under $PDK_ROOT. `make signoff` runs it whole on each configuration in signoff/, as CI does
-(.ci/run). Only a run whose last line reads SIGNOFF PASS is signed off. While the model and the
-other blocks' layouts are missing, the last line is SIGNOFF OPEN.
+(.ci/run), both configurations at once, and prints their logs in turn. Only a run whose last line
+reads SIGNOFF PASS is signed off: signoff/mote_quad.toml ends so; signoff/mixer_core.toml ends
+SIGNOFF OPEN on its pending 'tool:' row.
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | ip/ | the blocks, one hand-written SPICE subcircuit each |
+| model/ | the Verilog-A model of the whole front end (`make model`) |
 | layout/ | the klayout.db script that draws mixer_core (`make layout`), its picture's renderer (`make layout_png`) and the own rule check (`make rules`) |
 | benches/ | one ngspice deck a bench, with the board parts in board.sp; block decks in benches/blocks/; the crossings configuration crossings.toml and the datasheet's datasheet.toml, the overload configuration overload.toml and the model's record model_record.toml |
 | measure/ | the measurement code: Fourier projection, settling, the NF estimate and its bench, the bias loops bench, the enabled operating point, the overload bench, the model bench and its two-tone arithmetic, the datasheet's curve benches, plots and results table |

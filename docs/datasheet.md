@@ -30,6 +30,9 @@ datasheet` run below.
   band at tt
 - DSB noise figure estimate of 1.8 to 2.1 dB at 1 MHz IF, flat from 0.5 to 5 MHz at tt
 - S11 below -18 dB across the band at every sign-off corner
+- Two-tone IIP3 at 2 MHz IF of -12.0 dBm or better (-9.5 dBm at tt) from the Verilog-A model,
+  whose parameters come from block runs on transistors at each corner and whose conversion gain
+  agrees with the transistors within 0.03 dB
 - 7.7 mW from 1.2 V with the LO running
 - Wake-up from power-down to every branch current within 1 % in at most 0.46 us at the sign-off
   corners
@@ -81,36 +84,35 @@ as their schematics around the extraction of the drawn mixer core. "model" means
 model. The table is written by measure/datasheet_table.py from a run's report.json and
 spec/values.csv (`make datasheet_table RUN=build/signoff/mote_quad DATE=... COMMAND=...`).
 
-The table below comes from the `make datasheet` run of 2026-12-24 at tt (SIGNOFF PASS, 28
-minutes). That run covers tt only and leaves out the model and the mismatch samples, so it holds
-no figure at ss_cold or ff_hot and none for the model or mismatch rows. The power-down row runs at
-85 C. The figures at every corner stand in the README, from the sign-off run of 2026-12-24. The
-final sign-off run replaces this table.
+The table below comes from the sign-off run in .ci/run on a clean clone on 2026-12-24 (`signoff
+run signoff/mote_quad.toml`, last line SIGNOFF PASS). The power-down row runs at 85 C at each
+corner; the mismatch rows take 20 fixed-seed samples at tt. The curves below come from other runs,
+each named under its figure.
 
 <!-- results table: written by measure/datasheet_table.py, do not edit by hand -->
 
 | Row | Limit | tt | ss_cold | ff_hot | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|
 | receive after wake-up, 2 MHz IF, typical | 20 to 26 | 23.16 | n/a | n/a | dB | schematic blocks, extracted core | met |
-| receive after wake-up, 2 MHz IF | 20 to 26 | 23.16 | not measured | not measured | dB | schematic blocks, extracted core | met |
-| conversion voltage gain, RF input to differential IF, two periods of a 10 MHz test IF | 20 to 26 | 23.22 | not measured | not measured | dB | schematic blocks, extracted core | met |
-| DSB noise figure estimate at 1 MHz IF | at most 8 | 1.914 | not measured | not measured | dB | schematic blocks, extracted core | met |
-| input reflection, worst over 2.400 to 2.4835 GHz | at most -10 | -18.8 | not measured | not measured | dB | schematic blocks, extracted core | met |
-| two-tone IIP3 at 2 MHz IF, model cascade of block two-tone runs | at least -20 | not measured | not measured | not measured | dBm | model | not measured |
-| model conversion gain against the transistors, magnitude of the difference | at most 1 | not measured | not measured | not measured | dB | model | not measured |
-| enable to every branch current within 1% of final, LO static | at most 1 | 0.4321 | not measured | not measured | us | schematic blocks, extracted core | met |
+| receive after wake-up, 2 MHz IF | 20 to 26 | 23.16 | 22.83 | 23.32 | dB | schematic blocks, extracted core | met |
+| conversion voltage gain, RF input to differential IF, two periods of a 10 MHz test IF | 20 to 26 | 23.22 | 22.9 | 23.38 | dB | schematic blocks, extracted core | met |
+| DSB noise figure estimate at 1 MHz IF | at most 8 | 1.914 | 1.793 | 2.092 | dB | schematic blocks, extracted core | met |
+| input reflection, worst over 2.400 to 2.4835 GHz | at most -10 | -18.8 | -18.01 | -19.53 | dB | schematic blocks, extracted core | met |
+| two-tone IIP3 at 2 MHz IF, model cascade of block two-tone runs | at least -20 | -9.467 | -12 | -6.055 | dBm | model | met |
+| model conversion gain against the transistors, magnitude of the difference | at most 1 | 0.0185 | 0.01541 | 0.023 | dB | model | met |
+| enable to every branch current within 1% of final, LO static | at most 1 | 0.4321 | 0.4561 | 0.4105 | us | schematic blocks, extracted core | met |
 | active power, LO running | at most 10 | 7.727 | n/a | n/a | mW | schematic blocks, extracted core | met |
-| supply current with enable low and the reference off, 85 C | at most 5 | 0.2764 | not measured | not measured | uA | schematic blocks, extracted core | met |
-| quad base bias, highest mean base voltage | at most 1.05 | 0.9705 | not measured | not measured | V | schematic blocks, extracted core | met |
-| largest base-collector forward bias of any quad transistor, LO running | at most 0.3 | n/a | not measured | n/a | V | schematic blocks, extracted core | not measured |
-| ring-down 20 ns after a current kick into the LNA load and the mixer input, LO static | at most -40 | -116.5 | not measured | not measured | dB | schematic blocks, extracted core | met |
-| phase margin of the bias feedback loops (vg_cg replica loop, vbq shunt loop), the smaller, from a loop-breaking AC run | at least 45 | 91.15 | not measured | not measured | deg | schematic blocks, extracted core | met |
-| DSB noise figure estimate at 1 MHz IF | at most 6.5 (stretch) | 1.914 | not measured | not measured | dB | schematic blocks, extracted core | met (stretch) |
-| two-tone IIP3 at 2 MHz IF, model cascade of block two-tone runs | at least -16 (stretch) | not measured | not measured | not measured | dBm | model | not measured |
-| untrimmed IF DC offset, sigma of 20 mismatch samples | no limit (stretch) | not measured | n/a | n/a | mV | schematic blocks, extracted core | not measured |
-| LO leakage to the RF input, worst of 20 mismatch samples | no limit (stretch) | not measured | n/a | n/a | dBm | schematic blocks, extracted core | not measured |
+| supply current with enable low and the reference off, 85 C | at most 5 | 0.2764 | 0.03533 | 1.499 | uA | schematic blocks, extracted core | met |
+| quad base bias, highest mean base voltage | at most 1.05 | 0.9705 | 0.9843 | 0.9518 | V | schematic blocks, extracted core | met |
+| largest base-collector forward bias of any quad transistor, LO running | at most 0.3 | n/a | 0.1374 | n/a | V | schematic blocks, extracted core | met |
+| ring-down 20 ns after a current kick into the LNA load and the mixer input, LO static | at most -40 | -116.4 | -112.2 | -106.2 | dB | schematic blocks, extracted core | met |
+| phase margin of the bias feedback loops (vg_cg replica loop, vbq shunt loop), the smaller, from a loop-breaking AC run | at least 45 | 91.15 | 91.08 | 92.05 | deg | schematic blocks, extracted core | met |
+| DSB noise figure estimate at 1 MHz IF | at most 6.5 (stretch) | 1.914 | 1.793 | 2.092 | dB | schematic blocks, extracted core | met (stretch) |
+| two-tone IIP3 at 2 MHz IF, model cascade of block two-tone runs | at least -16 (stretch) | -9.467 | -12 | -6.055 | dBm | model | met (stretch) |
+| untrimmed IF DC offset, sigma of 20 mismatch samples | no limit (stretch) | 2.26 (sigma of 20 samples) | n/a | n/a | mV | schematic blocks, extracted core | measured (stretch) |
+| LO leakage to the RF input, worst of 20 mismatch samples | no limit (stretch) | -120.4 to -97.9 (20 samples) | n/a | n/a | dBm | schematic blocks, extracted core | measured (stretch) |
 
-Run: `make datasheet` on 2026-12-24, configuration datasheet, verdict PASS. n/a marks a corner at which the specification does not set the row.
+Run: `signoff run signoff/mote_quad.toml (in .ci/run on a clean clone)` on 2026-12-24, configuration mote_quad, verdict PASS. n/a marks a corner at which the specification does not set the row.
 
 <!-- end of results table -->
 
@@ -195,14 +197,35 @@ the layout script's GDS. The other blocks are not drawn.
 
 <!-- linearity: two-tone output and IM3 against input power, from the model and the transistors -->
 
-Not characterised yet. The two-tone curves and the IIP3 come from the Verilog-A model and its
-block two-tone bench, which are not built, so the IIP3 and model-agreement rows read not measured.
+![two-tone output and IM3](img/twotone.png)
+
+Two equal tones at 2.444 and 2.448 GHz with the LO at 2.438 GHz: IF tones at 6 and 10 MHz, whose
+lower IM3 product falls in the channel at the 2 MHz IF. The line is the Verilog-A model
+(model/mote_quad.va) with the parameters that the model bench took from block runs on transistors
+at tt; the points are the whole chain on transistors (schematic blocks, extracted core) with the
+same tones at -50 and -45 dBm a tone. Run: `make model_record`, 2026-12-24 (benches/model_record.toml,
+SIGNOFF PASS).
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| IIP3 of the model, the row iip3 (dBm) | -9.47 | -12.00 | -6.06 |
+| IIP3 of the whole chain on transistors at -45 dBm (dBm) | -8.37 | -11.06 | -3.64 |
+| IM3 slope of the whole chain, -50 to -45 dBm | 2.93 | 2.89 | 2.42 |
+| the cascade's IIP3 moved by halving the step (dB) | +0.03 | +0.24 | -0.36 |
+| model's conversion gain against the transistors (dB) | 0.019 | 0.015 | 0.023 |
+
+The model's IIP3, from the worst-case cascade of the two blocks (their IM3 added in phase), lies
+1.0 to 2.4 dB below the whole chain's own two-tone, so the row is the conservative figure. At
+ff_hot the chain's products at -50 dBm come near the transient's own error (slope 2.42), as the
+mixer block's do (docs/model.md). The gain is referred to the available amplitude of the 50 ohm
+source; the IF amplitude is differential, into 20 kohm and 2 pF per side.
 
 ## Not characterised
 
-- IIP3 and the model's agreement with the transistors (see above)
-- Compression and overload. At -20 dBm in band, the 802.15.4 maximum, the quad saturates at
-  ss_cold (R10 in docs/review.md). The largest input with full gain has not been simulated here.
+- Overload beyond the record in docs/overload.md (ss_cold, -30 and -20 dBm in band, one tone):
+  at -20 dBm, the 802.15.4 maximum, the quad's base-collector junction is forward-biased by
+  0.52 V, past the 0.3 V that the specification states with no RF (R10 in docs/review.md). Other
+  corners, levels between and out-of-band blockers have not been simulated.
 - The curves at ss_cold and ff_hot. The curves are at tt only, and the other corners appear in
   the results table as single figures.
 - Image rejection, since the polyphase IF stage is not part of this block

@@ -170,3 +170,21 @@ highest: there the products at -50 dBm lie near 90 dB below the IF tones, where 
 own error is of the same order (at tt, four settings of step and reltol spread the -50 dBm IM3 by
 0.7 dB), and the lower and upper products move apart. The intercept is taken at -45 dBm, where the
 products stand higher; the step check and the whole chain's own two-tone (below) bound it.
+
+### Record outside CI: step check and the whole chain
+
+`make model_record` (benches/model_record.toml, 2026-12-24, SIGNOFF PASS) reran the bench at the
+three corners with each block's higher level again at half the step (2.5 ps), the whole chain on
+transistors with the same tones at -45 and -50 dBm, and the model over a sweep of levels.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| front end: IM3 change at half the step (dB) | +0.03 | +0.06 | +0.04 |
+| mixer: IM3 change at half the step (dB) | -0.06 | -0.54 | +0.97 |
+| cascade IIP3 change at half the step (dB) | +0.03 | +0.24 | -0.36 |
+| whole chain on transistors: IIP3 at -45 dBm (dBm) | -8.37 | -11.06 | -3.64 |
+| whole chain: IM3 slope, -50 to -45 dBm | 2.93 | 2.89 | 2.42 |
+| model: iip3_dbm (dBm) | -9.47 | -12.00 | -6.06 |
+
+The step moves the cascade's IIP3 by at most 0.36 dB, against a margin of 8 dB to the row's
+-20 dBm. The whole chain reads 1.0 to 2.4 dB above the model, which adds the blocks' IM3 in phase.
