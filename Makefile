@@ -43,12 +43,8 @@ rules: setup layout
 layout_png: layout
 	$(PYTHON_EXE) layout/render.py build/gds/mixer_core.gds docs/img/mixer_core_layout.png
 
-# every configuration at once (each in its own build/signoff/NAME); their logs follow in turn
 signoff: setup layout model
-	@mkdir -p build; status=0; pids=""; \
-	  for config in $(CONFIGS); do signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; done; \
-	  for pid in $$pids; do wait $$pid || status=1; done; \
-	  for config in $(CONFIGS); do cat build/signoff-$$(basename $$config .toml).log; done; exit $$status
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # block decks at each corner, outside CI: build/blocks/CORNER/DECK.log
 CORNERS := tt ss_cold ff_hot

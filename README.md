@@ -134,7 +134,7 @@ compiles the Verilog-A model with OpenVAF (`make test` and `make signoff` do so 
 The benches and sign-off need
 `signoff`, the project's sign-off command, with ngspice, OpenVAF, KLayout and the IHP SG13G2 kit
 under $PDK_ROOT. `make signoff` runs it whole on each configuration in signoff/, as CI does
-(.ci/run), both configurations at once, and prints their logs in turn. Only a run whose last line
+(.ci/run). Only a run whose last line
 reads SIGNOFF PASS is signed off: signoff/mote_quad.toml ends so; signoff/mixer_core.toml ends
 SIGNOFF OPEN on its pending 'tool:' row.
 
