@@ -26,13 +26,18 @@ class ReportError(ValueError):
 
 # INPUTS
 
+def read_text(path, what=""):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise ReportError(f"cannot read {what}{path}: {error.strerror}") from None
+
+
 def load_limits(path):
     """The corners and rows of a limits file: ([corner names], typical corner, [row dicts])."""
     path = Path(path)
     try:
-        limits = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise ReportError(f"cannot read the limits {path}: {error.strerror}") from None
+        limits = tomllib.loads(read_text(path, "the limits "))
     except tomllib.TOMLDecodeError as error:
         raise ReportError(f"{path}: {error}") from None
     corners = limits.get("corner", [])
@@ -50,9 +55,7 @@ def load_limits(path):
 def load_report(folder):
     path = Path(folder) / "report.json"
     try:
-        report = json.loads(path.read_text())
-    except OSError as error:
-        raise ReportError(f"cannot read {path}: {error.strerror}") from None
+        report = json.loads(read_text(path))
     except json.JSONDecodeError as error:
         raise ReportError(f"{path} is not JSON: {error}") from None
     if not isinstance(report, dict):
@@ -72,11 +75,7 @@ def load_report(folder):
 def load_values(folder):
     """{(row, corner): [(value, where)]} from spec/values.csv."""
     path = Path(folder) / "spec" / "values.csv"
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise ReportError(f"cannot read {path}: {error.strerror}") from None
-    lines = list(csv.reader(text.splitlines()))
+    lines = list(csv.reader(read_text(path).splitlines()))
     if not lines or lines[0] != ["row", "where", "value", "unit", "netlist"]:
         raise ReportError(f"{path} does not start with the header row,where,value,unit,netlist")
     values = {}

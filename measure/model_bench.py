@@ -13,16 +13,15 @@ lower third-order product at the 2 MHz IF, inside the channel, where no second-o
 the two tones falls (those lie at 4, 12, 16 and 20 MHz), and every tone, product and LO harmonic
 repeats in 0.5 us, the record's length. The IF is read through a measurement probe, an ideal
 high-impedance second-order 100 MHz low-pass that loads nothing, so that the LO-rate ripple on the
-IF nodes does not leak into the projections; its known response is divided out. At most -45 dBm a tone (R7), and the IM3 slope is
-printed from a second level 5 dB lower. With --chain (the datasheet's run) the whole chain is run
-with the same tones at both levels as well, and the model over a sweep of levels. With --step-check (make model_steps, outside CI) each
-block's higher level is run again at half the time step, and the change that makes to the IM3 and
-to the cascade's intercept is printed beside the figures.
+IF nodes does not leak into the projections; its known response is divided out. At most -45 dBm a
+tone (R7), and the IM3 slope is printed from a second level 5 dB lower. Outside CI (make
+model_record), --chain runs the whole chain with the same tones at both levels as well, and the
+model over a sweep of levels; --step-check runs each block's higher level again at half the time
+step and prints the change that makes to the IM3 and to the cascade's intercept.
 """
 import concurrent.futures
 import math
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -66,7 +65,7 @@ CELLS = ("pad_rf", "lna", "xfmr", "mixer_core", "bias")
 
 # DECKS
 
-def chain_lines(header, cells, board, top_text, rf_lines, lo, probe_rfin=True):
+def chain_lines(header, cells, board, top_text, rf_lines, lo):
     """The whole chain on the bench: supplies, board, sources, IF load. rfin is reached through a
     0 V source so that the current into the chip can be read."""
     return [f'.include "{header}"', f'.include "{cells}"', f'.include "{board}"', top_text, "",
@@ -74,7 +73,7 @@ def chain_lines(header, cells, board, top_text, rf_lines, lo, probe_rfin=True):
             "* SOURCES AND LOADS", *rf_lines,
             "Rs rf_s rf_b 50",
             "Xlg rf_b rf_pin board_lg",
-            "Vpin rf_pin rfin 0" if probe_rfin else "Rpin rf_pin rfin 0",
+            "Vpin rf_pin rfin 0",
             lo,
             "Xiref iref 0 iref_src",
             "Ven en 0 {vdd}",
@@ -124,7 +123,7 @@ def transient_deck(title, lines, nodesets, saves, data, step, reltol, params=())
 def ports_deck(lines, nodesets, data):
     """Small-signal run, LO static: the RF port and the cut current at the lower tone (source EMF
     1 V, so the available amplitude is 0.5 V), then the IF port with 1 A between ifp and ifn at
-    the lower IF tone, then the IF common mode at the operating point."""
+    the lower IF tone."""
     return "\n".join(["model bench: RF and IF ports, LO static", *lines, "Iif ifn ifp dc 0 ac 0", *nodesets, ".control",
                       f"ac lin 1 {TONES[0]:.9g} {TONES[0]:.9g}",
                       "let zin_re = real(v(rfin)/i(vpin))", "let zin_im = imag(v(rfin)/i(vpin))",
@@ -346,9 +345,9 @@ def run(step_check=False, chain=False):
 
     table = benchpost.read_table(folder / "model_gain.dat")
     t = benchpost.column(table, "time")
-    vif = benchpost.column(table, "v(ifp)") - benchpost.column(table, "v(ifn)")
     period = 1 / F_TEST_IF
-    model_gain_db = fourier.if_gain_db(t, vif, vif * 0, F_TEST_IF, period, 2 * period, gain_emf)
+    model_gain_db = fourier.if_gain_db(t, benchpost.column(table, "v(ifp)"), benchpost.column(table, "v(ifn)"),
+                                       F_TEST_IF, period, 2 * period, gain_emf)
     model_levels = {}
     for name, level in (("model_high", P_HIGH_DBM), ("model_low", P_LOW_DBM)):
         found, _, _ = if_figures(folder / f"{name}.dat")

@@ -3,10 +3,7 @@
 Amplitudes are peak values. A block's input intercept is the input amplitude per tone at which
 the extrapolated fundamental and third-order products meet: A_in sqrt(fundamental / IM3).
 """
-import cmath
 import math
-
-import numpy as np
 
 from . import fourier
 
