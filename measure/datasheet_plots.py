@@ -220,9 +220,13 @@ def intercept_dbm(curve, index):
 
 def linearity_figure(curves, level_dbm, caption):
     """Two-tone output and IM3 at the 2 MHz IF against the available power a tone, with the model's
-    1:1 and 3:1 lines drawn from its point at level_dbm up to its intercept."""
-    figure, axes = new_figure("Two-tone IF output and IM3 at 2 MHz IF", caption)
+    1:1 and 3:1 lines drawn from its point at level_dbm up to its intercept. The model's curve may
+    not run past the highest level at which the transistors were compared."""
     model, chain = curves["model"], curves["transistors"]
+    if model["pin_dbm"].max() > chain["pin_dbm"].max() + 1e-6:
+        raise CurveError(f"the model's curve runs to {model['pin_dbm'].max():g} dBm, past the transistors' highest level "
+                         f"{chain['pin_dbm'].max():g} dBm, where it was never compared")
+    figure, axes = new_figure("Two-tone IF output and IM3 at 2 MHz IF", caption)
     at = int(np.argmin(abs(model["pin_dbm"] - level_dbm)))
     if abs(model["pin_dbm"][at] - level_dbm) > 1e-6:
         raise CurveError(f"the model's curve has no point at {level_dbm:g} dBm")

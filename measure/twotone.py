@@ -3,6 +3,7 @@
 Amplitudes are peak values. A block's input intercept is the input amplitude per tone at which
 the extrapolated fundamental and third-order products meet: A_in sqrt(fundamental / IM3).
 """
+import cmath
 import math
 
 from . import fourier
@@ -51,6 +52,23 @@ def two_tone(t, y, tones, im3, t_start, t_stop, response=None):
             "ratio_low": low / fundamental, "ratio_high": high / fundamental}
 
 
+def im3_phases_deg(t, y, tones, im3, t_start, t_stop, response=None):
+    """The phase of each third-order product against that of a memoryless expanding cubic, in
+    degrees within (-180, 180]: about 0 where the third order expands the gain, about 180 where it
+    compresses. For y = a1 x + a3 x^3 the lower product is (3/4) a3 A^3 at phase 2 p1 - p2, so
+    P_low conj(F1)^2 F2 / |...| is the sign of a3 / a1; likewise P_high conj(F2)^2 F1. response: a
+    known complex filter (a function of frequency) that the record went through, divided out."""
+    def phasor(f):
+        value = fourier.phasor(t, y, f, t_start, t_stop)
+        return value / response(f) if response is not None else value
+    f1, f2 = phasor(tones[0]), phasor(tones[1])
+    low, high = phasor(im3[0]), phasor(im3[1])
+    if min(abs(f1), abs(f2), abs(low), abs(high)) <= 0:
+        raise ValueError("a tone or product is exactly zero: the record is not a two-tone response")
+    return (math.degrees(cmath.phase(low * f1.conjugate() ** 2 * f2)),
+            math.degrees(cmath.phase(high * f2.conjugate() ** 2 * f1)))
+
+
 def intercept(input_amplitude, fundamental, im3):
     """Input intercept amplitude from one two-tone level: A_in sqrt(fundamental / IM3)."""
     _positive("input amplitude", input_amplitude)
@@ -82,6 +100,31 @@ def cascade_intercept(a_first, transfer_first, i_second):
     for name, value in (("first intercept", a_first), ("first transfer", transfer_first), ("second intercept", i_second)):
         _positive(name, value)
     return 1 / math.sqrt(1 / a_first ** 2 + (transfer_first / i_second) ** 2)
+
+
+def cascade_phase_deg(a_first, transfer_first, i_second, phase_first_deg, phase_second_deg):
+    """The phase of the cascade's IM3 against its tones, in degrees, each block's IM3 ratio taken
+    with its own phase (im3_phases_deg): that of exp(j p1) / a_first^2 + exp(j p2) (transfer_first /
+    i_second)^2. cascade_intercept adds the magnitudes of the same two terms, the worst case."""
+    for name, value in (("first intercept", a_first), ("first transfer", transfer_first), ("second intercept", i_second)):
+        _positive(name, value)
+    for phase in (phase_first_deg, phase_second_deg):
+        if not math.isfinite(phase):
+            raise ValueError(f"not a phase: {phase}")
+    total = (cmath.exp(1j * math.radians(phase_first_deg)) / a_first ** 2
+             + cmath.exp(1j * math.radians(phase_second_deg)) * (transfer_first / i_second) ** 2)
+    return math.degrees(cmath.phase(total))
+
+
+def phase_sign(phase_deg):
+    """+1 for an IM3 phase within 90 degrees of 0 (the third order expands the gain), -1 within 90
+    degrees of 180 (it compresses); a phase within 1 degree of +-90 says neither and fails."""
+    if not math.isfinite(phase_deg):
+        raise ValueError(f"not a phase: {phase_deg}")
+    cosine = math.cos(math.radians(phase_deg))
+    if abs(cosine) < math.sin(math.radians(1.0)):
+        raise ValueError(f"an IM3 phase of {phase_deg:.2f} degrees neither expands nor compresses")
+    return 1 if cosine > 0 else -1
 
 
 def available_dbm(amplitude, resistance=50.0):

@@ -12,6 +12,8 @@ module mote_quad(rfin, lop, lon, ifp, ifn, vss);
 
     parameter real gain_db = 23.5;                      // conversion voltage gain, RF amplitude of v(rfin, vss) to differential open-circuit IF amplitude v(ifp, ifn), dB
     parameter real iip3_v = 0.1 from (0:inf);           // input third-order intercept, peak amplitude per tone of v(rfin, vss), V
+    parameter integer im3_sign = -1 from [-1:1] exclude 0;  // +1: the third order expands the gain, -1: it compresses
+    parameter real vlim = 0.05 from (0:inf);            // large-signal limit of the RF path, in volts at rfin, V
     parameter real if_noise = 0.0 from [0:inf);         // white noise density of the differential open-circuit IF voltage, V/sqrt(Hz)
     parameter real rin = 50.0 from (0:inf);             // RF port series resistance, rfin to vss, ohm
     parameter real cin = 1.0e-12 from (0:inf);          // RF port series capacitance, rfin to vss, F
@@ -19,17 +21,23 @@ module mote_quad(rfin, lop, lon, ifp, ifn, vss);
     parameter real vcm = 1.0;                           // IF output common-mode level, V
     parameter real lo_width = 0.05 from (0:inf);        // differential LO voltage over which the switching function changes sign, V
 
-    real x, y, s, vo;
+    real a3, c, x, u, y, s, vo;
 
     analog begin
         // RF port: rfin -- rin -- rc -- cin -- vss, noiseless (all noise is referred to the IF)
         I(rfin, rc) <+ V(rfin, rc) / rin;
         I(rc, vss) <+ cin * ddt(V(rc, vss));
 
-        // third-order compression: y = x - (4/3) x^3 / iip3_v^2 + ..., whose two-tone input
-        // intercept, where fundamental and IM3 amplitudes meet, is a per-tone amplitude of iip3_v
+        // RF path: y = x + a3 x^3 - (a3 / vlim^2 + 1 / (5 vlim^4)) x^5 + ..., bounded by vlim.
+        // a3 alone sets the two-tone intercept, where fundamental and IM3 amplitudes meet, at a
+        // per-tone amplitude of iip3_v; vlim sets the fifth order and the limit.
+        a3 = im3_sign * (4.0 / 3.0) / (iip3_v * iip3_v);
+        // a negative c would turn u back; with im3_sign -1 and vlim above iip3_v/2 the model keeps
+        // c = 0, the plain tanh, whose intercept is 2 vlim
+        c = max(a3 + 1.0 / (3.0 * vlim * vlim), 0.0);
         x = V(rfin, vss);
-        y = 0.5 * iip3_v * tanh(2.0 * x / iip3_v);
+        u = x + c * x * x * x;
+        y = vlim * tanh(u / vlim);
 
         // smooth sign of the LO
         s = tanh(V(lop, lon) / lo_width);

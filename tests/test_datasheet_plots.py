@@ -154,6 +154,16 @@ def test_linearity_curve_and_its_intercepts(tmp_path):
         datasheet_plots.linearity_figure(curves, -40.0, "caption")
 
 
+def test_the_model_curve_stops_where_it_was_compared(tmp_path):
+    path = tmp_path / "twotone.csv"
+    path.write_text(TWOTONE + "model,-40,-30,-80\n")
+    curves = datasheet_plots.read_twotone(path)
+    with pytest.raises(datasheet_plots.CurveError, match="past the transistors' highest level -45 dBm"):
+        datasheet_plots.linearity_figure(curves, -45.0, "caption")
+    path.write_text(TWOTONE + "model,-40,-30,-80\ntransistors,-40,-30.2,-80.5\n")
+    datasheet_plots.linearity_figure(datasheet_plots.read_twotone(path), -45.0, "caption")
+
+
 @pytest.mark.parametrize("text, message", [
     (TWOTONE.replace("transistors", "chain"), "no transistors"),
     (TWOTONE.replace("-95.2", "x"), "not a number"),

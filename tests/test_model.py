@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import fourier, ngspice, rawfile
+from measure import fourier, largesignal, ngspice, rawfile, twotone
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -56,13 +56,13 @@ def transient(folder, case, **changes):
     return plot["time"], plot["v(ifp)"] - plot["v(ifn)"], seconds
 
 
-def switching_loss_db(lo_width):
+def switching_loss_db(lo_width, amplitude=LO_AMPLITUDE):
     """Fundamental of tanh(v_lo / lo_width) for the board's trapezoid LO, over the 4/pi of a square, in dB."""
     period = 1.0 / F_LO
     t = (np.arange(400000) + 0.5) * period / 400000
     half = LO_EDGE / 2.0
     ramp = np.where(t < period / 2, np.minimum(t, period / 2 - t), -np.minimum(t - period / 2, period - t)) / half
-    v_lo = LO_AMPLITUDE * np.clip(ramp, -1.0, 1.0)
+    v_lo = amplitude * np.clip(ramp, -1.0, 1.0)
     fundamental = abs(2.0 * np.mean(np.tanh(v_lo / lo_width) * np.exp(-2j * np.pi * t / period)))
     return 20.0 * math.log10(fundamental / (4.0 / math.pi))
 
@@ -70,37 +70,64 @@ def switching_loss_db(lo_width):
 # 1. CONVERSION GAIN
 
 VRF = 1e-3       # 1 mV: the tanh of iip3_v = 0.1 V compresses it by (VRF/iip3_v)^2, 0.0009 dB
+LARGE = 30e-3    # a tone near the limit: iip3_v 0.1 V expanding, vlim 0.08 V
+# (gain_db, lo_width, vamp, vrf, im3_sign, vlim) of each conversion-gain run
+GAIN_RUNS = {"20": (20.0, 0.05, 0.2, VRF, -1, 0.05), "26": (26.0, 0.05, 0.2, VRF, -1, 0.05),
+             "wide": (20.0, 0.2, 0.2, VRF, -1, 0.05), "w80": (20.0, 0.08, 0.2, VRF, -1, 0.05), "w80_low_lo": (20.0, 0.08, 0.05, VRF, -1, 0.05),
+             "small_expanding": (20.0, 0.05, 0.2, VRF, 1, 0.08), "large_expanding": (20.0, 0.05, 0.2, LARGE, 1, 0.08),
+             "large_compressing": (20.0, 0.05, 0.2, LARGE, -1, 0.04)}
 
 
 @pytest.fixture(scope="module")
 def gains(tmp_path_factory):
-    """Conversion gain in dB over one 2 MHz period after 5 ns, at (gain_db, lo_width)."""
+    """Conversion gain in dB over one 2 MHz period after 5 ns, for each of GAIN_RUNS."""
     results = {}
-    for gain, width in ((20.0, 0.05), (26.0, 0.05), (20.0, 0.2)):
-        folder = tmp_path_factory.mktemp(f"gain_{gain:g}_{width:g}")
-        t, vd, seconds = transient(folder, "model_gain", gain_db=gain, lo_width=width, iip3_v=0.1, vrf=VRF)
+    for name, (gain, width, vamp, vrf, sign, vlim) in GAIN_RUNS.items():
+        folder = tmp_path_factory.mktemp(f"gain_{name}")
+        t, vd, seconds = transient(folder, "model_gain", gain_db=gain, lo_width=width, vamp=vamp, iip3_v=0.1, im3_sign=sign, vlim=vlim, vrf=vrf)
         amplitude = abs(fourier.phasor(t, vd, 2e6, SETTLE, SETTLE + 0.5e-6))
-        results[gain, width] = fourier.gain_db(amplitude, VRF)
-        print(f"gain_db {gain:g}, lo_width {width:g}: {results[gain, width]:.4f} dB, ngspice run {seconds:.1f} s")
+        results[name] = fourier.gain_db(amplitude, vrf)
+        print(f"{name}: {results[name]:.4f} dB, ngspice run {seconds:.1f} s")
     return results
 
 
 def test_conversion_gain_equals_gain_db(gains):
     # the 40 ps edges through tanh(v/0.05) cost 0.005 dB, the tanh compression 0.001 dB
     expected = 20.0 + switching_loss_db(0.05) + 20 * math.log10(1 - (VRF / 0.1) ** 2)
-    assert gains[20.0, 0.05] == pytest.approx(expected, abs=0.01)
-    assert gains[20.0, 0.05] == pytest.approx(20.0, abs=0.02)
+    assert gains["20"] == pytest.approx(expected, abs=0.01)
+    assert gains["20"] == pytest.approx(20.0, abs=0.02)
 
 
 def test_gain_db_26_reads_6_db_above_gain_db_20(gains):
-    assert gains[26.0, 0.05] - gains[20.0, 0.05] == pytest.approx(6.0, abs=0.01)
+    assert gains["26"] - gains["20"] == pytest.approx(6.0, abs=0.01)
 
 
 def test_wide_lo_width_costs_its_switching_loss(gains):
     # tanh(v/0.2) over a 0.4 V LO loses 0.38 dB of the square's fundamental
     loss = switching_loss_db(0.2)
     assert loss == pytest.approx(-0.380, abs=0.005)
-    assert gains[20.0, 0.2] - gains[20.0, 0.05] == pytest.approx(loss - switching_loss_db(0.05), abs=0.01)
+    assert gains["wide"] - gains["20"] == pytest.approx(loss - switching_loss_db(0.05), abs=0.01)
+    assert largesignal.switching_loss_db(LO_AMPLITUDE, 0.2, F_LO, LO_EDGE) == pytest.approx(loss, abs=1e-3)
+
+
+def test_reduced_lo_drive_costs_what_the_fit_assumes(gains):
+    # 0.1 V p-p a side against 0.4 V: the drop that measure/largesignal.py fits lo_width to
+    drop = gains["w80_low_lo"] - gains["w80"]
+    expected = switching_loss_db(0.08, 0.1) - switching_loss_db(0.08)
+    assert expected == pytest.approx(-1.51, abs=0.01)
+    assert drop == pytest.approx(expected, abs=0.02)
+    assert largesignal.fit_lo_width(drop, 0.4, 0.1, F_LO, LO_EDGE) == pytest.approx(0.08, rel=0.01)
+
+
+def test_large_tone_moves_the_gain_as_the_equation_says(gains):
+    # the describing function of measure/largesignal.py, which the bench fits vlim with
+    for name, sign, vlim in (("large_expanding", 1, 0.08), ("large_compressing", -1, 0.04)):
+        change = gains[name] - gains["small_expanding" if sign > 0 else "20"]
+        expected = largesignal.gain_change_db(LARGE, 0.1, sign, vlim) - largesignal.gain_change_db(VRF, 0.1, sign, vlim)
+        print(f"{name}: {change:+.4f} dB, equation {expected:+.4f} dB")
+        assert abs(expected) > 0.3
+        assert change == pytest.approx(expected, abs=0.01)
+    assert gains["large_expanding"] > gains["small_expanding"] and gains["large_compressing"] < gains["20"]
 
 
 # 2. TWO-TONE
@@ -108,12 +135,13 @@ def test_wide_lo_width_costs_its_switching_loss(gains):
 BACKOFF_DB = (25.0, 30.0)     # tone amplitude below iip3_v; the tanh's fifth order moves IM3 by 0.18 dB at 25 dB
 
 
-def compressor_lines(amplitude, iip3):
-    """Amplitudes of one fundamental and of one IM3 line of y = (iip3/2) tanh(2 x / iip3) for two
-    tones of this amplitude each: the model's own equation, on a grid of both tones' phases."""
+def compressor_lines(amplitude, iip3, sign=-1, vlim=None):
+    """Amplitudes of one fundamental and of one IM3 line of the model's y(x) (by default the plain
+    y = (iip3/2) tanh(2 x / iip3)) for two tones of this amplitude each, on a grid of both tones' phases."""
     phase = 2 * np.pi * np.arange(256) / 256
     first, second = np.meshgrid(phase, phase, indexing="ij")
-    y = 0.5 * iip3 * np.tanh(2 * amplitude * (np.cos(first) + np.cos(second)) / iip3)
+    x = amplitude * (np.cos(first) + np.cos(second))
+    y = largesignal.compressor(x, iip3, sign, iip3 / 2 if vlim is None else vlim)
     lines = np.fft.fft2(y) / y.size
     return 2 * abs(lines[1, 0]), 2 * abs(lines[2, -1])
 
@@ -125,18 +153,24 @@ def test_compressor_lines_follow_the_third_order_series():
     assert im3 == pytest.approx(1e-12 / 0.01, rel=1e-4)
 
 
+EXPANDING_VLIM = 0.2       # with im3_sign +1: the limit far above the tones
+
+
 @pytest.fixture(scope="module")
 def two_tones(tmp_path_factory):
-    """{(iip3_v, backoff): (tone amplitude, {IF MHz: amplitude})}: tones at 2.440 and 2.441 GHz."""
+    """{(iip3_v, backoff, im3_sign): (tone amplitude, {IF MHz: amplitude}, (lower, upper) IM3 phase)}:
+    tones at 2.440 and 2.441 GHz; the compressing runs at vlim = iip3_v / 2, the plain tanh."""
     results = {}
-    for iip3, backoff in ((0.1, BACKOFF_DB[0]), (0.1, BACKOFF_DB[1]), (0.04, BACKOFF_DB[0])):
-        folder = tmp_path_factory.mktemp(f"two_tone_{iip3:g}_{backoff:g}")
+    for iip3, backoff, sign in ((0.1, BACKOFF_DB[0], -1), (0.1, BACKOFF_DB[1], -1), (0.04, BACKOFF_DB[0], -1), (0.1, BACKOFF_DB[0], 1)):
+        folder = tmp_path_factory.mktemp(f"two_tone_{iip3:g}_{backoff:g}_{sign}")
         vrf = iip3 * 10 ** (-backoff / 20)
-        t, vd, seconds = transient(folder, "model_two_tone", gain_db=20.0, iip3_v=iip3, vrf=vrf)
+        vlim = iip3 / 2 if sign < 0 else EXPANDING_VLIM
+        t, vd, seconds = transient(folder, "model_two_tone", gain_db=20.0, iip3_v=iip3, im3_sign=sign, vlim=vlim, vrf=vrf)
         lines = {mhz: abs(fourier.phasor(t, vd, mhz * 1e6, SETTLE, SETTLE + 1e-6)) for mhz in (1, 2, 3, 4)}
-        results[iip3, backoff] = vrf, lines
-        print(f"iip3_v {iip3:g} V, tones {vrf * 1e3:.4f} mV: fundamentals {lines[2]:.6g} {lines[3]:.6g} V, "
-              f"IM3 {lines[1]:.5g} {lines[4]:.5g} V, ngspice run {seconds:.1f} s, {len(t)} points")
+        phases = twotone.im3_phases_deg(t, vd, (2e6, 3e6), (1e6, 4e6), SETTLE, SETTLE + 1e-6)
+        results[iip3, backoff, sign] = vrf, lines, phases
+        print(f"iip3_v {iip3:g} V, im3_sign {sign}, tones {vrf * 1e3:.4f} mV: fundamentals {lines[2]:.6g} {lines[3]:.6g} V, "
+              f"IM3 {lines[1]:.5g} {lines[4]:.5g} V at {phases[0]:.1f} and {phases[1]:.1f} deg, ngspice run {seconds:.1f} s, {len(t)} points")
     return results
 
 
@@ -145,25 +179,35 @@ def intercepts(vrf, lines):
     return [vrf * math.sqrt(lines[fundamental] / lines[im3]) for fundamental, im3 in ((2, 1), (3, 4))]
 
 
-@pytest.mark.parametrize("iip3, backoff", [(0.1, BACKOFF_DB[0]), (0.1, BACKOFF_DB[1]), (0.04, BACKOFF_DB[0])])
-def test_two_tone_lines_follow_the_model_equation(two_tones, iip3, backoff):
-    vrf, lines = two_tones[iip3, backoff]
-    fundamental, im3 = compressor_lines(vrf, iip3)
+@pytest.mark.parametrize("iip3, backoff, sign", [(0.1, BACKOFF_DB[0], -1), (0.1, BACKOFF_DB[1], -1), (0.04, BACKOFF_DB[0], -1),
+                                                  (0.1, BACKOFF_DB[0], 1)])
+def test_two_tone_lines_follow_the_model_equation(two_tones, iip3, backoff, sign):
+    vrf, lines, _ = two_tones[iip3, backoff, sign]
+    fundamental, im3 = compressor_lines(vrf, iip3, sign, iip3 / 2 if sign < 0 else EXPANDING_VLIM)
     conversion = 10 ** (20.0 / 20) * 10 ** (switching_loss_db(0.05) / 20)
     for mhz, expected in ((2, fundamental), (3, fundamental), (1, im3), (4, im3)):
         assert 20 * math.log10(lines[mhz] / (conversion * expected)) == pytest.approx(0.0, abs=0.05), mhz
 
 
-@pytest.mark.parametrize("iip3", [0.1, 0.04])
-def test_two_tone_intercept_equals_iip3_v(two_tones, iip3):
-    vrf, lines = two_tones[iip3, BACKOFF_DB[0]]
+@pytest.mark.parametrize("iip3, sign", [(0.1, -1), (0.04, -1), (0.1, 1)])
+def test_two_tone_intercept_equals_iip3_v(two_tones, iip3, sign):
+    vrf, lines, _ = two_tones[iip3, BACKOFF_DB[0], sign]
     for intercept in intercepts(vrf, lines):
-        print(f"iip3_v {iip3:g} V: intercept {intercept:.5g} V, {20 * math.log10(intercept / iip3):+.3f} dB")
+        print(f"iip3_v {iip3:g} V, im3_sign {sign}: intercept {intercept:.5g} V, {20 * math.log10(intercept / iip3):+.3f} dB")
         assert 20 * math.log10(intercept / iip3) == pytest.approx(0.0, abs=0.5)
 
 
+def test_im3_sign_sets_the_products_phase(two_tones):
+    # the phase the model bench reads from the transistors' products: 0 expanding, 180 compressing
+    for sign, expected in ((1, 0.0), (-1, 180.0)):
+        _, _, phases = two_tones[0.1, BACKOFF_DB[0], sign]
+        for phase in phases:
+            assert abs(math.remainder(phase - expected, 360.0)) < 2.0
+            assert twotone.phase_sign(phase) == sign
+
+
 def test_im3_slope_is_3_to_1(two_tones):
-    (v_high, high), (v_low, low) = two_tones[0.1, BACKOFF_DB[0]], two_tones[0.1, BACKOFF_DB[1]]
+    (v_high, high, _), (v_low, low, _) = two_tones[0.1, BACKOFF_DB[0], -1], two_tones[0.1, BACKOFF_DB[1], -1]
     step = 20 * math.log10(v_high / v_low)
     assert step == pytest.approx(5.0, abs=1e-6)
     # the equation's own slope, 2.98 here, for the tanh's fifth order
@@ -252,7 +296,8 @@ def test_zero_if_noise_is_silent(tmp_path):
 # 5. BAD INPUT
 
 @pytest.mark.parametrize("name, value", [("rout", 0.0), ("rout", -180.0), ("iip3_v", 0.0), ("iip3_v", -0.1),
-                                         ("lo_width", 0.0), ("cin", -1e-12), ("if_noise", -1e-9)])
+                                         ("lo_width", 0.0), ("cin", -1e-12), ("if_noise", -1e-9), ("im3_sign", 0),
+                                         ("im3_sign", 2), ("vlim", 0.0), ("vlim", -0.05)])
 def test_out_of_range_parameter_stops_ngspice(tmp_path, name, value):
     with pytest.raises(ngspice.BenchError):
         simulate(tmp_path, "model_ports", **{name: value})

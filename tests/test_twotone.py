@@ -170,3 +170,62 @@ def test_merge_refuses_what_it_cannot_total():
         netlist.merge_parallel(text.replace("w=5u l=0.5u", "w=5u l=0.5u m=2"), "mixer_core")
     with pytest.raises(netlist.NetlistError):
         netlist.si_number("5x")
+
+
+# THE SIGN OF THE THIRD ORDER
+
+def shifted_cubic_record(amplitude, a3, phases=(0.3, -1.1), delay=0.0, points=20001):
+    """y = 2 x + a3 x^3 of two tones with their own start phases, then delayed by delay."""
+    t = np.linspace(0, T_STOP, points)
+    x = amplitude * (np.cos(2 * np.pi * F1 * (t - delay) + phases[0]) + np.cos(2 * np.pi * F2 * (t - delay) + phases[1]))
+    return t, 2.0 * x + a3 * x ** 3
+
+
+@pytest.mark.parametrize("a3, expected", [(0.5, 0.0), (-0.5, 180.0)])
+def test_im3_phase_tells_expansion_from_compression(a3, expected):
+    t, y = shifted_cubic_record(0.01, a3, delay=13e-9)
+    low, high = twotone.im3_phases_deg(t, y, (F1, F2), twotone.products(F1, F2), 0, T_STOP)
+    for phase in (low, high):
+        assert abs(cmath.phase(cmath.exp(1j * math.radians(phase - expected)))) < math.radians(0.1)
+    assert twotone.phase_sign(low) == (1 if a3 > 0 else -1)
+
+
+def test_im3_phase_divides_out_a_known_filter():
+    t, y = cubic_record(0.01, a3=0.5)
+    def response(f):
+        # a pure delay cancels in the phase itself; this one does not
+        return cmath.exp(-0.05j * (f / 1e6) ** 2)
+    spectrum = {f: twotone.fourier.phasor(t, y, f, 0, T_STOP) for f in (F1, F2, 2e6, 8e6)}
+    # the record through the filter: each line rotated by its own phase
+    filtered = sum(abs(value) * np.cos(2 * np.pi * f * t + cmath.phase(value * response(f))) for f, value in spectrum.items())
+    low, high = twotone.im3_phases_deg(t, filtered, (F1, F2), (2e6, 8e6), 0, T_STOP, response)
+    assert low == pytest.approx(0.0, abs=0.1) and high == pytest.approx(0.0, abs=0.1)
+    plain, _ = twotone.im3_phases_deg(t, filtered, (F1, F2), (2e6, 8e6), 0, T_STOP)
+    assert abs(plain) > 10
+
+
+def test_a_record_without_products_has_no_im3_phase():
+    t = np.linspace(0, T_STOP, 20001)
+    y = np.cos(2 * np.pi * F1 * t) + np.cos(2 * np.pi * F2 * t)
+    with pytest.raises(ValueError):
+        twotone.im3_phases_deg(t, 0 * y, (F1, F2), (2e6, 8e6), 0, T_STOP)
+
+
+def test_cascade_phase_follows_the_larger_term():
+    # the second block's term (0.1/5e-3)^2 = 400 outweighs the first's 1/0.1^2 = 100
+    assert twotone.cascade_phase_deg(0.1, 0.1, 5e-3, 180.0, 0.0) == pytest.approx(0.0, abs=1e-9)
+    assert twotone.cascade_phase_deg(0.1, 0.1, 5e-3, 0.0, 180.0) == pytest.approx(180.0, abs=1e-9)
+    # and the first's where it is larger
+    assert abs(twotone.cascade_phase_deg(0.01, 0.1, 5e-3, 180.0, 0.0)) == pytest.approx(180.0, abs=1e-9)
+    # equal terms at 0 and 90 degrees meet at 45
+    assert twotone.cascade_phase_deg(0.05, 0.1, 5e-3, 0.0, 90.0) == pytest.approx(45.0, abs=1e-9)
+
+
+def test_phase_sign_refuses_a_phase_of_90_degrees_and_garbage():
+    assert twotone.phase_sign(30.0) == 1 and twotone.phase_sign(-150.0) == -1
+    with pytest.raises(ValueError):
+        twotone.phase_sign(90.2)
+    with pytest.raises(ValueError):
+        twotone.phase_sign(float("nan"))
+    with pytest.raises(ValueError):
+        twotone.cascade_phase_deg(0.1, 0.0, 5e-3, 0.0, 0.0)

@@ -163,6 +163,18 @@ read within 0.02 dB of the equation (4.4 to 5.3 s a run); the model decks use 2 
 nodes sit at vcm (1 V), so Newton stopped once each side moved less than 1 mV. The model decks set
 reltol=1e-6 and vntol=1e-9, which leave 2 uV.
 
+**The model compressed where the transistors expand.** With one tanh, y = (iip3_v/2)
+tanh(2 x / iip3_v), the intercept also set the compression, always compressive: at -20 dBm and the
+gain bench's 10 MHz test IF the model read 22.49 dB against the transistors' 23.54 dB at tt (-1.05
+dB) and 21.67 against 23.33 dB at ss_cold (-1.66 dB), and at 0.1 V p-p of LO a side it lost
+0.38 dB where the transistors lose 1.47 dB, lo_width never having been fitted. The whole chain
+expands by 0.3 to 0.4 dB at -20 dBm: the IM3 of the mixer block, which dominates the cascade,
+stands about 50 degrees from the expanding phase. Fix: the third order takes its size from the
+cascade and its sign from the phase of the blocks' IM3 (im3_sign), a limit vlim fitted to the
+whole chain's gain at -30, -25 and -20 dBm sets the fifth order, and lo_width is fitted to the
+chain's gain at the reduced LO; the model now reads within 0.07 dB of the chain at each level
+at tt.
+
 ## Model bench
 
 **IM3 product on a second-order product.** The first tones, IF 4 and 6 MHz (and the plan's 2 and
