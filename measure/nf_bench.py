@@ -102,15 +102,28 @@ def frozen_lines(common, nodesets=()):
             *nodesets]
 
 
+def sidebands(harmonic, if_frequency=F_NOISE_IF):
+    return harmonic * F_LO - if_frequency, harmonic * F_LO + if_frequency
+
+
 def rf_noise_deck(common, folder, nodesets=(), if_frequency=F_NOISE_IF):
-    lines = ["nf RF-path noise, quad frozen hard on", *frozen_lines(common, nodesets), ".control", "set filetype=ascii",
-             f"alter vbp dc={FROZEN_ON / 2:.6g}", f"alter vbn dc={FROZEN_ON / 2:.6g}"]
+    # The noise at RF is read at the IF pins, where the loads' capacitance rolls the harmonic bands
+    # off. Each band is turned into the current into a short by the IF output impedance that the
+    # test source Iz finds at the same frequency, since the quad moves current, not voltage, to the IF.
+    lines = ["nf RF-path noise, quad frozen hard on", *frozen_lines(common, nodesets), "Iz ifn ifp dc 0 ac 0",
+             ".control", "set filetype=ascii", f"alter vbp dc={FROZEN_ON / 2:.6g}", f"alter vbn dc={FROZEN_ON / 2:.6g}"]
     for harmonic in noise.HARMONICS:
-        low, high = harmonic * F_LO - if_frequency, harmonic * F_LO + if_frequency
+        low, high = sidebands(harmonic, if_frequency)
         lines += [f"noise v(ifp,ifn) vrf lin 2 {low:.9g} {high:.9g} 1",
                   "setplot noise1",
                   f"write {folder / f'nf_rf_{harmonic}.raw'}",
                   "destroy all"]
+    lines += ["alter @vrf[acmag] = 0", "alter @iz[acmag] = 1"]
+    for harmonic in noise.HARMONICS:
+        for side, frequency in zip(("low", "high"), sidebands(harmonic, if_frequency)):
+            lines += [f"ac lin 1 {frequency:.9g} {frequency:.9g}",
+                      f"write {folder / f'nf_z_{harmonic}_{side}.raw'} v(ifp) v(ifn)",
+                      "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -190,13 +203,27 @@ def require_groups(sums, groups, where):
         raise BenchError(f"{where} holds no noise generator of {', '.join(missing)}")
 
 
+def output_impedance(folder, harmonic):
+    """The differential IF output impedance at the band's two sidebands, from the test current's .ac runs."""
+    values = []
+    for side in ("low", "high"):
+        path = folder / f"nf_z_{harmonic}_{side}.raw"
+        plots = [plot for plot in rawfile.read_ascii(path) if "frequency" in plot.vectors]
+        if len(plots) != 1 or plots[0]["frequency"].size != 1:
+            raise BenchError(f"{path.name} should hold one .ac point")
+        values.append(complex(plots[0]["v(ifp)"][0] - plots[0]["v(ifn)"][0]))
+    return np.array(values)
+
+
 def rf_bands(folder, group):
+    """{harmonic: {group: PSD}} of the current that each band drives into a shorted IF, A^2/Hz."""
     bands = {}
     for harmonic in noise.HARMONICS:
         spectra = noise.read_noise_output(folder / f"nf_rf_{harmonic}.raw")
         if len(spectra) != 1 or spectra[0].frequency.size != 2:
             raise BenchError(f"nf_rf_{harmonic}.raw should hold one analysis of two sidebands")
-        bands[harmonic] = noise.group_psd(spectra[0], group)
+        scale = noise.norton_scale(output_impedance(folder, harmonic))
+        bands[harmonic] = noise.group_psd(spectra[0], group, scale=scale)
     return bands
 
 

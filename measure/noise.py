@@ -140,16 +140,31 @@ def read_noise_output(path):
 
 # GROUPS AND NOISE FACTOR
 
-def group_psd(spectrum, classify, points=None):
-    """{group: output PSD summed over its generators and over the chosen points (all by default)}."""
+def group_psd(spectrum, classify, points=None, scale=None):
+    """{group: output PSD summed over its generators and over the chosen points (all by default)};
+    scale, one factor a point of the spectrum, weights each point first."""
     chosen = slice(None) if points is None else list(points)
+    if scale is None:
+        scale = np.ones_like(spectrum.frequency)
+    scale = np.atleast_1d(np.asarray(scale, dtype=float))
+    if scale.shape != spectrum.frequency.shape or not np.all(np.isfinite(scale)) or np.any(scale < 0):
+        raise NoiseFormatError(f"the point weights {scale} do not fit the {spectrum.frequency.size} noise points")
     sums = {}
     for name, psd in spectrum.generators().items():
         group = classify(name)
         if not group:
             raise NoiseFormatError(f"generator {name!r} belongs to no group")
-        sums[group] = sums.get(group, 0.0) + float(np.sum(psd[chosen]))
+        sums[group] = sums.get(group, 0.0) + float(np.sum((psd * scale)[chosen]))
     return sums
+
+
+def norton_scale(impedance):
+    """1/|Z|^2 for each point: turns an output voltage PSD into the PSD of the current that the
+    circuit drives into a short, where Z is the output impedance at that point."""
+    magnitude = abs(np.atleast_1d(np.asarray(impedance, dtype=complex)))
+    if magnitude.size == 0 or not np.all(np.isfinite(magnitude)) or np.any(magnitude <= 0):
+        raise NoiseFormatError(f"output impedance {impedance} is no positive finite magnitude")
+    return 1.0 / magnitude ** 2
 
 
 def harmonic_weight(harmonic):

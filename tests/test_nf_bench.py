@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import fourier, netlist, nf_bench, noise
+from measure import fourier, netlist, nf_bench, noise, rawfile
 
 CASES = Path(__file__).parent / "cases"
 
@@ -130,6 +130,11 @@ def test_rf_noise_deck_freezes_hard_on_and_takes_both_sidebands(tmp_path):
     assert [(float(low), float(high)) for low, high in sweeps] == [
         (2.437e9, 2.439e9), (3 * 2.438e9 - 1e6, 3 * 2.438e9 + 1e6), (5 * 2.438e9 - 1e6, 5 * 2.438e9 + 1e6)]
     assert "Xlo lop lon 0 lo_static" in text
+    assert re.search(r"(?m)^Iz ifn ifp dc 0 ac 0$", text)
+    noise_end = text.rindex("noise v(ifp,ifn)")
+    assert noise_end < text.index("alter @vrf[acmag] = 0") < text.index("alter @iz[acmag] = 1") < text.index("ac lin 1")
+    points = [float(value) for value in re.findall(r"(?m)^ac lin 1 (\S+) \1$", text)]
+    assert points == pytest.approx([h * 2.438e9 + side * 1e6 for h in (1, 3, 5) for side in (-1, 1)])
 
 
 def test_if_noise_deck_sets_each_phase(tmp_path):
@@ -219,15 +224,64 @@ def test_require_groups_names_the_missing_one():
         nf_bench.require_groups({"source": 1.0}, ("source", "cg"), "here")
 
 
+def write_impedance(path, frequency, vp, vn):
+    lines = ["Title: test", "Date: today", "Plotname: AC Analysis", "Flags: complex", "No. Variables: 3",
+             "No. Points: 1", "Variables:", "\t0\tfrequency\tfrequency", "\t1\tv(ifp)\tvoltage", "\t2\tv(ifn)\tvoltage",
+             "Values:", f" 0\t{frequency:.15e},0.000000000000000e+00",
+             f"\t{vp.real:.15e},{vp.imag:.15e}", f"\t{vn.real:.15e},{vn.imag:.15e}"]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_impedances(folder, magnitudes):
+    """One .ac point a sideband; magnitudes: {harmonic: (low, high)} of the differential impedance."""
+    for harmonic, pair in magnitudes.items():
+        for side, magnitude, frequency in zip(("low", "high"), pair, (harmonic * F_LO - 1e6, harmonic * F_LO + 1e6)):
+            write_impedance(folder / f"nf_z_{harmonic}_{side}.raw", frequency, complex(0.3, 0.4) * magnitude, complex(-0.3, -0.4) * magnitude)
+
+
 def test_rf_bands_need_both_sidebands(tmp_path):
     for harmonic in noise.HARMONICS:
         write_noise(tmp_path / f"nf_rf_{harmonic}.raw", [harmonic * F_LO - 1e6, harmonic * F_LO + 1e6],
                     {"rsrc": [4e-18, 4e-18], "r.xlg.r1": [1e-18, 1e-18]}, [5e-18, 5e-18])
+    write_impedances(tmp_path, {1: (100.0, 100.0), 3: (100.0, 100.0), 5: (100.0, 100.0)})
     bands = nf_bench.rf_bands(tmp_path, lambda name: nf_bench.classify(name, cells(), mixer_map()))
-    assert bands[3] == pytest.approx({"source": 8e-18, "lg": 2e-18})
+    assert bands[3] == pytest.approx({"source": 8e-22, "lg": 2e-22})
     assert noise.rf_noise_factor(bands, ("source", "lg")) == pytest.approx((1 + 1 / 9 + 1 / 25) * 10 / 8)
     write_noise(tmp_path / "nf_rf_5.raw", [5 * F_LO], {"rsrc": [4e-18]}, [4e-18])
     with pytest.raises(nf_bench.BenchError, match="two sidebands"):
+        nf_bench.rf_bands(tmp_path, lambda name: nf_bench.classify(name, cells(), mixer_map()))
+
+
+def test_rf_bands_undo_the_roll_off_of_the_harmonic_bands(tmp_path):
+    # the same current in every band, read through an output impedance that halves at 3 f_LO and
+    # falls to a quarter at 5 f_LO: the bands must come back equal, as currents
+    impedance = {1: (200.0, 200.0), 3: (100.0, 100.0), 5: (50.0, 50.0)}
+    for harmonic, (low, high) in impedance.items():
+        write_noise(tmp_path / f"nf_rf_{harmonic}.raw", [harmonic * F_LO - 1e6, harmonic * F_LO + 1e6],
+                    {"rsrc": [1e-20 * low ** 2, 1e-20 * high ** 2], "r.xlg.r1": [3e-21 * low ** 2, 3e-21 * high ** 2]},
+                    [1.3e-20 * low ** 2, 1.3e-20 * high ** 2])
+    write_impedances(tmp_path, impedance)
+    bands = nf_bench.rf_bands(tmp_path, lambda name: nf_bench.classify(name, cells(), mixer_map()))
+    for harmonic in noise.HARMONICS:
+        assert bands[harmonic] == pytest.approx({"source": 2e-20, "lg": 6e-21})
+    assert noise.rf_noise_factor(bands, ("source", "lg")) == pytest.approx((1 + 1 / 9 + 1 / 25) * 1.3)
+    # the sidebands keep their own impedance: swapped, the low sideband counts four times, the high once
+    write_impedances(tmp_path, {1: (200.0, 200.0), 3: (50.0, 100.0), 5: (50.0, 50.0)})
+    assert nf_bench.rf_bands(tmp_path, lambda name: nf_bench.classify(name, cells(), mixer_map()))[3]["source"] == pytest.approx(5e-20)
+    write_impedances(tmp_path, {1: (200.0, 200.0), 3: (100.0, 50.0), 5: (50.0, 50.0)})
+    assert nf_bench.rf_bands(tmp_path, lambda name: nf_bench.classify(name, cells(), mixer_map()))[3]["source"] == pytest.approx(5e-20)
+
+
+def test_rf_bands_fail_without_the_impedance_runs(tmp_path):
+    for harmonic in noise.HARMONICS:
+        write_noise(tmp_path / f"nf_rf_{harmonic}.raw", [harmonic * F_LO - 1e6, harmonic * F_LO + 1e6],
+                    {"rsrc": [4e-18, 4e-18]}, [4e-18, 4e-18])
+    write_impedances(tmp_path, {1: (100.0, 100.0), 3: (100.0, 100.0)})
+    with pytest.raises(rawfile.RawFormatError, match="nf_z_5_low.raw"):
+        nf_bench.rf_bands(tmp_path, lambda name: nf_bench.classify(name, cells(), mixer_map()))
+    (tmp_path / "nf_z_5_low.raw").write_text("Title: test\nnot a rawfile\n")
+    (tmp_path / "nf_z_5_high.raw").write_text("")
+    with pytest.raises(rawfile.RawFormatError):
         nf_bench.rf_bands(tmp_path, lambda name: nf_bench.classify(name, cells(), mixer_map()))
 
 

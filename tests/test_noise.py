@@ -108,6 +108,24 @@ def test_group_psd_sums_generators_and_points():
         noise.group_psd(spectrum, lambda name: None)
 
 
+def test_group_psd_weights_each_point():
+    spectrum = noise.NoiseSpectrum([1e6, 2e6], {"onoise_ra": [1e-9, 2e-9], "onoise_rb": [3e-9, 1e-9]})
+    groups = noise.group_psd(spectrum, lambda name: "x", scale=[2.0, 0.5])
+    assert groups["x"] == pytest.approx(2 * (1e-18 + 9e-18) + 0.5 * (4e-18 + 1e-18))
+    swapped = noise.group_psd(spectrum, lambda name: "x", scale=[0.5, 2.0])
+    assert swapped["x"] == pytest.approx(0.5 * (1e-18 + 9e-18) + 2 * (4e-18 + 1e-18))
+    for bad in ([1.0], [1.0, -1.0], [1.0, float("nan")]):
+        with pytest.raises(noise.NoiseFormatError, match="point weights"):
+            noise.group_psd(spectrum, lambda name: "x", scale=bad)
+
+
+def test_norton_scale_is_one_over_the_impedance_squared():
+    assert noise.norton_scale([100.0, 50j, 30 - 40j]) == pytest.approx([1e-4, 4e-4, 4e-4])
+    for bad in ([0.0], [float("inf")], []):
+        with pytest.raises(noise.NoiseFormatError, match="impedance"):
+            noise.norton_scale(bad)
+
+
 def test_harmonic_weights():
     assert noise.harmonic_weight(1) == 1.0
     assert noise.harmonic_weight(3) == pytest.approx(1 / 9)
