@@ -20,11 +20,12 @@ $(MODEL): model/mote_quad.va
 	@mkdir -p build/model
 	openvaf --target_cpu generic model/mote_quad.va -o $@
 
-$(BENCHES): setup
+# every bench reads the drawn core's extraction, so each builds the layout first
+$(BENCHES): setup layout
 	signoff sim $(CONFIG) $@ --corner tt
 
 # CG pair VDS - VDSsat from device probes, which need the schematic core
-headroom: setup
+headroom: setup layout
 	signoff sim $(CONFIG) headroom --schematic --corner tt,ss_cold,ff_hot
 
 # VBC and compression with -60, -30 and -20 dBm in band at ss_cold, extracted core, outside CI
@@ -64,9 +65,12 @@ blocks:
 	  done; done; exit $$status
 
 # block decks and the crossings configuration at the crossing points, outside CI
+# make -n runs a line that holds $(MAKE), so the sub-make stands on a line of its own
 crossings: setup layout
-	@status=0; $(MAKE) --no-print-directory blocks CORNERS="$(CROSSINGS)" || status=1; \
-	  signoff run benches/crossings.toml -j 3 || status=1; exit $$status
+	@mkdir -p build && rm -f build/crossings_blocks.failed
+	@$(MAKE) --no-print-directory blocks CORNERS="$(CROSSINGS)" || touch build/crossings_blocks.failed
+	@status=0; signoff run benches/crossings.toml -j 3 || status=1; \
+	  if [ -f build/crossings_blocks.failed ]; then echo "block decks failed at a crossing"; status=1; fi; exit $$status
 
 # the datasheet's curves and S1P file from a run at tt, outside CI; its benches run two ngspice
 # processes each, so the run takes one bench at a time
