@@ -44,8 +44,21 @@ rules: setup layout
 layout_png: layout
 	$(PYTHON_EXE) layout/render.py build/gds/mixer_core.gds docs/img/mixer_core_layout.png
 
+# the configurations side by side, each into its own log, printed whole when all have ended
+SIGNOFF_LOGS := build/signoff_logs
+
 signoff: setup layout model
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@rm -rf $(SIGNOFF_LOGS) && mkdir -p $(SIGNOFF_LOGS)
+	@for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	  ( start=$$(date +%s); signoff run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/$$name.rc; \
+	    echo $$(( $$(date +%s) - start )) > $(SIGNOFF_LOGS)/$$name.seconds ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat $(SIGNOFF_LOGS)/$$name.log; \
+	  rc=$$(cat $(SIGNOFF_LOGS)/$$name.rc 2>/dev/null || echo missing); \
+	  echo "== $$config: exit $$rc after $$(cat $(SIGNOFF_LOGS)/$$name.seconds 2>/dev/null || echo '?') s"; \
+	  [ "$$rc" = 0 ] || status=1; \
+	done; exit $$status
 
 # block decks at each corner, outside CI: build/blocks/CORNER/DECK.log
 CORNERS := tt ss_cold ff_hot
