@@ -126,6 +126,20 @@ that the bench judges, since a branch that never starts would then match itself.
 the .nodeset of a supply ramp with the enable held high (measure/enabled.py --from-ramp), and that
 first operating point must converge directly.
 
+**Harmonic bands read through the IF capacitance.** The RF-path noise at 3 f_LO and 5 f_LO was read
+as a voltage at the IF pins, at RF, where the quad collectors' and the loads' capacitance leave
+21 and 12.7 ohm of differential output impedance against 62 ohm at f_LO (tt). Those bands counted
+8.7 and 24 times low. The frozen-on quad carries current to the IF, which the loads turn into
+voltage at the IF frequency. The deck now also drives a test current into the IF pins at each
+sideband, and the bench divides each band's noise by that impedance squared. F_RF at tt moved
+from 1.4536 to 1.4651 (+0.03 dB), read from the same noise runs both ways.
+
+**The first command of the README failed on a fresh clone.** `make receive` stopped at once because
+the configuration names the drawn core's GDS and the bench targets depended on setup alone. Every
+bench target now builds the layout first, and a test dry-runs each target. The dry run showed a
+second trap: make -n executes any line that holds $(MAKE), and the crossings target's line went on
+to start the whole crossings run. The sub-make now stands on a line of its own.
+
 ## Layout
 
 **The npn13G2 generator's cells failed DRC.** With Nx=8 the PCell drew Via1 cuts that break V1.a
