@@ -157,64 +157,87 @@ for cx, gate, plate, strap in ((-1.5 - 36.5, "g3", "sn", -20.0), (1.5, "g4", "sp
     cuts("V3", strap - 0.5, BUS[plate] - 0.4, strap + 0.5, BUS[plate] + 0.4, 0.19, 0.29, 0.06)
 
 # SWITCHING QUAD
-# Kit cells of one emitter each, eight a device; rows Q3 Q2, Q3 Q2, Q1 Q4, Q1 Q4 from the bottom.
+# Kit cells of one emitter each, eight a device. Rows from the bottom carry e3, e4, e4, e3, each row one
+# pair in the order A B B A B A A B (A: the pair's ifp device, Q1 or Q3). Every device's centroid is the
+# array's centre, each pair's x moments of second order agree, and each device holds one end cell a row.
 kit = db.Layout()
 kit.read(KIT + "/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
 npn = ly.create_cell("npn13G2_kit")
 npn.copy_tree(kit.cell("npn13G2"))
 PITCH = 6.7
 COLUMNS = [(i - 3.5) * PITCH for i in range(8)]
+ORDER = "ABBABAAB"
 Y0 = 17.6
-ROWS = [(Y0, False), (Y0 + 8.76, True), (Y0 + 17.82, False), (Y0 + 26.58, True)]
-QBUS = {"bn_low": Y0 - 3.93, "c_low": Y0 + 4.38, "bn_mid": ROWS[1][0] + 3.93, "bp_mid": ROWS[1][0] + 5.13,
-        "c_high": ROWS[2][0] + 4.38, "bp_high": ROWS[3][0] + 3.93}
-EDGE = {"c": 28.2, "bn": 29.7, "bp": 31.2}
-for yr, flipped in ROWS:
+ROWS = [(Y0, False, "e3"), (Y0 + 8.76, True, "e4"), (Y0 + 17.82, False, "e4"), (Y0 + 26.58, True, "e3")]
+DEVICE = {("e3", "A"): ("bp", "ifp"), ("e3", "B"): ("bn", "ifn"), ("e4", "A"): ("bn", "ifp"), ("e4", "B"): ("bp", "ifn")}
+# gap k lies under row k: two Metal1 lines, lower first, clear of the npn cells' inner layers. Each device
+# meets its line near in one row and far in the other; lines 6.2 um apart pair each base net with ifp once
+# and with ifn once.
+GAPS = [(Y0 - 3.9, ("bn", "bp"), 2.2), (Y0 + 4.38, ("ifp", "ifn"), 2.0), (Y0 + 13.29, ("bp", "bn"), 3.4),
+        (Y0 + 22.2, ("ifp", "ifn"), 2.0), (Y0 + 30.48, ("bn", "bp"), 2.2)]
+LINE = {(k, net): yc + (n - 0.5) * apart for k, (yc, nets, apart) in enumerate(GAPS) for n, net in enumerate(nets)}
+HALF = {"bn": 0.3, "bp": 0.3, "ifp": 0.4, "ifn": 0.4}
+BOTTOM, TOP = LINE[0, "bn"] - HALF["bn"], LINE[4, "bp"] + HALF["bp"]
+# risers on Metal4: bn outermost on the left and bp on the right, so the base nets mirror each other,
+# and each collector riser between the two base risers, so it lies as near bp as bn
+RISER = {(-1, "bn"): -31.2, (-1, "ifp"): -29.7, (-1, "bp"): -28.2, (1, "bn"): 28.2, (1, "ifn"): 29.7, (1, "bp"): 31.2}
+
+
+def reach(cx, d, inner, outer, net, line, near):
+    """Joins a base or collector strip (inner edge toward the emitter, d toward the gap) to its line:
+    the near line on Metal1, the far one on Metal2 over the near line. Each device has four of each."""
+    if near:
+        rect("M1", cx - 0.3, inner, cx + 0.3, line)
+        return
+    rect("M2", cx - 0.3, inner, cx + 0.3, line + d * HALF[net])
+    cuts("V1", cx - 0.3, min(inner, outer), cx + 0.3, max(inner, outer), 0.19, 0.22, 0.02)
+    cuts("V1", cx - 0.3, line - HALF[net], cx + 0.3, line + HALF[net], 0.19, 0.29, 0.06)
+
+
+for r, (yr, flipped, emitter) in enumerate(ROWS):
     s = -1 if flipped else 1
-    for cx in COLUMNS:
+    base_gap, collector_gap = (r + 1, r) if flipped else (r, r + 1)
+    for cx, piece in zip(COLUMNS, ORDER):
+        base, collector = DEVICE[emitter, piece]
         top.insert(db.CellInstArray(npn.cell_index(), db.Trans(0, flipped, nm(cx), nm(yr))))
         cuts("V2", cx - 0.925, yr - 0.6, cx + 0.925, yr + 0.6, 0.19, 0.29, 0.15)
-        base = QBUS["bn_low" if yr == Y0 else "bn_mid" if flipped and yr < 40 else "bp_mid" if yr < 40 else "bp_high"]
-        rect("M1", cx - 0.3, yr - s * 1.02, cx + 0.3, base)
-        rect("M1", cx - 0.3, yr + s * 1.01, cx + 0.3, QBUS["c_low" if yr < 30 else "c_high"])
-    for side in (-1, 1):
-        rect("M3", side * (COLUMNS[4] - 0.925), yr - 0.7, side * (COLUMNS[7] + 0.925), yr + 0.7)
-for net, yc in QBUS.items():
-    if net.startswith("c"):
-        for side in (-1, 1):
-            rect("M1", side * 2.0, yc - 0.5, side * (EDGE["c"] + 0.4), yc + 0.5)
-            stack(side * EDGE["c"] - 0.4, yc - 0.4, side * EDGE["c"] + 0.4, yc + 0.4)
-    else:
-        reach = EDGE[net[:2]]
-        rect("M1", -reach - 0.4, yc - 0.4, reach + 0.4, yc + 0.4)
-        for side in (-1, 1):
-            stack(side * reach - 0.4, yc - 0.4, side * reach + 0.4, yc + 0.4)
-# emitter lines: e4 from Q3 (left, low) and Q4 (right, high), e3 from Q2 and Q1
-for ex, net, rows in ((COLUMNS[1], "e4", ROWS[:2]), (COLUMNS[2], "e3", ROWS[2:]), (COLUMNS[6], "e3", ROWS[:2]),
-                      (COLUMNS[5], "e4", ROWS[2:])):
-    rect("M4", ex - 0.5, BUS[net] - 0.4, ex + 0.5, rows[-1][0] + 0.7)
+        for gap, net, inner, outer, d in ((base_gap, base, yr - s * 1.02, yr - s * 1.26, -s),
+                                          (collector_gap, collector, yr + s * 1.01, yr + s * 1.25, s)):
+            nets = GAPS[gap][1]
+            near = nets[0 if d > 0 else 1] == net
+            reach(cx, d, inner, outer, net, LINE[gap, net], near)
+    rect("M3", COLUMNS[0] - 0.925, yr - 0.7, COLUMNS[7] + 0.925, yr + 0.7)
+for (gap, net), yc in LINE.items():
+    ends = [x for (side, riser_net), x in RISER.items() if riser_net == net]
+    rect("M1", min(ends + [-24.0]) - 0.4, yc - HALF[net], max(ends + [24.0]) + 0.4, yc + HALF[net])
+    for x in ends:
+        stack(x - 0.4, yc - HALF[net], x + 0.4, yc + HALF[net])
+for (side, net), x in RISER.items():
+    low, high = (BOTTOM, TOP) if net[0] == "b" else (LINE[1, "ifp"] - 0.4, LINE[3, "ifn"] + 0.4)
+    rect("M4", x - 0.4, low, x + 0.4, high)
+# emitter lines: e4's run on past its rows to the top, so each crosses two rows of the other net
+for ex, net in ((COLUMNS[1], "e3"), (COLUMNS[6], "e3"), (COLUMNS[2], "e4"), (COLUMNS[5], "e4")):
+    rect("M4", ex - 0.5, BUS[net] - 0.4, ex + 0.5, ROWS[-1][0] + 0.7)
     cuts("V3", ex - 0.5, BUS[net] - 0.4, ex + 0.5, BUS[net] + 0.4, 0.19, 0.29, 0.06)
-    for yr, _ in rows:
-        cuts("V3", ex - 0.5, yr - 0.5, ex + 0.5, yr + 0.5, 0.19, 0.29, 0.06)
-for side in (-1, 1):
-    rect("M4", side * EDGE["bn"] - 0.4, QBUS["bn_low"] - 0.4, side * EDGE["bn"] + 0.4, QBUS["bn_mid"] + 0.4)
-    rect("M4", side * EDGE["bp"] - 0.4, QBUS["bp_mid"] - 0.4, side * EDGE["bp"] + 0.4, QBUS["bp_high"] + 0.4)
-    rect("M4", side * EDGE["c"] - 0.4, QBUS["c_low"] - 0.4, side * EDGE["c"] + 0.4, QBUS["c_high"] + 0.4)
-taps(-32.8, QBUS["bn_low"] - 1.2, 32.8, QBUS["bp_high"] + 1.2)
-label("bp", "M1", 0, QBUS["bp_high"])
-label("bn", "M1", 0, QBUS["bn_low"])
+    for yr, _, emitter in ROWS:
+        if emitter == net:
+            cuts("V3", ex - 0.5, yr - 0.5, ex + 0.5, yr + 0.5, 0.19, 0.29, 0.06)
+taps(-32.8, BOTTOM - 0.85, 32.8, TOP + 0.85)
+label("bp", "M1", 0, LINE[4, "bp"])
+label("bn", "M1", 0, LINE[0, "bn"])
 
 # IF LOADS
 for side, net in ((-1, "ifp"), (1, "ifn")):
     low, high = rppd(side * 22.0 - 2.0, 52.0, 4, 2.5)
     stack(*low, "M1", "M3")
-    rect("M3", side * (EDGE["c"] + 0.4), low[1], side * 22.0, low[3])
-    rect("M4", side * EDGE["c"] - 0.4, QBUS["c_high"], side * EDGE["c"] + 0.4, low[3])
-    cuts("V3", side * EDGE["c"] - 0.4, low[1], side * EDGE["c"] + 0.4, low[3], 0.19, 0.29, 0.05)
+    x = RISER[side, net]
+    rect("M3", x + side * 0.4, low[1], side * 22.0, low[3])
+    rect("M4", x - 0.4, LINE[3, net], x + 0.4, low[3])
+    cuts("V3", x - 0.4, low[1], x + 0.4, low[3], 0.19, 0.29, 0.05)
     stack(*high, "M1", "M4")
     rect("M4", side * 22.0 - 0.5, high[1], side * 22.0 + 0.5, 66.8)
     cuts("V3", side * 22.0 - 0.5, 66.0, side * 22.0 + 0.5, 66.8, 0.19, 0.29, 0.06)
-    label(net, "M4", side * EDGE["c"], QBUS["c_high"])
+    label(net, "M4", x, LINE[3, net])
 
 # HEADER SWITCH AND ITS INVERTER
 gate, sources, drains = mos("pmos", -12.39, 60.0, 240, 0.13, 48, 68.0, 66.8)
@@ -333,21 +356,24 @@ stack(-26.6, 74.6, -26.0, 75.4, "M1", "M3")
 label("vss", "M1", -26.3, 78.0)
 
 # QUAD BASE BIAS
-for side, net, yc in ((-1, "bn", QBUS["bn_mid"]), (1, "bp", QBUS["bp_mid"])):
+# each coupling capacitor joins its own net's middle line at that net's outer riser
+for side, net in ((-1, "bn"), (1, "bp")):
+    yc = LINE[2, net]
     mim(-55.0 if side < 0 else 36.8, 21.2, 18.2)
     island = sorted((side * 33.76, side * 35.4))
     rect("TM1", min(side * 40.0, island[0]), yc - 0.82, max(side * 40.0, island[1]), yc + 0.82)
     stack(island[0], yc - 0.82, island[1], yc + 0.82, "M3", "TM1")
-    rect("M3", side * EDGE[net], yc - 0.4, side * 34.0, yc + 0.4)
+    rect("M3", RISER[side, net], yc - 0.4, side * 34.0, yc + 0.4)
     stack(side * 37.0 - 1.0, 39.4, side * 37.0 + 1.0, 41.4, "M4", "M5")
+# bias resistors to the outer risers, level with their upper ends
+for side, net in ((-1, "bn"), (1, "bp")):
+    x = RISER[side, net]
     low, high = rppd(side * 38.25 - 0.25, 9.79, 0.5, 3.6)
     stack(high[0], high[1], high[2], high[3] + 0.4, "M1", "M3")
     stack(low[0], low[1] - 0.4, low[2], low[3], "M1", "M2")
     label("vbn" if side < 0 else "vbp", "M2", side * 38.25, low[1] - 0.2)
-    # bn at its left stack; bp at the M4 line brought down on the right
-    rect("M3", side * 38.5, QBUS["bn_low"] - 0.4, side * 30.8 if side > 0 else -30.1, QBUS["bn_low"] + 0.4)
-rect("M4", 30.8, QBUS["bn_low"] - 0.4, 31.6, QBUS["bp_mid"])
-cuts("V3", 30.8, QBUS["bn_low"] - 0.4, 31.6, QBUS["bn_low"] + 0.4, 0.19, 0.29, 0.06)
+    rect("M3", side * 38.5, high[1], x - side * 0.4, high[3] + 0.4)
+    cuts("V3", x - 0.4, high[1], x + 0.4, high[3] + 0.4, 0.19, 0.29, 0.06)
 
 # GATE FEEDS
 for side, net in ((-1, "g3"), (1, "g4")):
@@ -360,11 +386,11 @@ for side, net in ((-1, "g3"), (1, "g4")):
 rect("M3", -28.23, -4.83, 28.23, -4.13)
 label("vg", "M3", 0, -4.48)
 label("vss", "M1", 0, -1.3)
-label("vss", "M1", 0, QBUS["bn_low"] - 0.9)
+label("vss", "M1", 0, BOTTOM - 0.55)
 
 # POWER-DOWN CLAMPS
 # e3 and e4 beside the CG pair, sources on a vss line from the rings; tail beside the LO mirror
-rect("M1", 24.4, 6.2, 25.0, QBUS["bn_low"] - 1.2)
+rect("M1", 24.4, 6.2, 25.0, BOTTOM - 0.85)
 rect("M3", 24.4, 11.4, 31.0, 12.0)
 stack(24.4, 11.4, 25.0, 12.0, "M1", "M3")
 for net in ("e3", "e4"):
