@@ -77,9 +77,14 @@ def wide_spacing(top, layout, rule, dbu=None):
         metal = region(top, layout, METALS[name])
         # opening by half the width keeps the parts strictly wider than the width
         wide = metal.sized(-half).sized(half) & metal
-        pairs = metal.separation_check(wide, round(rule.space_um / dbu), whole_edges=False, metrics=db.Metrics.Projection,
-                                       min_projection=round(rule.run_um / dbu) + 1)
-        found[name] = (wide, pairs)
+        space, run = round(rule.space_um / dbu), round(rule.run_um / dbu) + 1
+        # the separation check lets a wide line's own edge shield it from another wide line: those come from the space check
+        pairs = metal.separation_check(wide, space, whole_edges=False, metrics=db.Metrics.Projection, min_projection=run)
+        pairs += wide.space_check(space, whole_edges=False, metrics=db.Metrics.Projection, min_projection=run)
+        unique = db.EdgePairs()
+        for box, pair in {str(pair.bbox()): pair for pair in pairs.each()}.items():
+            unique.insert(pair)
+        found[name] = (wide, unique)
     return found
 
 

@@ -103,6 +103,14 @@ def test_wide_line_spacing(tmp_path, layer, width, space, run, expected):
     assert violations(draw(tmp_path, with_tie(pair(layer, width, space, run)))) == expected
 
 
+def test_two_wide_lines_close_count_once(tmp_path):
+    # both lines wide: each shields its own edge in the separation check
+    close = [(M1, (0, 0, 5.0, 0.5)), (M1, (0, 0.7, 5.0, 1.2))]
+    far = [(M1, (0, 0, 5.0, 0.5)), (M1, (0, 0.73, 5.0, 1.23))]
+    assert violations(draw(tmp_path, with_tie(close), "close.gds")) == 1
+    assert violations(draw(tmp_path, with_tie(far), "far.gds")) == 0
+
+
 def test_rule_names_the_layer_it_fails(tmp_path):
     report, _ = rules.check(draw(tmp_path, with_tie(pair(M2, 0.5, 0.22, 5.0))))
     assert any(line.startswith("  Mn.e Metal2") for line in report)
