@@ -4,7 +4,7 @@ CONFIG := signoff/mote_quad.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := receive gain s11 quiescent wakeup powerdown stability nf loops
 
-.PHONY: setup model test signoff pending blocks crossings headroom overload layout layout_png rules datasheet datasheet_table model_record $(BENCHES) clean
+.PHONY: setup model test signoff pending blocks crossings headroom overload layout layout_png rules netcaps datasheet datasheet_table model_record $(BENCHES) clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -38,6 +38,11 @@ layout:
 # the project's own LU.b and wide-line spacing check on the drawn core
 rules: setup layout
 	$(PYTHON) layout/rules.py build/gds/mixer_core.gds mixer_core
+
+# the extraction's capacitances of the quad's bases and emitters, in fF
+netcaps: layout
+	signoff extract signoff/mixer_core.toml mixer_core
+	$(PYTHON) -m measure.netcaps build/extracted/mixer_core.spice bp bn e3 e4 --pair bp:bn --pair e3:e4
 
 # the committed picture of the drawn core
 layout_png: layout
