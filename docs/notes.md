@@ -142,13 +142,26 @@ vdd_mix on Metal3.
 **Gate-bias resistors inside a guard ring.** XRIP and XRIN first crossed the LO buffer's substrate
 ring (Sal.e, salicide block against Activ). They moved outside it.
 
-**Matching left open.** Three asymmetries remain in the drawn core. Within e3 and within e4, one
-quad device's emitter strap is short and the other's long, mirrored between the two nets. The feed
-of XRBP runs about 18 um more Metal4 than that of XRBN, and the two base coupling capacitors join
-their base lines 1.2 um apart in height. With the extracted core, the sigma of the untrimmed IF
-offset over 20 mismatch samples at tt reads 2.26 mV in the clean-clone sign-off run of 2026-12-24,
-against 1.88 mV on the schematic. How much of that the wiring adds has not been separated from the
-layout's device splitting.
+**The quad was four quadrants.** Each quad device's eight cells first sat in one 4 x 2 block, so the
+two devices of each switching pair had centroids 32 um apart and a linear gradient across the array
+offset each pair. The rows now carry e3, e4, e4, e3, each one pair in the order A B B A B A A B, and
+all four centroids fall on the array's centre. Each device reaches its base and collector lines on
+Metal1 in one row and over the other line on Metal2 in the other, so the two devices of a pair have
+equal stubs and crossings; the base and collector lines each end on Metal4 risers in mirror image.
+The extraction then gives bp 51.01 fF and bn 51.08 fF in all (45.60 and 44.15 before), bp-bn 6.04 fF
+(6.44) and e3-e4 12.37 fF (10.57), from `make netcaps`.
+
+**Base lines 0.2 um from the quad's tie ring.** The lowest and highest base lines of the quad lay
+0.2 um from the tie ring's Metal1, both wider than 0.3 um, against the 0.22 um of M1.e. `make rules`
+had missed it: KLayout's separation check lets a wide line's own edge shield it from another wide
+line. The check now adds a space check among the wide parts, and the lines keep 0.25 um.
+
+**Matching left open.** The emitter straps of the quad are now one Metal3 line a row, shared by the
+pair, and both base bias resistors join their nets' outer risers alike. The two base coupling
+capacitors still join their middle lines 3.4 um apart in height, over leads of equal length. Outside
+the quad, e3 couples 6.24 fF to sn and e4 only 0.73 fF to sp, because the CG pair's lines run sp, sn,
+e3, e4 upward; this gives e3 4.4 fF more than e4 in all. The offset sigma of 2.26 mV (sign-off run of
+2026-12-24, 1.88 mV on the schematic) was measured on the quadrant layout and has not been rerun.
 
 ## Model
 
