@@ -41,7 +41,7 @@ rules: setup layout
 	$(PYTHON) layout/rules.py build/gds/mixer_core.gds mixer_core
 
 # the extraction's capacitances of the quad's bases and emitters, in fF
-netcaps: layout
+netcaps: setup layout
 	signoff extract signoff/mixer_core.toml mixer_core
 	$(PYTHON) -m measure.netcaps build/extracted/mixer_core.spice bp bn e3 e4 --pair bp:bn --pair e3:e4
 

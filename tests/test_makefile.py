@@ -14,7 +14,7 @@ TARGETS = {
     "receive": (LAYOUT,), "gain": (LAYOUT,), "s11": (LAYOUT,), "quiescent": (LAYOUT,), "wakeup": (LAYOUT,),
     "powerdown": (LAYOUT,), "stability": (LAYOUT,), "nf": (LAYOUT,), "loops": (LAYOUT,), "headroom": (LAYOUT,),
     "overload": (LAYOUT,), "crossings": (LAYOUT,), "datasheet": (LAYOUT,), "model_record": (LAYOUT, MODEL),
-    "signoff": (LAYOUT, MODEL), "rules": (LAYOUT,), "test": (MODEL,),
+    "signoff": (LAYOUT, MODEL), "rules": (LAYOUT,), "netcaps": (LAYOUT,), "test": (MODEL,),
 }
 
 
@@ -36,7 +36,7 @@ def first_line(lines, pattern):
 @pytest.mark.parametrize("target", sorted(TARGETS))
 def test_bench_targets_build_what_they_read_first(target):
     lines = dry_run(target)
-    user = first_line(lines, r"\bsignoff (sim|run)\b|-m pytest|layout/rules\.py")
+    user = first_line(lines, r"\bsignoff (sim|run|extract)\b|-m pytest|layout/rules\.py")
     assert user is not None, f"make {target} runs no bench"
     for needed in TARGETS[target]:
         built = first_line(lines, re.escape(needed))
