@@ -92,6 +92,38 @@ def _phasor_near(t, y, frequency, t_start, t_stop):
     return fourier.phasor(t, y, frequency, t_start, t_start + count / frequency)
 
 
+# CORE
+CG_TOLERANCE = 0.005        # the vg search's residual, relative
+
+
+def core(folder):
+    """The mixer core alone: transimpedance of the second IF period, differential IF over the RF
+    current amplitude (the first period beside it as the settling check), the CG current per side
+    over the second period, and the bias that the vg search left."""
+    params = read_params(folder / "core.params")
+    fif, irf, vg, vbq, cg_static, cg_target = _need(params, "fif", "irf", "vg_v", "vbq_v", "cg_static_ma", "cg_target_ma")
+    if not (math.isfinite(irf) and irf > 0):
+        raise ValueError(f"the RF current amplitude must be positive, not {irf}")
+    if not (cg_target > 0 and abs(cg_static / cg_target - 1) <= CG_TOLERANCE):
+        raise ValueError(f"the vg search left the CG pair at {cg_static:.4g} mA a side, not {cg_target:.4g}")
+    table = read_table(folder / "core.dat")
+    t = column(table, "time")
+    vif = column(table, "v(ifp)") - column(table, "v(ifn)")
+    period = 1.0 / fif
+    second = abs(fourier.phasor(t, vif, fif, period, 2 * period))
+    first = abs(fourier.phasor(t, vif, fif, 0.0, period))
+    return {
+        "transimpedance_dbohm": fourier.gain_db(second, irf),
+        "transimpedance_first_dbohm": fourier.gain_db(first, irf),
+        "cg_p_ma": 1e3 * fourier.mean(t, column(table, "i(vsp)"), period, 2 * period),
+        "cg_n_ma": 1e3 * fourier.mean(t, column(table, "i(vsn)"), period, 2 * period),
+        "cg_static_ma": cg_static,
+        "cg_target_ma": cg_target,
+        "vg_v": vg,
+        "vbq_v": vbq,
+    }
+
+
 # RECEIVE
 def receive(folder):
     params = read_params(folder / "receive.params")
@@ -157,7 +189,7 @@ def wakeup(folder):
     return figures
 
 
-BENCHES = {"gain": gain, "receive": receive, "quiescent": quiescent, "wakeup": wakeup}
+BENCHES = {"gain": gain, "core": core, "receive": receive, "quiescent": quiescent, "wakeup": wakeup}
 
 
 def main(argv):

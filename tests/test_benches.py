@@ -32,3 +32,17 @@ def test_wakeup_saves_the_four_supply_pins():
     text = (ROOT / "benches" / "wakeup.sp").read_text()
     for pin in ("vlna", "vmix", "vlo", "vbias"):
         assert re.search(rf"^\.save .*i\(v\.xsup\.{pin}\)", text, re.M)
+
+
+def test_core_deck_wakes_with_its_rf_quiet_and_writes_what_its_figures_read():
+    from measure import enabled
+    text = (ROOT / "benches" / "core.sp").read_text()
+    circuit, control = enabled.split_control(text)
+    woken = enabled.wake_circuit(circuit)
+    assert re.search(r"^Vrf rf 0 dc 0$", woken, re.M)
+    assert re.search(r"^Xlo lop lon 0 lo_static$", woken, re.M)
+    assert re.search(r"^Ven en 0 pwl\(", woken, re.M)
+    assert re.search(r"^Grf p1 0 rf 0 \{irf\}$", circuit, re.M)
+    assert re.search(r"^wrdata core\.dat v\(ifp\) v\(ifn\) i\(vsp\) i\(vsn\)$", control, re.M)
+    for name in ("fif", "irf", "vg_v", "vbq_v", "cg_static_ma", "cg_target_ma"):
+        assert re.search(rf"^echo {name} = \$&\w+ >>? core\.params$", control, re.M), name

@@ -95,3 +95,51 @@ def test_wakeup_rejects_a_power_down_reference(tmp_path):
     write_table(tmp_path / "wakeup_enable.dat", {"time": t, "vbias#branch": -0.2e-6 + 0 * t})
     with pytest.raises(ValueError, match="power-down"):
         benchpost.wakeup(tmp_path)
+
+
+def core_folder(tmp_path, first_ohm, second_ohm, irf=23.5e-6, fif=10e6, stop_periods=2, **params):
+    t = np.sort(np.concatenate([np.linspace(0, stop_periods / fif, 30001), np.random.default_rng(2).uniform(0, stop_periods / fif, 3000)]))
+    amplitude = np.where(t < 1 / fif, first_ohm, second_ohm) * irf
+    vif = amplitude * np.cos(2 * np.pi * fif * t - 1.1)
+    ripple = 1e-4 * np.cos(2 * np.pi * 2.438e9 * t)
+    write_table(tmp_path / "core.dat", {"time": t, "v(ifp)": 0.9 + vif / 2 + ripple, "v(ifn)": 0.9 - vif / 2 + ripple,
+                                        "i(vsp)": 1.05e-3 + 2e-4 * np.cos(2 * np.pi * 4.876e9 * t), "i(vsn)": 1.04e-3 + 0 * t})
+    values = {"fif": fif, "irf": irf, "vg_v": 0.512, "vbq_v": 0.961, "cg_static_ma": 0.9583, "cg_target_ma": 0.9584} | params
+    write_params(tmp_path / "core.params", **values)
+    return tmp_path
+
+
+def test_core_reads_the_second_period_over_the_rf_current(tmp_path):
+    figures = benchpost.core(core_folder(tmp_path, first_ohm=100.0, second_ohm=200.0))
+    assert figures["transimpedance_dbohm"] == pytest.approx(20 * math.log10(200.0), abs=0.01)
+    assert figures["transimpedance_first_dbohm"] == pytest.approx(20 * math.log10(100.0), abs=0.05)
+    assert figures["cg_p_ma"] == pytest.approx(1.05, abs=1e-3)
+    assert figures["cg_n_ma"] == pytest.approx(1.04, abs=1e-3)
+    assert (figures["vg_v"], figures["vbq_v"], figures["cg_target_ma"]) == (0.512, 0.961, 0.9584)
+
+
+def test_core_scales_with_the_rf_current(tmp_path):
+    half = benchpost.core(core_folder(tmp_path, 200.0, 200.0, irf=11.75e-6))
+    assert half["transimpedance_dbohm"] == pytest.approx(20 * math.log10(200.0), abs=0.01)
+
+
+@pytest.mark.parametrize("params, match", [({"cg_static_ma": 0.94}, "vg search"), ({"cg_target_ma": 0.0}, "vg search"),
+                                           ({"irf": 0.0}, "positive"), ({"irf": -23.5e-6}, "positive")])
+def test_core_refuses_a_failed_search_or_source(tmp_path, params, match):
+    with pytest.raises(ValueError, match=match):
+        benchpost.core(core_folder(tmp_path, 200.0, 200.0, **params))
+
+
+def test_core_fails_on_missing_short_or_garbled_input(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        benchpost.core(tmp_path)
+    core_folder(tmp_path, 200.0, 200.0, stop_periods=1.5)
+    with pytest.raises(ValueError, match="outside the run"):
+        benchpost.core(tmp_path)
+    core_folder(tmp_path, 200.0, 200.0)
+    (tmp_path / "core.dat").write_text((CASES / "wrdata_garbled.dat").read_text())
+    with pytest.raises(ValueError, match="not a number"):
+        benchpost.core(tmp_path)
+    write_params(tmp_path / "core.params", fif=1e7, irf=23.5e-6, vg_v=0.5, vbq_v=0.96, cg_static_ma=1.0)
+    with pytest.raises(KeyError, match="cg_target_ma"):
+        benchpost.core(tmp_path)
