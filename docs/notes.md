@@ -126,6 +126,42 @@ that the bench judges, since a branch that never starts would then match itself.
 the .nodeset of a supply ramp with the enable held high (measure/enabled.py --from-ramp), and that
 first operating point must converge directly.
 
+**Core bench: first operating point at ss_cold.** The mixer core's own bench (benches/core.sp)
+first started plainly, every bias an ideal source and en_mix high from the start. At tt Newton
+converged directly; at ss_cold, on the extracted core, it needed dynamic gmin stepping. The bench
+now wakes like the chain's benches (measure/enabled.py core): an enable step from power-down with
+the LO static and the RF quiet, then a .nodeset of every node, and the run fails if any operating
+point of its vg search or transient falls back. The first wake-up then stopped at ss_cold on
+"singular matrix: check node ib": the ideal 30 uA LO reference left ib, the tail mirror's gate and
+the buffer's gate lines tied to ground only by the mirror diode, which the first iteration holds
+off. The reference now has 10 Mohm of output resistance, as board.sp's iref_src has.
+
+**Core bench: source network without the tank resistor.** A current source with only the LNA's
+output capacitance beside it (the cascode's drain and Ct) read 51.2 dB ohm at tt on the schematic
+core, against 45.2 to 46.4 dB ohm from the model bench's block runs, which keep the LNA's output
+network in place. Rsh (500 ohm at out) is the LNA's output resistance and takes a large part of the
+current; with it, and with the cascode's own 2.6 kohm, the figure fell about 4 dB. The bench holds
+the whole output network of ip/lna.sp at out and the LNA's supply decoupling on vdd_lna, which
+returns the primary.
+
+**Core bench: CG pair at 1 mA at every corner.** The vg search first held the CG pair at 1 mA a
+side at every corner, the bias block's nominal. The bias block sets it PTAT/R, though: 0.96 mA at
+tt, 0.71 mA at ss_cold (an operating point of the whole chain on the schematic core), and the bench
+read 47.96 dB ohm at ss_cold and 44.75 at ff_hot on the extracted core, a spread of 3.2 dB against
+1.2 dB in the model bench. The search now aims at the bias block's own law, 50 times its PTAT core
+current (0.96, 0.74 and 1.26 mA a side), and its vg lands within 2 mV of the chain's vg_cg at the
+three corners (0.5118 against 0.5110 V at tt, 0.5768 against 0.5747 V at ss_cold, 0.4384 against
+0.4384 V at ff_hot). The extracted core then reads 46.32, 46.92 and 45.62 dB ohm.
+
+**Core bench: 0.8 to 1.0 dB above the chain (open).** Driven by the same current at the cascode's
+drain (the model bench's cut, LNA quiet) the whole chain on the schematic core reads 45.57, 46.25
+and 44.80 dB ohm at tt, ss_cold and ff_hot; the bench on the schematic core reads 46.44, 47.05 and
+45.76. With the real LNA in place of the Norton network the bench read 45.75 dB ohm at tt, and with
+vdd_lna an ideal rail both read 46.73: the gap is the cascode's gate, which rides on vdd_lna, whose
+bond carries the primary's return. The cascode's drain takes 6.4 + j5.6 mS per volt on vdd_lna at
+tt with out held, a term the Norton network leaves out. These comparisons ran outside the project's
+benches, on the schematic core; the row keeps 2.1 dB of margin at ss_cold.
+
 ## Layout
 
 **The npn13G2 generator's cells failed DRC.** With Nx=8 the PCell drew Via1 cuts that break V1.a
