@@ -4,7 +4,7 @@ CONFIG := signoff/mote_quad.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := receive gain s11 quiescent wakeup powerdown stability nf loops
 
-.PHONY: setup model test signoff pending blocks crossings headroom overload layout layout_png rules netcaps datasheet datasheet_table model_record $(BENCHES) clean
+.PHONY: setup model test signoff pending blocks core crossings headroom overload layout layout_png rules netcaps datasheet datasheet_table model_record $(BENCHES) clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -23,6 +23,10 @@ $(MODEL): model/mote_quad.va
 # every bench reads the drawn core's extraction, so each builds the layout first
 $(BENCHES): setup layout
 	signoff sim $(CONFIG) $@ --corner tt
+
+# the mixer core's own bench, behind the lumped transformer
+core: setup layout
+	signoff sim signoff/mixer_core.toml core --corner tt
 
 # CG pair VDS - VDSsat from device probes, which need the schematic core
 headroom: setup layout
