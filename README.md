@@ -103,14 +103,26 @@ the specification states with no RF.
 ![mixer_core layout](docs/img/mixer_core_layout.png)
 
 The mixer core is drawn by layout/mixer_core.py and covers 18786 um2 (mixer_core.area_um2 in the
-run of `signoff run signoff/mixer_core.toml` in .ci/run on 2026-12-24). The CG pair is interdigitated between
-dummies over its two boost capacitors, the quad is a common-centroid array of 32 one-emitter npn13G2
-kit cells, and the LO buffer is mirrored about the same axis. In that run the kit's DRC deck found no
-error and LVS matched 33 devices and 14 ports. Its gain row (core_gain) stays open with a 'tool:'
-reason, because the analog configuration refuses a bench whose other blocks have no layout; the
-gain row of signoff/mote_quad.toml, on the same extracted core, stands in. `make rules` measures
-LU.b and the wide-line spacing rules on the drawn core with the project's own script, and CI runs
-it.
+run of `signoff run signoff/mixer_core.toml` on 2026-12-24). The CG pair is interdigitated between
+dummies over its two boost capacitors. The quad is 32 one-emitter npn13G2 kit cells in four rows
+(e3, e4, e4, e3 from the bottom), each row holding one switching pair in A B B A B A A B order, so
+that all four devices share the array's centre and a linear gradient offsets neither pair. The two
+devices of a pair have equal base, collector and emitter wiring in total, though not cell by cell
+(docs/notes.md lists what stays unequal). The LO buffer is mirrored about the same axis. In that run
+the kit's DRC deck found no error and LVS matched 33 devices and 14 ports. `make netcaps` prints the
+extraction's capacitances of bp, bn, e3 and e4 and their couplings, and `make rules` measures LU.b
+and the wide-line spacing rules on the drawn core with the project's own script, which CI runs.
+
+signoff/mixer_core.toml judges the drawn core alone with the bench `core` (benches/core.sp). The
+extracted core sits behind the lumped transformer, which the specification keeps outside the drawn
+core. An RF current at the primary stands for the cascode's drain, with the LNA's output network
+beside it (the cascode's drain admittance, Ct, the 500 ohm tank resistor and the LNA's supply
+decoupling). The bias pins come from bench sources set by the bias block's own laws: the CG pair at
+50 times the PTAT current, found by a search of operating points in the same run, and vbq from a
+replica npn13G2 at the quad's density plus the PTAT offset. The bench wakes from power-down like the
+chain's benches. The stand-in leaves out the cascode's gate riding on vdd_lna, so the bench reads
+0.8 to 1.0 dB above the whole chain driven at the same point (schematic runs outside the benches,
+docs/notes.md).
 
 ## Use
 
@@ -121,8 +133,9 @@ make receive    # the main job: the whole chain woken from power-down, receiving
 make test       # the measurement code's tests
 ```
 
-Both install the Python packages in requirements.txt first. `make gain` (or any other bench name)
-runs one bench at tt, `make blocks` runs the block decks in benches/blocks at the three corners
+Both install the Python packages in requirements.txt first, and every target that runs a bench
+draws the core first. `make gain` (or any other bench name of signoff/mote_quad.toml) runs one
+bench at tt, `make core` runs the mixer core's own bench at tt, `make blocks` runs the block decks in benches/blocks at the three corners
 into build/blocks, `make crossings` runs the crossings, `make headroom` prints the CG pair's
 VDS - VDSsat on the schematic core, and `make datasheet` runs benches/datasheet.toml at tt and
 redraws the datasheet's curves and S1P file, all outside CI. `make datasheet_table` writes the
@@ -133,10 +146,10 @@ chain's own two-tone and the model's sweep, and draws the datasheet's linearity 
 compiles the Verilog-A model with OpenVAF (`make test` and `make signoff` do so first).
 The benches and sign-off need
 `signoff`, the project's sign-off command, with ngspice, OpenVAF, KLayout and the IHP SG13G2 kit
-under $PDK_ROOT. `make signoff` runs it whole on each configuration in signoff/, as CI does
-(.ci/run). Only a run whose last line
-reads SIGNOFF PASS is signed off: signoff/mote_quad.toml ends so; signoff/mixer_core.toml ends
-SIGNOFF OPEN on its pending 'tool:' row.
+under $PDK_ROOT. `make signoff` runs it whole on each configuration in signoff/, side by side, and
+prints each run's log, exit code and time when all have ended, as CI does (.ci/run). Only a run
+whose last line reads SIGNOFF PASS is signed off: signoff/mote_quad.toml and
+signoff/mixer_core.toml both end so.
 
 ## Layout of the project
 
@@ -145,8 +158,9 @@ SIGNOFF OPEN on its pending 'tool:' row.
 | ip/ | the blocks, one hand-written SPICE subcircuit each |
 | model/ | the Verilog-A model of the whole front end (`make model`) |
 | layout/ | the klayout.db script that draws mixer_core (`make layout`), its picture's renderer (`make layout_png`) and the own rule check (`make rules`) |
-| benches/ | one ngspice deck a bench, with the board parts in board.sp; block decks in benches/blocks/; the crossings configuration crossings.toml and the datasheet's datasheet.toml, the overload configuration overload.toml and the model's record model_record.toml |
-| measure/ | the measurement code: Fourier projection, settling, the NF estimate and its bench, the bias loops bench, the enabled operating point, the overload bench, the model bench and its two-tone arithmetic, the datasheet's curve benches, plots and results table |
-| signoff/ | the sign-off configuration, the locked limits' copy and the pending list |
+| benches/ | one ngspice deck a bench (core.sp is the mixer core's own), with the board parts in board.sp; block decks in benches/blocks/; the crossings configuration crossings.toml and the datasheet's datasheet.toml, the overload configuration overload.toml and the model's record model_record.toml |
+| measure/ | the measurement code: Fourier projection, settling, the NF estimate and its bench, the bias loops bench, the enabled operating point, the overload bench, the model bench and its two-tone arithmetic, the datasheet's curve benches, plots and results table, the extraction's net capacitances |
+| signoff/ | the sign-off configurations (mote_quad, and mixer_core for the drawn core alone), the locked limits' copies and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases/, planted faults in tests/faults/ |
-| docs/ | design notes (notes.md), the design review table (review.md, introduced in doc/design_review.rst), the crossings record (crossings.md), the overload record (overload.md), the model (model.md) and the datasheet (datasheet.md) with its S1P file; docs/img/ holds the layout's picture and the datasheet's curves |
+| doc/ | the design review table (design_review.rst) |
+| docs/ | design notes (notes.md), the crossings record (crossings.md), the overload record (overload.md), the model (model.md) and the datasheet (datasheet.md) with its S1P file; docs/img/ holds the layout's picture and the datasheet's curves |

@@ -224,7 +224,7 @@ source; the IF amplitude is differential, into 20 kohm and 2 pF per side.
 
 - Overload beyond the record in docs/overload.md (ss_cold, -30 and -20 dBm in band, one tone):
   at -20 dBm, the 802.15.4 maximum, the quad's base-collector junction is forward-biased by
-  0.52 V, past the 0.3 V that the specification states with no RF (R10 in docs/review.md). Other
+  0.52 V, past the 0.3 V that the specification states with no RF (R10 in doc/design_review.rst). Other
   corners, levels between and out-of-band blockers have not been simulated.
 - The curves at ss_cold and ff_hot. The curves are at tt only, and the other corners appear in
   the results table as single figures.
