@@ -139,3 +139,35 @@ Review of the built circuit
      - README and docs/datasheet.md
      - done: each wake-up figure names its run and corners
 
+
+Review of the drawn design
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 10 26 20 18
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - L1
+     - the mixer core's own configuration held the chain's gain with pad_rf, lna, xfmr and bias as schematics; kind analog judges a row only where every block of its bench is drawn, and the lumped transformer and pad will never be drawn, so the row stayed open for good
+     - the drawn core never signed off
+     - the locked row is now core_transimpedance on the core alone (42 to 49 dB ohm); the bench ``core`` (benches/core.sp) drives the lumped transformer at its primary with an RF current beside the LNA's output network, the bias pins from bench sources set by the bias block's own laws; signoff/mixer_core.toml lists mixer_core alone
+     - ``signoff run signoff/mixer_core.toml``; tests/test_benchpost.py and tests/test_benches.py for the bench's arithmetic and deck
+     - done: 46.32, 46.92 and 45.62 dB ohm at tt, ss_cold and ff_hot on the extracted core; the run ends SIGNOFF PASS (2026-12-24); the 'tool:' row left signoff/pending. The bench reads 0.8 to 1.0 dB above the whole chain driven at the same point (docs/notes.md)
+   * - D2
+     - each quad device's 8 emitters stood in one 4 x 2 block, so the two devices of a switching pair had centroids 32 um apart and a linear gradient offset each pair, while the README called the quad common-centroid
+     - offset and LO leakage from a gradient; a claim wider than the drawing
+     - the emitters are interdigitated: rows e3, e4, e4, e3, each holding one pair in A B B A B A A B order, so all four devices share the array's centre; base, collector and emitter wiring equal per device in total, the base risers mirrored
+     - DRC, LVS and the layout fault in ``signoff run signoff/mixer_core.toml``; ``make netcaps`` (tests/test_netcaps.py)
+     - done: DRC and LVS pass, the fault is caught by lvs, area unchanged at 18786 um2. Extracted capacitance before and after (fF): bp 45.60 and 51.01, bn 44.15 and 51.08, e3 113.67 and 119.23, e4 109.65 and 114.82, bp-bn 6.44 and 6.04, e3-e4 10.57 and 12.37. The same rework found two M1.e spaces of 0.2 um that ``make rules`` had missed (docs/notes.md); both the check and the layout are mended. The mismatch offset has not been rerun on the new quad outside the sign-off run
+   * - D3
+     - the RF-path noise at 3 f_LO and 5 f_LO was read as a voltage at the IF pins, where the IF capacitance leaves 21 and 12.7 ohm against 62 ohm at f_LO (tt), so those bands counted 8.7 and 24 times low
+     - NF estimate low by 0.03 dB
+     - each band is read as the current into a shorted IF: the deck drives a test current into the IF pins at each sideband, and the bench divides the band's noise by that impedance squared
+     - nf at tt, ss_cold and ff_hot; tests/test_nf_bench.py (equal currents through a falling impedance come back equal; swapped sidebands; missing or garbled impedance runs fail)
+     - done: F_RF at tt 1.4536 before, 1.4651 after, from the same noise runs; NF 1.946, 1.824 and 2.125 dB at tt, ss_cold and ff_hot (``signoff sim`` of the nf bench on the extracted core as drawn before D2, 2026-12-24; the sign-off run of the final design is in the README)
