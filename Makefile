@@ -4,7 +4,7 @@ CONFIG := signoff/mote_quad.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := receive gain s11 quiescent wakeup powerdown stability nf loops
 
-.PHONY: setup model test signoff pending blocks crossings headroom overload layout layout_png rules datasheet datasheet_table model_record $(BENCHES) clean
+.PHONY: setup model test signoff pending blocks core crossings headroom overload layout layout_png rules netcaps datasheet datasheet_table model_record $(BENCHES) clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -20,11 +20,16 @@ $(MODEL): model/mote_quad.va
 	@mkdir -p build/model
 	openvaf --target_cpu generic model/mote_quad.va -o $@
 
-$(BENCHES): setup
+# every bench reads the drawn core's extraction, so each builds the layout first
+$(BENCHES): setup layout
 	signoff sim $(CONFIG) $@ --corner tt
 
+# the mixer core's own bench, behind the lumped transformer
+core: setup layout
+	signoff sim signoff/mixer_core.toml core --corner tt
+
 # CG pair VDS - VDSsat from device probes, which need the schematic core
-headroom: setup
+headroom: setup layout
 	signoff sim $(CONFIG) headroom --schematic --corner tt,ss_cold,ff_hot
 
 # VBC and compression with -60, -30 and -20 dBm in band at ss_cold, extracted core, outside CI
@@ -39,12 +44,30 @@ layout:
 rules: setup layout
 	$(PYTHON) layout/rules.py build/gds/mixer_core.gds mixer_core
 
+# the extraction's capacitances of the quad's bases and emitters, in fF
+netcaps: setup layout
+	signoff extract signoff/mixer_core.toml mixer_core
+	$(PYTHON) -m measure.netcaps build/extracted/mixer_core.spice bp bn e3 e4 --pair bp:bn --pair e3:e4
+
 # the committed picture of the drawn core
 layout_png: layout
 	$(PYTHON_EXE) layout/render.py build/gds/mixer_core.gds docs/img/mixer_core_layout.png
 
+# the configurations side by side, each into its own log, printed whole when all have ended
+SIGNOFF_LOGS := build/signoff_logs
+
 signoff: setup layout model
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@rm -rf $(SIGNOFF_LOGS) && mkdir -p $(SIGNOFF_LOGS)
+	@for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	  ( start=$$(date +%s); signoff run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/$$name.rc; \
+	    echo $$(( $$(date +%s) - start )) > $(SIGNOFF_LOGS)/$$name.seconds ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat $(SIGNOFF_LOGS)/$$name.log; \
+	  rc=$$(cat $(SIGNOFF_LOGS)/$$name.rc 2>/dev/null || echo missing); \
+	  echo "== $$config: exit $$rc after $$(cat $(SIGNOFF_LOGS)/$$name.seconds 2>/dev/null || echo '?') s"; \
+	  [ "$$rc" = 0 ] || status=1; \
+	done; exit $$status
 
 # block decks at each corner, outside CI: build/blocks/CORNER/DECK.log
 CORNERS := tt ss_cold ff_hot
@@ -64,9 +87,12 @@ blocks:
 	  done; done; exit $$status
 
 # block decks and the crossings configuration at the crossing points, outside CI
+# make -n runs a line that holds $(MAKE), so the sub-make stands on a line of its own
 crossings: setup layout
-	@status=0; $(MAKE) --no-print-directory blocks CORNERS="$(CROSSINGS)" || status=1; \
-	  signoff run benches/crossings.toml -j 3 || status=1; exit $$status
+	@mkdir -p build && rm -f build/crossings_blocks.failed
+	@$(MAKE) --no-print-directory blocks CORNERS="$(CROSSINGS)" || touch build/crossings_blocks.failed
+	@status=0; signoff run benches/crossings.toml -j 3 || status=1; \
+	  if [ -f build/crossings_blocks.failed ]; then echo "block decks failed at a crossing"; status=1; fi; exit $$status
 
 # the datasheet's curves and S1P file from a run at tt, outside CI; its benches run two ngspice
 # processes each, so the run takes one bench at a time

@@ -126,6 +126,56 @@ that the bench judges, since a branch that never starts would then match itself.
 the .nodeset of a supply ramp with the enable held high (measure/enabled.py --from-ramp), and that
 first operating point must converge directly.
 
+**Harmonic bands read through the IF capacitance.** The RF-path noise at 3 f_LO and 5 f_LO was read
+as a voltage at the IF pins, at RF, where the quad collectors' and the loads' capacitance leave
+21 and 12.7 ohm of differential output impedance against 62 ohm at f_LO (tt). Those bands counted
+8.7 and 24 times low. The frozen-on quad carries current to the IF, which the loads turn into
+voltage at the IF frequency. The deck now also drives a test current into the IF pins at each
+sideband, and the bench divides each band's noise by that impedance squared. F_RF at tt moved
+from 1.4536 to 1.4651 (+0.03 dB), read from the same noise runs both ways.
+
+**The first command of the README failed on a fresh clone.** `make receive` stopped at once because
+the configuration names the drawn core's GDS and the bench targets depended on setup alone. Every
+bench target now builds the layout first, and a test dry-runs each target. The dry run showed a
+second trap: make -n executes any line that holds $(MAKE), and the crossings target's line went on
+to start the whole crossings run. The sub-make now stands on a line of its own.
+
+**Core bench: first operating point at ss_cold.** The mixer core's own bench (benches/core.sp)
+first started plainly, every bias an ideal source and en_mix high from the start. At tt Newton
+converged directly; at ss_cold, on the extracted core, it needed dynamic gmin stepping. The bench
+now wakes like the chain's benches (measure/enabled.py core): an enable step from power-down with
+the LO static and the RF quiet, then a .nodeset of every node, and the run fails if any operating
+point of its vg search or transient falls back. The first wake-up then stopped at ss_cold on
+"singular matrix: check node ib": the ideal 30 uA LO reference left ib, the tail mirror's gate and
+the buffer's gate lines tied to ground only by the mirror diode, which the first iteration holds
+off. The reference now has 10 Mohm of output resistance, as board.sp's iref_src has.
+
+**Core bench: source network without the tank resistor.** A current source with only the LNA's
+output capacitance beside it (the cascode's drain and Ct) read 51.2 dB ohm at tt on the schematic
+core, against 45.2 to 46.4 dB ohm from the model bench's block runs, which keep the LNA's output
+network in place. Rsh (500 ohm at out) is the LNA's output resistance and takes a large part of the
+current; with it, and with the cascode's own 2.6 kohm, the figure fell about 4 dB. The bench holds
+the whole output network of ip/lna.sp at out and the LNA's supply decoupling on vdd_lna, which
+returns the primary.
+
+**Core bench: CG pair at 1 mA at every corner.** The vg search first held the CG pair at 1 mA a
+side at every corner, the bias block's nominal. The bias block sets it PTAT/R, though: 0.96 mA at
+tt, 0.71 mA at ss_cold (an operating point of the whole chain on the schematic core), and the bench
+read 47.96 dB ohm at ss_cold and 44.75 at ff_hot on the extracted core, a spread of 3.2 dB against
+1.2 dB in the model bench. The search now aims at the bias block's own law, 50 times its PTAT core
+current (0.96, 0.74 and 1.26 mA a side), and its vg lands within 2 mV of the chain's vg_cg at the
+three corners (0.5118 against 0.5110 V at tt, 0.5768 against 0.5747 V at ss_cold, 0.4384 against
+0.4384 V at ff_hot). The extracted core then reads 46.32, 46.92 and 45.62 dB ohm.
+
+**Core bench: 0.8 to 1.0 dB above the chain (open).** Driven by the same current at the cascode's
+drain (the model bench's cut, LNA quiet) the whole chain on the schematic core reads 45.57, 46.25
+and 44.80 dB ohm at tt, ss_cold and ff_hot; the bench on the schematic core reads 46.44, 47.05 and
+45.76. With the real LNA in place of the Norton network the bench read 45.75 dB ohm at tt, and with
+vdd_lna an ideal rail both read 46.73: the gap is the cascode's gate, which rides on vdd_lna, whose
+bond carries the primary's return. The cascode's drain takes 6.4 + j5.6 mS per volt on vdd_lna at
+tt with out held, a term the Norton network leaves out. These comparisons ran outside the project's
+benches, on the schematic core; the row keeps 2.1 dB of margin at ss_cold.
+
 ## Layout
 
 **The npn13G2 generator's cells failed DRC.** With Nx=8 the PCell drew Via1 cuts that break V1.a
@@ -142,13 +192,26 @@ vdd_mix on Metal3.
 **Gate-bias resistors inside a guard ring.** XRIP and XRIN first crossed the LO buffer's substrate
 ring (Sal.e, salicide block against Activ). They moved outside it.
 
-**Matching left open.** Three asymmetries remain in the drawn core. Within e3 and within e4, one
-quad device's emitter strap is short and the other's long, mirrored between the two nets. The feed
-of XRBP runs about 18 um more Metal4 than that of XRBN, and the two base coupling capacitors join
-their base lines 1.2 um apart in height. With the extracted core, the sigma of the untrimmed IF
-offset over 20 mismatch samples at tt reads 2.26 mV in the clean-clone sign-off run of 2026-12-24,
-against 1.88 mV on the schematic. How much of that the wiring adds has not been separated from the
-layout's device splitting.
+**The quad was four quadrants.** Each quad device's eight cells first sat in one 4 x 2 block, so the
+two devices of each switching pair had centroids 32 um apart and a linear gradient across the array
+offset each pair. The rows now carry e3, e4, e4, e3, each one pair in the order A B B A B A A B, and
+all four centroids fall on the array's centre. Each device reaches its base and collector lines on
+Metal1 in one row and over the other line on Metal2 in the other, so the two devices of a pair have
+equal stubs and crossings; the base and collector lines each end on Metal4 risers in mirror image.
+The extraction then gives bp 51.01 fF and bn 51.08 fF in all (45.60 and 44.15 before), bp-bn 6.04 fF
+(6.44) and e3-e4 12.37 fF (10.57), from `make netcaps`.
+
+**Base lines 0.2 um from the quad's tie ring.** The lowest and highest base lines of the quad lay
+0.2 um from the tie ring's Metal1, both wider than 0.3 um, against the 0.22 um of M1.e. `make rules`
+had missed it: KLayout's separation check lets a wide line's own edge shield it from another wide
+line. The check now adds a space check among the wide parts, and the lines keep 0.25 um.
+
+**Matching left open.** The emitter straps of the quad are now one Metal3 line a row, shared by the
+pair, and both base bias resistors join their nets' outer risers alike. The two base coupling
+capacitors still join their middle lines 3.4 um apart in height, over leads of equal length. Outside
+the quad, e3 couples 6.24 fF to sn and e4 only 0.73 fF to sp, because the CG pair's lines run sp, sn,
+e3, e4 upward; this gives e3 4.4 fF more than e4 in all. The offset sigma of 2.26 mV (sign-off run of
+2026-12-24, 1.88 mV on the schematic) was measured on the quadrant layout and has not been rerun.
 
 ## Model
 
