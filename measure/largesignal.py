@@ -1,12 +1,17 @@
 """The model's large-signal equations (model/mote_quad.va) and their fits to transistor runs.
 
-RF path, x the RF pin voltage: y = vlim tanh(u / vlim), u = x + c x^3, c = a3 + 1/(3 vlim^2),
-a3 = sign (4/3) / iip3_v^2. The series of y is x + a3 x^3 - (a3 / vlim^2 + 1 / (5 vlim^4)) x^5 + ...,
-so the third order alone sets the two-tone intercept (iip3_v) and its sign, and vlim sets the
-fifth order and the limit |y| < vlim. c must not be negative, or u turns back: with a compressive
-third order vlim stays at or below iip3_v / 2, where the model is the plain tanh.
+RF path, x the RF pin voltage near f_rf: y = vlim tanh(u / vlim), u = x + c x^3 + a3s d(x^3)/dt / w_rf,
+c = a3c + 1/(3 vlim^2). a3 = |a3| exp(j phase), |a3| = (4/3) / iip3_v^2, a3c and a3s its real and
+imaginary parts: the derivative leads by 90 degrees, so near f_rf the third order of y is the complex
+a3, whose size alone sets the two-tone intercept (iip3_v) and whose phase is that of the IM3 against
+its tones (0: a memoryless expanding cubic, 180: compressing). vlim sets the fifth order and the
+limit |y| < vlim. c must not be negative, or u turns back: with a compressive in-phase part vlim
+stays at or below 1 / sqrt(3 |a3c|), where c = 0.
 LO path: s = tanh(v_lo / lo_width).
+
+One tone of amplitude A at the pin is x = A cos(theta), d/dt = w_rf d/dtheta at f_rf.
 """
+import cmath
 import math
 
 import numpy as np
@@ -22,75 +27,88 @@ def _positive(name, value):
     return float(value)
 
 
-def _sign(sign):
-    if sign not in (-1, 1):
-        raise ValueError(f"the third order's sign is +1 or -1, not {sign!r}")
-    return sign
+def _phase(phase_deg):
+    if not (isinstance(phase_deg, (int, float)) and math.isfinite(phase_deg) and -180 <= phase_deg <= 180):
+        raise ValueError(f"the third order's phase is a number of degrees within [-180, 180], not {phase_deg!r}")
+    return math.radians(phase_deg)
 
 
-def third_order(iip3_v, sign):
-    """a3 of y = x + a3 x^3: a two-tone input intercept of iip3_v per tone, expanding (+1) or compressing (-1)."""
-    return _sign(sign) * 4 / 3 / _positive("iip3_v", iip3_v) ** 2
+def third_order(iip3_v, phase_deg):
+    """The complex a3 of y = x + a3 x^3 near f_rf: a two-tone input intercept of iip3_v per tone, its IM3
+    at phase_deg against the tones (0 expands the gain, 180 compresses)."""
+    return 4 / 3 / _positive("iip3_v", iip3_v) ** 2 * cmath.exp(1j * _phase(phase_deg))
 
 
-def inner_cubic(iip3_v, sign, vlim):
-    """c of u = x + c x^3 inside the limit, so that y's third order is a3; ValueError if c < 0."""
-    c = third_order(iip3_v, sign) + 1 / (3 * _positive("vlim", vlim) ** 2)
-    if c < -1e-12 * abs(third_order(iip3_v, sign)):
-        raise ValueError(f"vlim {vlim:.4g} V exceeds iip3_v/2 = {iip3_v / 2:.4g} V with a compressive third order")
+def inner_cubic(iip3_v, phase_deg, vlim):
+    """c of u = x + c x^3 + ..., so that y's in-phase third order is Re a3; ValueError if c < 0."""
+    a3 = third_order(iip3_v, phase_deg)
+    c = a3.real + 1 / (3 * _positive("vlim", vlim) ** 2)
+    if c < -1e-12 * abs(a3):
+        raise ValueError(f"vlim {vlim:.4g} V exceeds 1/sqrt(3 |Re a3|) = {1 / math.sqrt(3 * abs(a3.real)):.4g} V "
+                         "with a compressive in-phase third order")
     return max(c, 0.0)
 
 
-def compressor(x, iip3_v, sign, vlim):
-    """The model's RF nonlinearity y(x)."""
+def compressor(x, iip3_v, phase_deg, vlim, dx3=None):
+    """The model's RF nonlinearity y(x); dx3 is d(x^3)/dt / w_rf at the same samples (0 if not given,
+    a memoryless drive)."""
     x = np.asarray(x, dtype=float)
-    c = inner_cubic(iip3_v, sign, vlim)
-    return vlim * np.tanh((x + c * x ** 3) / vlim)
+    c = inner_cubic(iip3_v, phase_deg, vlim)
+    quadrature = 0.0 if dx3 is None else third_order(iip3_v, phase_deg).imag * np.asarray(dx3, dtype=float)
+    return vlim * np.tanh((x + c * x ** 3 + quadrature) / vlim)
 
 
-def gain_change_db(amplitude, iip3_v, sign, vlim):
-    """The fundamental of y for one tone of this amplitude at x, over its small-signal value, in dB."""
+def fundamental(amplitude, iip3_v, phase_deg, vlim):
+    """The complex fundamental of y for one tone x = amplitude cos(theta) at f_rf, over amplitude."""
     _positive("amplitude", amplitude)
     theta = 2 * math.pi * np.arange(PHASES) / PHASES
-    y = compressor(amplitude * np.cos(theta), iip3_v, sign, vlim)
-    fundamental = 2 * float(np.mean(y * np.cos(theta)))
-    if fundamental <= 0:
+    x = amplitude * np.cos(theta)
+    dx3 = -3 * amplitude ** 3 * np.cos(theta) ** 2 * np.sin(theta)      # d(x^3)/dtheta
+    y = compressor(x, iip3_v, phase_deg, vlim, dx3)
+    return complex(2 * np.mean(y * np.exp(-1j * theta))) / amplitude
+
+
+def gain_change_db(amplitude, iip3_v, phase_deg, vlim):
+    """The fundamental's size for one tone of this amplitude at x, over its small-signal value, in dB."""
+    value = abs(fundamental(amplitude, iip3_v, phase_deg, vlim))
+    if value <= 0:
         raise ValueError(f"no fundamental at {amplitude:g} V")
-    return 20 * math.log10(fundamental / amplitude)
+    return 20 * math.log10(value)
 
 
-def fit_limit(amplitudes, changes_db, iip3_v, sign):
+def fit_limit(amplitudes, changes_db, iip3_v, phase_deg):
     """vlim that fits the gain changes (dB against small signal) at the pin amplitudes best, in the
-    least-squares sense, with the third order held at sign and iip3_v: (vlim, rms error in dB).
+    least-squares sense, with the third order held at iip3_v and phase_deg: (vlim, rms error in dB).
 
-    The search runs over w = 1/(3 vlim^2) from the smallest value that keeps c >= 0 (0 when the third
-    order expands: no limit) to w = 1000 a3, far into compression."""
+    The search runs over w = 1/(3 vlim^2) from the smallest value that keeps c >= 0 (0 when the
+    in-phase third order expands: no limit) to w = 1000 |a3|, far into compression."""
     amplitudes, changes = [_positive("amplitude", a) for a in amplitudes], list(changes_db)
     if len(amplitudes) != len(changes) or len(amplitudes) < 2:
         raise ValueError("the fit needs two or more levels, each with its gain change")
     if not all(math.isfinite(value) for value in changes):
         raise ValueError(f"a gain change is not finite: {changes}")
-    a3 = abs(third_order(iip3_v, sign))
-    lowest = a3 if sign < 0 else 0.0
+    a3 = third_order(iip3_v, phase_deg)
+    size = abs(a3)
+    lowest = max(-a3.real, 0.0)
 
     def vlim_of(w):
         return math.inf if w <= 0 else 1 / math.sqrt(3 * w)
 
-    def rms(w):
-        vlim = vlim_of(w)
-        if math.isinf(vlim):
-            model = [20 * math.log10(1 + 0.75 * third_order(iip3_v, sign) * a ** 2) if 1 + 0.75 * third_order(iip3_v, sign) * a ** 2 > 0 else -300.0
-                     for a in amplitudes]
-        else:
-            model = [gain_change_db(a, iip3_v, sign, vlim) for a in amplitudes]
-        return math.sqrt(sum((m - c) ** 2 for m, c in zip(model, changes)) / len(changes))
+    def model(a, w):
+        if w > 0:
+            return gain_change_db(a, iip3_v, phase_deg, vlim_of(w))
+        # no limit: the cubic alone, y's fundamental 1 + (3/4) a3 A^2 with the complex a3
+        return 20 * math.log10(abs(1 + 0.75 * a3 * a ** 2))
 
-    grid = lowest + a3 * np.concatenate(([0.0], np.logspace(-3, 3, LIMIT_GRID - 1)))
+    def rms(w):
+        return math.sqrt(sum((model(a, w) - c) ** 2 for a, c in zip(amplitudes, changes)) / len(changes))
+
+    grid = lowest + size * np.concatenate(([0.0], np.logspace(-3, 3, LIMIT_GRID - 1)))
     errors = [rms(w) for w in grid]
     best = int(np.argmin(errors))
     low, high = grid[max(best - 1, 0)], grid[min(best + 1, len(grid) - 1)]
     if high > low:
-        found = optimize.minimize_scalar(rms, bounds=(low, high), method="bounded", options={"xatol": 1e-9 * a3})
+        found = optimize.minimize_scalar(rms, bounds=(low, high), method="bounded", options={"xatol": 1e-9 * size})
         w = found.x if found.fun <= errors[best] else grid[best]
     else:
         w = grid[best]

@@ -17,7 +17,8 @@ all multiples of 4 MHz, so its record is 0.25 us. The IF is read through a measu
 ideal high-impedance second-order 100 MHz low-pass that loads nothing, so that the LO-rate ripple on
 the IF nodes does not leak into the projections; its known response is divided out. At most
 -45 dBm a tone (R7), and the IM3 slope is printed from a second level 5 dB lower. The phase of each
-block's IM3 against its tones gives the sign of its third order (expanding or compressing).
+block's IM3 against its tones, cascaded, gives the phase of the model's third order (0 where it
+expands the gain as a memoryless cubic would, 180 where it compresses).
 
 The whole chain's gain runs take the gain bench's method (one tone at f_LO + 10 MHz from the
 operating point, two IF periods, the second projected) at -30, -25 and -20 dBm, and at -60 dBm with
@@ -311,15 +312,16 @@ def model_parameters(ports, front, mixer, nf_db, vcm, lo_width=0.05):
     return params, gain_loaded, a_cascade
 
 
-def large_signal_fit(chain_gains, reference_db, lo_gain_db, iip3_v, rho, sign):
+def large_signal_fit(chain_gains, reference_db, lo_gain_db, iip3_v, rho, phase_deg):
     """vlim from the whole chain's gain changes at LEVELS_DBM against reference_db (the small-signal
     gain), at the model's pin amplitudes rho times the available amplitude, with the third order's
-    sign held; lo_width from the gain's drop at the reduced LO. Returns the fitted values, the rms
-    residual of the vlim fit and that with the other sign."""
+    phase held; lo_width from the gain's drop at the reduced LO. Returns the fitted values, the rms
+    residual of the vlim fit and that of a memoryless third order (phase 0 or 180, the nearer)."""
     amplitudes = [rho * fourier.available_amplitude(level) for level in LEVELS_DBM]
     changes = [chain_gains[level] - reference_db for level in LEVELS_DBM]
-    vlim, rms = largesignal.fit_limit(amplitudes, changes, iip3_v, sign)
-    _, rms_other = largesignal.fit_limit(amplitudes, changes, iip3_v, -sign)
+    vlim, rms = largesignal.fit_limit(amplitudes, changes, iip3_v, phase_deg)
+    memoryless = 0.0 if math.cos(math.radians(phase_deg)) >= 0 else 180.0
+    _, rms_other = largesignal.fit_limit(amplitudes, changes, iip3_v, memoryless)
     drop = lo_gain_db - reference_db
     width = largesignal.fit_lo_width(drop, 2 * LO_NOMINAL, 2 * LO_REDUCED, F_LO, LO_EDGE)
     return {"vlim": vlim, "rms_db": rms, "rms_other_db": rms_other, "lo_width": width, "lo_drop_db": drop}
@@ -423,6 +425,10 @@ def run(step_check=False, chain=False):
     paths = {"cut": folder / "cells_cut.spice", "inject": folder / "cells_inject.spice"}
     paths["cut"].write_text(cut)
     paths["inject"].write_text(inject)
+    # the nf estimate runs on the merged netlist, as the nf bench does: on the cut netlist its
+    # wake-up from power-down lost the operating point at ss_cold (docs/notes.md)
+    paths["merged"] = folder / "cells_merged.spice"
+    paths["merged"].write_text(merged)
     env = spice_environment(folder)
     runner = Runner(folder, env)
     started = time.perf_counter()
@@ -441,7 +447,7 @@ def run(step_check=False, chain=False):
     # the nf estimate takes one of the slots: it runs one transient, then short noise analyses
     plan = transistor_plan(lines, nodesets, folder, ports, step_check, chain)
     with concurrent.futures.ThreadPoolExecutor(count) as pool:
-        timed_nf = pool.submit(lambda: (time.perf_counter(), nf_estimate(folder, paths["cut"], env), time.perf_counter()))
+        timed_nf = pool.submit(lambda: (time.perf_counter(), nf_estimate(folder, paths["merged"], env), time.perf_counter()))
         futures = [pool.submit(runner.run, name, deck) for name, deck in plan]
         for future in futures:
             future.result()
@@ -458,14 +464,13 @@ def run(step_check=False, chain=False):
     chain_gains = {level: gain_figures(folder / f"gain_{level_tag(level)}.dat", 2 * fourier.available_amplitude(level)) for level in LEVELS_DBM}
     lo_gain = gain_figures(folder / "gain_lo.dat", 2 * fourier.available_amplitude(P_GAIN_DBM))
     cascade_phase = twotone.cascade_phase_deg(first["intercept"], first["transfer"], second["intercept"], first["phase"], second["phase"])
-    sign = twotone.phase_sign(cascade_phase)
 
     # small-signal parameters, then the fits, then gain_db again with the fitted lo_width
     params, gain_cascade, a_cascade = model_parameters(ports, first, second, nf["nf_dsb_db"], mixer["mixer_high"]["vcm"])
     fit = large_signal_fit({level: found["gain_db"] for level, found in chain_gains.items()}, chain_gain_db, lo_gain["gain_db"],
-                           params["iip3_v"], ports["pin_ratio"], sign)
+                           params["iip3_v"], ports["pin_ratio"], cascade_phase)
     params, gain_cascade, a_cascade = model_parameters(ports, first, second, nf["nf_dsb_db"], mixer["mixer_high"]["vcm"], fit["lo_width"])
-    params |= {"im3_sign": sign, "vlim": fit["vlim"] if math.isfinite(fit["vlim"]) else 1e3}
+    params |= {"im3_phase": cascade_phase, "f_rf": F_LO + F_TEST_IF, "vlim": fit["vlim"] if math.isfinite(fit["vlim"]) else 1e3}
 
     # the model on the same board
     def single(name, level, vamp=LO_NOMINAL):
@@ -525,7 +530,7 @@ def run(step_check=False, chain=False):
         "pin_ratio": ports["pin_ratio"],
         "param_gain_db": params["gain_db"],
         "param_iip3_mv": params["iip3_v"] * 1e3,
-        "param_im3_sign": sign,
+        "param_im3_phase_deg": cascade_phase,
         "param_vlim_mv": params["vlim"] * 1e3,
         "param_lo_width_mv": params["lo_width"] * 1e3,
         "param_if_noise_nv": params["if_noise"] * 1e9,
@@ -534,7 +539,7 @@ def run(step_check=False, chain=False):
         "param_rout_ohm": params["rout"],
         "param_vcm_v": params["vcm"],
         "vlim_fit_rms_db": fit["rms_db"],
-        "vlim_fit_rms_other_sign_db": fit["rms_other_db"],
+        "vlim_fit_rms_memoryless_db": fit["rms_other_db"],
         "nf_estimate_db": nf["nf_dsb_db"],
         "model_nf_db": model_nf,
         "model_gain_db": model_gain_db,
@@ -555,6 +560,8 @@ def run(step_check=False, chain=False):
         "holdout_chain_im3_dbv": 20 * math.log10(holdout["im3_low"]),
         "holdout_fundamental_error_db": twotone.change_db(holdout["fundamental"], model_holdout["fundamental"]),
         "holdout_im3_error_db": twotone.change_db(holdout["im3_low"], model_holdout["im3_low"]),
+        "holdout_chain_im3_phase_deg": holdout["phases"][0],
+        "holdout_model_im3_phase_deg": model_holdout["phases"][0],
         "iip3_dbm": twotone.available_dbm(model_iip3),
         "model_im3_slope": twotone.im3_slope(low["input"], low["im3_low"], high["input"], high["im3_low"]),
     }

@@ -71,20 +71,21 @@ def switching_loss_db(lo_width, amplitude=LO_AMPLITUDE):
 
 VRF = 1e-3       # 1 mV: the tanh of iip3_v = 0.1 V compresses it by (VRF/iip3_v)^2, 0.0009 dB
 LARGE = 30e-3    # a tone near the limit: iip3_v 0.1 V expanding, vlim 0.08 V
-# (gain_db, lo_width, vamp, vrf, im3_sign, vlim) of each conversion-gain run
-GAIN_RUNS = {"20": (20.0, 0.05, 0.2, VRF, -1, 0.05), "26": (26.0, 0.05, 0.2, VRF, -1, 0.05),
-             "wide": (20.0, 0.2, 0.2, VRF, -1, 0.05), "w80": (20.0, 0.08, 0.2, VRF, -1, 0.05), "w80_low_lo": (20.0, 0.08, 0.05, VRF, -1, 0.05),
-             "small_expanding": (20.0, 0.05, 0.2, VRF, 1, 0.08), "large_expanding": (20.0, 0.05, 0.2, LARGE, 1, 0.08),
-             "large_compressing": (20.0, 0.05, 0.2, LARGE, -1, 0.04)}
+# (gain_db, lo_width, vamp, vrf, im3_phase, vlim) of each conversion-gain run
+GAIN_RUNS = {"20": (20.0, 0.05, 0.2, VRF, 180, 0.05), "26": (26.0, 0.05, 0.2, VRF, 180, 0.05),
+             "wide": (20.0, 0.2, 0.2, VRF, 180, 0.05), "w80": (20.0, 0.08, 0.2, VRF, 180, 0.05), "w80_low_lo": (20.0, 0.08, 0.05, VRF, 180, 0.05),
+             "small_expanding": (20.0, 0.05, 0.2, VRF, 0, 0.08), "large_expanding": (20.0, 0.05, 0.2, LARGE, 0, 0.08),
+             "large_compressing": (20.0, 0.05, 0.2, LARGE, 180, 0.04),
+             "small_60": (20.0, 0.05, 0.2, VRF, 60, 0.08), "large_60": (20.0, 0.05, 0.2, LARGE, 60, 0.08)}
 
 
 @pytest.fixture(scope="module")
 def gains(tmp_path_factory):
     """Conversion gain in dB over one 2 MHz period after 5 ns, for each of GAIN_RUNS."""
     results = {}
-    for name, (gain, width, vamp, vrf, sign, vlim) in GAIN_RUNS.items():
+    for name, (gain, width, vamp, vrf, phase, vlim) in GAIN_RUNS.items():
         folder = tmp_path_factory.mktemp(f"gain_{name}")
-        t, vd, seconds = transient(folder, "model_gain", gain_db=gain, lo_width=width, vamp=vamp, iip3_v=0.1, im3_sign=sign, vlim=vlim, vrf=vrf)
+        t, vd, seconds = transient(folder, "model_gain", gain_db=gain, lo_width=width, vamp=vamp, iip3_v=0.1, im3_phase=phase, vlim=vlim, vrf=vrf)
         amplitude = abs(fourier.phasor(t, vd, 2e6, SETTLE, SETTLE + 0.5e-6))
         results[name] = fourier.gain_db(amplitude, vrf)
         print(f"{name}: {results[name]:.4f} dB, ngspice run {seconds:.1f} s")
@@ -121,13 +122,16 @@ def test_reduced_lo_drive_costs_what_the_fit_assumes(gains):
 
 def test_large_tone_moves_the_gain_as_the_equation_says(gains):
     # the describing function of measure/largesignal.py, which the bench fits vlim with
-    for name, sign, vlim in (("large_expanding", 1, 0.08), ("large_compressing", -1, 0.04)):
-        change = gains[name] - gains["small_expanding" if sign > 0 else "20"]
-        expected = largesignal.gain_change_db(LARGE, 0.1, sign, vlim) - largesignal.gain_change_db(VRF, 0.1, sign, vlim)
+    for name, small, phase, vlim in (("large_expanding", "small_expanding", 0, 0.08), ("large_compressing", "20", 180, 0.04),
+                                     ("large_60", "small_60", 60, 0.08)):
+        change = gains[name] - gains[small]
+        expected = largesignal.gain_change_db(LARGE, 0.1, phase, vlim) - largesignal.gain_change_db(VRF, 0.1, phase, vlim)
         print(f"{name}: {change:+.4f} dB, equation {expected:+.4f} dB")
-        assert abs(expected) > 0.3
+        assert abs(expected) > 0.2
         assert change == pytest.approx(expected, abs=0.01)
     assert gains["large_expanding"] > gains["small_expanding"] and gains["large_compressing"] < gains["20"]
+    # at 60 degrees only half of the cubic lies in phase: less expansion than at 0
+    assert gains["large_expanding"] - gains["small_expanding"] > gains["large_60"] - gains["small_60"] + 0.1
 
 
 # 2. TWO-TONE
@@ -135,13 +139,15 @@ def test_large_tone_moves_the_gain_as_the_equation_says(gains):
 BACKOFF_DB = (25.0, 30.0)     # tone amplitude below iip3_v; the tanh's fifth order moves IM3 by 0.18 dB at 25 dB
 
 
-def compressor_lines(amplitude, iip3, sign=-1, vlim=None):
+def compressor_lines(amplitude, iip3, phase_deg=180, vlim=None):
     """Amplitudes of one fundamental and of one IM3 line of the model's y(x) (by default the plain
-    y = (iip3/2) tanh(2 x / iip3)) for two tones of this amplitude each, on a grid of both tones' phases."""
+    y = (iip3/2) tanh(2 x / iip3)) for two tones of this amplitude each, on a grid of both tones' phases;
+    both tones lie near f_rf, so d/dt over w_rf is the sum of the two phase derivatives."""
     phase = 2 * np.pi * np.arange(256) / 256
     first, second = np.meshgrid(phase, phase, indexing="ij")
     x = amplitude * (np.cos(first) + np.cos(second))
-    y = largesignal.compressor(x, iip3, sign, iip3 / 2 if vlim is None else vlim)
+    dx3 = 3 * x ** 2 * amplitude * (-np.sin(first) - np.sin(second))
+    y = largesignal.compressor(x, iip3, phase_deg, iip3 / 2 if vlim is None else vlim, dx3)
     lines = np.fft.fft2(y) / y.size
     return 2 * abs(lines[1, 0]), 2 * abs(lines[2, -1])
 
@@ -153,23 +159,25 @@ def test_compressor_lines_follow_the_third_order_series():
     assert im3 == pytest.approx(1e-12 / 0.01, rel=1e-4)
 
 
-EXPANDING_VLIM = 0.2       # with im3_sign +1: the limit far above the tones
+EXPANDING_VLIM = 0.2       # with an expanding in-phase part: the limit far above the tones
+PHASES_DEG = (180, 0, 90, -60)
 
 
 @pytest.fixture(scope="module")
 def two_tones(tmp_path_factory):
-    """{(iip3_v, backoff, im3_sign): (tone amplitude, {IF MHz: amplitude}, (lower, upper) IM3 phase)}:
+    """{(iip3_v, backoff, im3_phase): (tone amplitude, {IF MHz: amplitude}, (lower, upper) IM3 phase)}:
     tones at 2.440 and 2.441 GHz; the compressing runs at vlim = iip3_v / 2, the plain tanh."""
     results = {}
-    for iip3, backoff, sign in ((0.1, BACKOFF_DB[0], -1), (0.1, BACKOFF_DB[1], -1), (0.04, BACKOFF_DB[0], -1), (0.1, BACKOFF_DB[0], 1)):
-        folder = tmp_path_factory.mktemp(f"two_tone_{iip3:g}_{backoff:g}_{sign}")
+    for iip3, backoff, phase in ((0.1, BACKOFF_DB[0], 180), (0.1, BACKOFF_DB[1], 180), (0.04, BACKOFF_DB[0], 180), (0.1, BACKOFF_DB[0], 0),
+                                (0.1, BACKOFF_DB[0], 90), (0.1, BACKOFF_DB[0], -60)):
+        folder = tmp_path_factory.mktemp(f"two_tone_{iip3:g}_{backoff:g}_{phase}")
         vrf = iip3 * 10 ** (-backoff / 20)
-        vlim = iip3 / 2 if sign < 0 else EXPANDING_VLIM
-        t, vd, seconds = transient(folder, "model_two_tone", gain_db=20.0, iip3_v=iip3, im3_sign=sign, vlim=vlim, vrf=vrf)
+        vlim = iip3 / 2 if phase == 180 else EXPANDING_VLIM
+        t, vd, seconds = transient(folder, "model_two_tone", gain_db=20.0, iip3_v=iip3, im3_phase=phase, vlim=vlim, vrf=vrf)
         lines = {mhz: abs(fourier.phasor(t, vd, mhz * 1e6, SETTLE, SETTLE + 1e-6)) for mhz in (1, 2, 3, 4)}
         phases = twotone.im3_phases_deg(t, vd, (2e6, 3e6), (1e6, 4e6), SETTLE, SETTLE + 1e-6)
-        results[iip3, backoff, sign] = vrf, lines, phases
-        print(f"iip3_v {iip3:g} V, im3_sign {sign}, tones {vrf * 1e3:.4f} mV: fundamentals {lines[2]:.6g} {lines[3]:.6g} V, "
+        results[iip3, backoff, phase] = vrf, lines, phases
+        print(f"iip3_v {iip3:g} V, im3_phase {phase}, tones {vrf * 1e3:.4f} mV: fundamentals {lines[2]:.6g} {lines[3]:.6g} V, "
               f"IM3 {lines[1]:.5g} {lines[4]:.5g} V at {phases[0]:.1f} and {phases[1]:.1f} deg, ngspice run {seconds:.1f} s, {len(t)} points")
     return results
 
@@ -179,35 +187,35 @@ def intercepts(vrf, lines):
     return [vrf * math.sqrt(lines[fundamental] / lines[im3]) for fundamental, im3 in ((2, 1), (3, 4))]
 
 
-@pytest.mark.parametrize("iip3, backoff, sign", [(0.1, BACKOFF_DB[0], -1), (0.1, BACKOFF_DB[1], -1), (0.04, BACKOFF_DB[0], -1),
-                                                  (0.1, BACKOFF_DB[0], 1)])
-def test_two_tone_lines_follow_the_model_equation(two_tones, iip3, backoff, sign):
-    vrf, lines, _ = two_tones[iip3, backoff, sign]
-    fundamental, im3 = compressor_lines(vrf, iip3, sign, iip3 / 2 if sign < 0 else EXPANDING_VLIM)
+@pytest.mark.parametrize("iip3, backoff, phase", [(0.1, BACKOFF_DB[0], 180), (0.1, BACKOFF_DB[1], 180), (0.04, BACKOFF_DB[0], 180),
+                                                  (0.1, BACKOFF_DB[0], 0), (0.1, BACKOFF_DB[0], 90), (0.1, BACKOFF_DB[0], -60)])
+def test_two_tone_lines_follow_the_model_equation(two_tones, iip3, backoff, phase):
+    vrf, lines, _ = two_tones[iip3, backoff, phase]
+    fundamental, im3 = compressor_lines(vrf, iip3, phase, iip3 / 2 if phase == 180 else EXPANDING_VLIM)
     conversion = 10 ** (20.0 / 20) * 10 ** (switching_loss_db(0.05) / 20)
     for mhz, expected in ((2, fundamental), (3, fundamental), (1, im3), (4, im3)):
         assert 20 * math.log10(lines[mhz] / (conversion * expected)) == pytest.approx(0.0, abs=0.05), mhz
 
 
-@pytest.mark.parametrize("iip3, sign", [(0.1, -1), (0.04, -1), (0.1, 1)])
-def test_two_tone_intercept_equals_iip3_v(two_tones, iip3, sign):
-    vrf, lines, _ = two_tones[iip3, BACKOFF_DB[0], sign]
+@pytest.mark.parametrize("iip3, phase", [(0.1, 180), (0.04, 180), (0.1, 0), (0.1, 90), (0.1, -60)])
+def test_two_tone_intercept_equals_iip3_v(two_tones, iip3, phase):
+    vrf, lines, _ = two_tones[iip3, BACKOFF_DB[0], phase]
     for intercept in intercepts(vrf, lines):
-        print(f"iip3_v {iip3:g} V, im3_sign {sign}: intercept {intercept:.5g} V, {20 * math.log10(intercept / iip3):+.3f} dB")
+        print(f"iip3_v {iip3:g} V, im3_phase {phase}: intercept {intercept:.5g} V, {20 * math.log10(intercept / iip3):+.3f} dB")
         assert 20 * math.log10(intercept / iip3) == pytest.approx(0.0, abs=0.5)
 
 
-def test_im3_sign_sets_the_products_phase(two_tones):
-    # the phase the model bench reads from the transistors' products: 0 expanding, 180 compressing
-    for sign, expected in ((1, 0.0), (-1, 180.0)):
-        _, _, phases = two_tones[0.1, BACKOFF_DB[0], sign]
+def test_im3_phase_sets_the_products_phase(two_tones):
+    # the phase the model bench reads from the transistors' products: 0 expanding, 180 compressing,
+    # and any phase between through the derivative term (a swapped phase of that term reads -90 for 90)
+    for expected in PHASES_DEG:
+        _, _, phases = two_tones[0.1, BACKOFF_DB[0], expected]
         for phase in phases:
-            assert abs(math.remainder(phase - expected, 360.0)) < 2.0
-            assert twotone.phase_sign(phase) == sign
+            assert abs(math.remainder(phase - expected, 360.0)) < 2.0, (expected, phases)
 
 
 def test_im3_slope_is_3_to_1(two_tones):
-    (v_high, high, _), (v_low, low, _) = two_tones[0.1, BACKOFF_DB[0], -1], two_tones[0.1, BACKOFF_DB[1], -1]
+    (v_high, high, _), (v_low, low, _) = two_tones[0.1, BACKOFF_DB[0], 180], two_tones[0.1, BACKOFF_DB[1], 180]
     step = 20 * math.log10(v_high / v_low)
     assert step == pytest.approx(5.0, abs=1e-6)
     # the equation's own slope, 2.98 here, for the tanh's fifth order
@@ -296,8 +304,8 @@ def test_zero_if_noise_is_silent(tmp_path):
 # 5. BAD INPUT
 
 @pytest.mark.parametrize("name, value", [("rout", 0.0), ("rout", -180.0), ("iip3_v", 0.0), ("iip3_v", -0.1),
-                                         ("lo_width", 0.0), ("cin", -1e-12), ("if_noise", -1e-9), ("im3_sign", 0),
-                                         ("im3_sign", 2), ("vlim", 0.0), ("vlim", -0.05)])
+                                         ("lo_width", 0.0), ("cin", -1e-12), ("if_noise", -1e-9), ("im3_phase", 181.0),
+                                         ("im3_phase", -190.0), ("f_rf", 0.0), ("vlim", 0.0), ("vlim", -0.05)])
 def test_out_of_range_parameter_stops_ngspice(tmp_path, name, value):
     with pytest.raises(ngspice.BenchError):
         simulate(tmp_path, "model_ports", **{name: value})

@@ -188,64 +188,91 @@ def test_main_refuses_unknown_options():
 from measure import largesignal
 
 
-def series_coefficients(iip3_v, sign, vlim):
-    """The first, third and fifth order of the model's y(x), from a fit to small x."""
+def series_coefficients(iip3_v, phase, vlim):
+    """The first, third and fifth order of the model's memoryless part of y(x), from a fit to small x."""
     x = np.linspace(-0.02, 0.02, 401) * iip3_v
-    y = largesignal.compressor(x, iip3_v, sign, vlim)
+    y = largesignal.compressor(x, iip3_v, phase, vlim)
     odd = np.polynomial.polynomial.polyfit(x, y, 7)
     return odd[1], odd[3], odd[5]
 
 
-@pytest.mark.parametrize("sign, vlim", [(1, 0.2), (1, 0.08), (-1, 0.04), (-1, 0.05)])
-def test_third_order_is_set_by_iip3_and_sign_alone(sign, vlim):
-    a1, a3, a5 = series_coefficients(0.1, sign, vlim)
+@pytest.mark.parametrize("phase, vlim", [(0, 0.2), (0, 0.08), (180, 0.04), (180, 0.05), (60, 0.08), (-120, 0.05)])
+def test_in_phase_third_order_is_set_by_iip3_and_phase_alone(phase, vlim):
+    a1, a3, a5 = series_coefficients(0.1, phase, vlim)
+    in_phase = math.cos(math.radians(phase)) * 4 / 3 / 0.1 ** 2
     assert a1 == pytest.approx(1.0, rel=1e-6)
-    assert a3 == pytest.approx(sign * 4 / 3 / 0.1 ** 2, rel=1e-3)
-    expected_a5 = -(sign * 4 / 3 / 0.1 ** 2) / vlim ** 2 - 1 / (5 * vlim ** 4)
+    assert a3 == pytest.approx(in_phase, rel=1e-3)
+    expected_a5 = -in_phase / vlim ** 2 - 1 / (5 * vlim ** 4)
     assert a5 == pytest.approx(expected_a5, rel=2e-2)
+
+
+@pytest.mark.parametrize("phase", [0, 63, 90, -45, 180])
+def test_small_tone_fundamental_is_the_complex_cubic(phase):
+    # far below the limit, one tone of amplitude A has the fundamental 1 + (3/4) a3 A^2, a3 complex
+    a3 = 4 / 3 / 0.1 ** 2 * complex(math.cos(math.radians(phase)), math.sin(math.radians(phase)))
+    found = largesignal.fundamental(2e-3, 0.1, phase, 0.05 if phase == 180 else 1.0)
+    assert found == pytest.approx(1 + 0.75 * a3 * 4e-6, abs=5e-7)   # the tanh's fifth order adds 2e-7 at 180
+    assert largesignal.third_order(0.1, phase) == pytest.approx(a3)
 
 
 def test_the_default_is_the_plain_tanh_and_the_limit_holds():
     x = np.linspace(-1, 1, 201)
-    assert largesignal.compressor(x, 0.1, -1, 0.05) == pytest.approx(0.05 * np.tanh(x / 0.05), abs=1e-12)
-    assert np.max(abs(largesignal.compressor(10 * x, 0.1, 1, 0.08))) <= 0.08
+    assert largesignal.compressor(x, 0.1, 180, 0.05) == pytest.approx(0.05 * np.tanh(x / 0.05), abs=1e-12)
+    assert np.max(abs(largesignal.compressor(10 * x, 0.1, 0, 0.08))) <= 0.08
+    assert np.max(abs(largesignal.compressor(10 * x, 0.1, 90, 0.08, dx3=30 * x))) <= 0.08
 
 
-def test_a_compressive_third_order_refuses_a_limit_above_half_the_intercept():
+def test_a_compressive_third_order_refuses_a_limit_above_its_bound():
     with pytest.raises(ValueError):
-        largesignal.compressor(0.01, 0.1, -1, 0.06)
+        largesignal.compressor(0.01, 0.1, 180, 0.06)
+    # at 120 degrees the in-phase part is half: the bound is 1/sqrt(3 |a3c|) = 0.0707 V
+    largesignal.compressor(0.01, 0.1, 120, 0.07)
     with pytest.raises(ValueError):
-        largesignal.compressor(0.01, 0.1, 0, 0.04)
+        largesignal.compressor(0.01, 0.1, 120, 0.072)
+    for phase in (181, -181, float("nan"), "0"):
+        with pytest.raises(ValueError):
+            largesignal.compressor(0.01, 0.1, phase, 0.04)
 
 
 def test_gain_change_of_the_describing_function():
-    # far below the limit, one tone of amplitude A moves the gain by 20 log(1 + (3/4) a3 A^2)
-    for sign in (1, -1):
-        a3 = sign * 4 / 3 / 0.1 ** 2
-        assert largesignal.gain_change_db(1e-3, 0.1, sign, 0.05) == pytest.approx(20 * math.log10(1 + 0.75 * a3 * 1e-6), abs=1e-5)
+    # far below the limit, one tone of amplitude A moves the gain by 20 log|1 + (3/4) a3 A^2|
+    for phase in (0, 180, 60):
+        a3 = 4 / 3 / 0.1 ** 2 * complex(math.cos(math.radians(phase)), math.sin(math.radians(phase)))
+        assert largesignal.gain_change_db(1e-3, 0.1, phase, 0.05 if phase == 180 else 1.0) == pytest.approx(
+            20 * math.log10(abs(1 + 0.75 * a3 * 1e-6)), abs=1e-5)
     # the plain tanh of a large tone: its fundamental tends to the square wave's 4/pi vlim
-    assert largesignal.gain_change_db(50.0, 0.1, -1, 0.05) == pytest.approx(20 * math.log10(4 / math.pi * 0.05 / 50.0), abs=0.01)
+    assert largesignal.gain_change_db(50.0, 0.1, 180, 0.05) == pytest.approx(20 * math.log10(4 / math.pi * 0.05 / 50.0), abs=0.01)
+    # +90 and -90 move the size alike: the quadrature part only turns the phase at third order
+    assert largesignal.gain_change_db(0.02, 0.1, 90, 1.0) == pytest.approx(largesignal.gain_change_db(0.02, 0.1, -90, 1.0), abs=1e-9)
 
 
-@pytest.mark.parametrize("sign, vlim", [(1, 0.15), (1, 0.3), (-1, 0.12)])
-def test_fit_limit_recovers_a_known_limit(sign, vlim):
+@pytest.mark.parametrize("phase, vlim", [(0, 0.15), (0, 0.3), (180, 0.12), (63, 0.16)])
+def test_fit_limit_recovers_a_known_limit(phase, vlim):
     amplitudes = [0.03, 0.055, 0.1]
-    changes = [largesignal.gain_change_db(a, 0.35, sign, vlim) for a in amplitudes]
-    found, rms = largesignal.fit_limit(amplitudes, changes, 0.35, sign)
+    changes = [largesignal.gain_change_db(a, 0.35, phase, vlim) for a in amplitudes]
+    found, rms = largesignal.fit_limit(amplitudes, changes, 0.35, phase)
     assert found == pytest.approx(vlim, rel=1e-3)
     assert rms < 1e-4
-    # the other sign cannot fit them as well
-    _, other = largesignal.fit_limit(amplitudes, changes, 0.35, -sign)
+    # the opposite phase cannot fit them as well
+    _, other = largesignal.fit_limit(amplitudes, changes, 0.35, phase - 180 if phase > 0 else phase + 180)
     assert other > 10 * rms
+
+
+def test_fit_limit_finds_no_limit_where_the_cubic_alone_fits():
+    amplitudes = [0.03, 0.055, 0.1]
+    a3 = largesignal.third_order(0.35, 63)
+    changes = [20 * math.log10(abs(1 + 0.75 * a3 * a ** 2)) for a in amplitudes]
+    found, rms = largesignal.fit_limit(amplitudes, changes, 0.35, 63)
+    assert found > 10 and rms < 1e-3
 
 
 def test_fit_limit_refuses_garbage():
     with pytest.raises(ValueError):
-        largesignal.fit_limit([0.03, 0.1], [0.1], 0.35, 1)
+        largesignal.fit_limit([0.03, 0.1], [0.1], 0.35, 0)
     with pytest.raises(ValueError):
-        largesignal.fit_limit([0.03, 0.1], [0.1, float("nan")], 0.35, 1)
+        largesignal.fit_limit([0.03, 0.1], [0.1, float("nan")], 0.35, 0)
     with pytest.raises(ValueError):
-        largesignal.fit_limit([0.03, -0.1], [0.1, 0.2], 0.35, 1)
+        largesignal.fit_limit([0.03, -0.1], [0.1, 0.2], 0.35, 0)
 
 
 def test_switching_fundamental_of_the_board_lo():
@@ -276,17 +303,17 @@ def test_fit_lo_width_refuses_a_gain_that_does_not_fall():
 def test_large_signal_fit_from_chain_gains():
     rho, iip3_v, vlim, width = 3.0, 0.35, 0.16, 0.08
     reference = 23.2
-    gains = {level: reference + largesignal.gain_change_db(rho * mb.fourier.available_amplitude(level), iip3_v, 1, vlim) for level in mb.LEVELS_DBM}
+    gains = {level: reference + largesignal.gain_change_db(rho * mb.fourier.available_amplitude(level), iip3_v, 63, vlim) for level in mb.LEVELS_DBM}
     drop = 20 * math.log10(largesignal.switching_fundamental(2 * mb.LO_REDUCED, width, mb.F_LO, mb.LO_EDGE)
                            / largesignal.switching_fundamental(2 * mb.LO_NOMINAL, width, mb.F_LO, mb.LO_EDGE))
-    fit = mb.large_signal_fit(gains, reference, reference + drop, iip3_v, rho, 1)
+    fit = mb.large_signal_fit(gains, reference, reference + drop, iip3_v, rho, 63)
     assert fit["vlim"] == pytest.approx(vlim, rel=1e-3)
     assert fit["lo_width"] == pytest.approx(width, rel=1e-5)
     assert fit["lo_drop_db"] == pytest.approx(drop)
     assert fit["rms_db"] < 1e-4 < fit["rms_other_db"]
     # a level missing from the runs fails
     with pytest.raises(KeyError):
-        mb.large_signal_fit({-30.0: 23.3}, reference, reference + drop, iip3_v, rho, 1)
+        mb.large_signal_fit({-30.0: 23.3}, reference, reference + drop, iip3_v, rho, 63)
 
 
 def test_gain_record_and_names(tmp_path):

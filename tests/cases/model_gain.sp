@@ -1,11 +1,11 @@
 mote_quad model: conversion gain, one tone 2 MHz above the LO, IF open
-.param gain_db=20 iip3_v=0.1 im3_sign=-1 vlim=0.05 if_noise=0 rin=50 cin=1p rout=180 vcm=1 lo_width=0.05 vrf=1m vamp=0.2
+.param gain_db=20 iip3_v=0.1 im3_phase=180 vlim=0.05 if_noise=0 rin=50 cin=1p rout=180 vcm=1 lo_width=0.05 vrf=1m vamp=0.2 f_rf=2.44g
 .include ROOT/benches/board.sp
 * low-impedance RF source, so v(rfin) is the tone itself
 Vrf rfin 0 sin(0 {vrf} 2.440e9)
 Xlo lop lon 0 lo_src vamp={vamp}
 N1 rfin lop lon ifp ifn 0 mq
-.model mq mote_quad gain_db={gain_db} iip3_v={iip3_v} im3_sign={im3_sign} vlim={vlim}
+.model mq mote_quad gain_db={gain_db} iip3_v={iip3_v} im3_phase={im3_phase} f_rf={f_rf} vlim={vlim}
 + if_noise={if_noise} rin={rin} cin={cin}
 + rout={rout} vcm={vcm} lo_width={lo_width}
 * the IF sits at vcm, and Newton accepts an error of reltol * vcm on each side (1 mV at the

@@ -231,12 +231,31 @@ tanh(2 x / iip3_v), the intercept also set the compression, always compressive: 
 gain bench's 10 MHz test IF the model read 22.49 dB against the transistors' 23.54 dB at tt (-1.05
 dB) and 21.67 against 23.33 dB at ss_cold (-1.66 dB), and at 0.1 V p-p of LO a side it lost
 0.38 dB where the transistors lose 1.47 dB, lo_width never having been fitted. The whole chain
-expands by 0.3 to 0.4 dB at -20 dBm: the IM3 of the mixer block, which dominates the cascade,
-stands about 50 degrees from the expanding phase. Fix: the third order takes its size from the
-cascade and its sign from the phase of the blocks' IM3 (im3_sign), a limit vlim fitted to the
-whole chain's gain at -30, -25 and -20 dBm sets the fifth order, and lo_width is fitted to the
-chain's gain at the reduced LO; the model now reads within 0.07 dB of the chain at each level
-at tt.
+expands by 0.3 dB at -20 dBm.
+
+First fix, a real cubic: the third order took its size from the cascade and its sign from the
+phase of the blocks' IM3 (+1 at tt, where the cascade's IM3 stands 63 degrees from a memoryless
+expanding cubic), a limit vlim fitted to the chain's gain at -30, -25 and -20 dBm set the fifth
+order, and lo_width was fitted to the reduced-LO run. The gain then agreed within 0.07 dB at each
+level at tt, but only because the limit cancelled the cubic's too large in-phase part (the cubic
+alone expands 0.74 dB at -20 dBm against the chain's 0.32): the two-tone at -25 dBm, which no fit
+saw, read the model's IM3 14.2 dB below the chain's, the two orders cancelling in the product.
+Cause: the cascade's IM3 lies 63 degrees from the gain's phase, and a memoryless real cubic can only
+put it at 0 or 180. Fix: the third order is complex, its quadrature part a term in d(x^3)/dt, with
+the phase read from the blocks (im3_phase). The cubic alone then expands 0.035, 0.113 and 0.368 dB
+at -30, -25 and -20 dBm against the chain's 0.036, 0.108 and 0.319; vlim fits the rest (rms 0.0004
+dB at tt), and the held-out IM3 at -25 dBm reads 4.8 dB above the chain's at tt instead of 14.2
+below (the cascade's intercept adds the two blocks' IM3 magnitudes, the worst case, which alone
+puts the model's IM3 about 2 dB high at small signal).
+
+**The model bench's nf estimate lost its operating point at ss_cold.** With the quad drawn in common
+centroid, the nf estimate inside the model bench stopped at ss_cold in the wake-up from power-down
+("timestep too small; trouble with xq2", every node NaN at the first point), while the nf bench
+itself, at the same corner on the same extraction, woke. The only difference was the 0 V source
+that cuts the cascode's drain for the block runs; it changes the matrix's order, and the cold
+power-down point, with the HBTs at zero current, is fragile. Fix: the nf estimate reads the merged
+netlist without the cut, the same netlist as the nf bench; the cut stays in the block runs, which
+woke at every corner.
 
 ## Model bench
 
