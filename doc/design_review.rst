@@ -159,6 +159,12 @@ Review of the drawn design
      - the locked row is now core_transimpedance on the core alone (42 to 49 dB ohm); the bench ``core`` (benches/core.sp) drives the lumped transformer at its primary with an RF current beside the LNA's output network, the bias pins from bench sources set by the bias block's own laws; signoff/mixer_core.toml lists mixer_core alone
      - ``signoff run signoff/mixer_core.toml``; tests/test_benchpost.py and tests/test_benches.py for the bench's arithmetic and deck
      - done: 46.32, 46.92 and 45.62 dB ohm at tt, ss_cold and ff_hot on the extracted core; the run ends SIGNOFF PASS (2026-12-24); the 'tool:' row left signoff/pending. The bench reads 0.8 to 1.0 dB above the whole chain driven at the same point (docs/notes.md)
+   * - D1
+     - the model held only at the small-signal point it was fitted at: at -20 dBm (10 MHz test IF) the transistors expand (23.54 dB at tt) while the model compressed (22.49 dB), 1.66 dB apart at ss_cold; at a quarter of the LO drive the transistors lose 1.47 dB and the model 0.38 dB (lo_width never fitted); one tanh set both the intercept and the compression, with the wrong sign
+     - serious: a system simulation with the model misjudges the front end near the 802.15.4 maximum input
+     - the third order is complex, of the cascade's size and IM3 phase (63 deg at tt), its quadrature part a term in d(x^3)/dt; a limit vlim is fitted to the whole chain's gain at -30, -25 and -20 dBm, lo_width to a run at 0.1 V p-p LO a side; a real cubic of the right sign was tried first and failed the held-out two-tone by 14 dB (docs/notes.md)
+     - the row model_gain_large in signoff/mote_quad.toml (the model's gain at -20 dBm against the transistors' within 1 dB, every corner); a two-tone at -25 dBm that no fit saw; tests/test_model.py and tests/test_model_bench.py for the equations and fits; ``make model_record``
+     - done: 0.014, 0.011 and 0.021 dB at tt, ss_cold and ff_hot, within 0.03 dB from -60 to -20 dBm and at the reduced LO (``signoff sim`` of the model bench, 2026-12-24, docs/model.md). The held-out IM3 at -25 dBm a tone reads 4.8, 5.8 and -0.6 dB against the chain (high by the worst-case cascade and the chain's own fifth order); the datasheet's model curves stop at -25 dBm a tone and -20 dBm, where the chain was run
    * - D2
      - each quad device's 8 emitters stood in one 4 x 2 block, so the two devices of a switching pair had centroids 32 um apart and a linear gradient offset each pair, while the README called the quad common-centroid
      - offset and LO leakage from a gradient; a claim wider than the drawing
@@ -171,3 +177,13 @@ Review of the drawn design
      - each band is read as the current into a shorted IF: the deck drives a test current into the IF pins at each sideband, and the bench divides the band's noise by that impedance squared
      - nf at tt, ss_cold and ff_hot; tests/test_nf_bench.py (equal currents through a falling impedance come back equal; swapped sidebands; missing or garbled impedance runs fail)
      - done: F_RF at tt 1.4536 before, 1.4651 after, from the same noise runs; NF 1.946, 1.824 and 2.125 dB at tt, ss_cold and ff_hot (``signoff sim`` of the nf bench on the extracted core as drawn before D2, 2026-12-24; the sign-off run of the final design is in the README)
+
+The same review found these sound, by its own simulations at tt (and at three corners where
+named), which were read here and not rerun: the extracted core's capacitance asymmetries give 11 to
+24 uV of systematic IF offset, -147 dBm of LO leakage and an IIP2 above +55 dBm, all negligible
+against the 2.26 mV mismatch sigma; the LO buffer's noise, which the NF estimate leaves out, is
+bounded at about +0.05 dB (only its bands near 0, 2 f_LO and 4 f_LO convert, and the
+double-balanced quad cancels them by symmetry), so that with D3 the estimate is within about
+0.1 dB; device stress at -20 dBm stays as in R10 (cascode VDS at most 0.89 V, CG VGS 0.63 V, quad
+VBC 0.47 V); no node floats and no bench depends on a nodeset; the README's and datasheet's figures
+for wake-up, S11, power, power-down and NF matched the sign-off table of that time.

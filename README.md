@@ -65,8 +65,9 @@ resistors, capacitors and HBTs wcs) and ff_hot (ff, 1.26 V, 85 C, bcs). The powe
 | LO leakage to the RF input, worst of 20 mismatch samples | no limit | -112.92 | dBm | tt sample 1 | -120.37 | -97.901 | measured on the schematic (stretch) |
 
 The noise figure is an estimate from .noise, as ngspice has no periodic noise analysis. It leaves out
-the LO buffer's noise near the LO harmonics, which the quad converts during its crossings, so it
-probably reads low. docs/model.md gives the model's equations, how the bench takes its parameters
+the LO buffer's noise near the LO harmonics, which the quad converts during its crossings; the
+design review bounded that at about +0.05 dB by its own runs (doc/design_review.rst), which were
+not rerun here. docs/model.md gives the model's equations, how the bench takes its parameters
 (the block runs cut at the cascode drain current, the cascade, the mapping) and every figure of the
 bench at the three corners; the IM3 slopes read within 3 +- 0.3 except the mixer block's at ff_hot
 (2.57 and 3.42), where its products at -50 dBm lie near the transient's own error. Three planted

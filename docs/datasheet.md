@@ -161,7 +161,8 @@ The noise figure is an estimate from .noise, by the nf bench's method at each IF
 and at those of the third and fifth LO harmonics with the quad frozen on. The quad, loads and LO
 buffer are taken at the IF output with the quad frozen at 32 LO phases, weighted by dwell time.
 The estimate leaves out the LO buffer's noise near the LO harmonics, which the quad converts during
-its crossings, so it probably reads low. The CG pair's own low-frequency noise is left out too,
+its crossings; the design review bounded that at about +0.05 dB by its own runs
+(doc/design_review.rst), which were not rerun here. The CG pair's own low-frequency noise is left out too,
 as commutation moves it away from the IF. The estimate moves from 1.94 dB at 0.5 MHz to 1.89 dB at
 5 MHz, so the flicker noise of the quad, loads and LO buffer adds little even at 0.5 MHz. The
 conversion gain in the IF term is the 10 MHz test IF's gain at every IF.
