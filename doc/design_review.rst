@@ -158,7 +158,7 @@ Review of the drawn design
      - the drawn core never signed off
      - the locked row is now core_transimpedance on the core alone (42 to 49 dB ohm); the bench ``core`` (benches/core.sp) drives the lumped transformer at its primary with an RF current beside the LNA's output network, the bias pins from bench sources set by the bias block's own laws; signoff/mixer_core.toml lists mixer_core alone
      - ``signoff run signoff/mixer_core.toml``; tests/test_benchpost.py and tests/test_benches.py for the bench's arithmetic and deck
-     - done: 46.32, 46.92 and 45.62 dB ohm at tt, ss_cold and ff_hot on the extracted core; the run ends SIGNOFF PASS (2026-12-24); the 'tool:' row left signoff/pending. The bench reads 0.8 to 1.0 dB above the whole chain driven at the same point (docs/notes.md)
+     - done: 46.32, 46.92 and 45.62 dB ohm at tt, ss_cold and ff_hot on the extracted core; the run ends SIGNOFF PASS (2026-12-24), and again in .ci/run on a clean clone with an empty HOME (45.61 to 46.91 dB ohm); the 'tool:' row left signoff/pending. The bench reads 0.8 to 1.0 dB above the whole chain driven at the same point (docs/notes.md)
    * - D1
      - the model held only at the small-signal point it was fitted at: at -20 dBm (10 MHz test IF) the transistors expand (23.54 dB at tt) while the model compressed (22.49 dB), 1.66 dB apart at ss_cold; at a quarter of the LO drive the transistors lose 1.47 dB and the model 0.38 dB (lo_width never fitted); one tanh set both the intercept and the compression, with the wrong sign
      - serious: a system simulation with the model misjudges the front end near the 802.15.4 maximum input
@@ -170,7 +170,7 @@ Review of the drawn design
      - offset and LO leakage from a gradient; a claim wider than the drawing
      - the emitters are interdigitated: rows e3, e4, e4, e3, each holding one pair in A B B A B A A B order, so all four devices share the array's centre; base, collector and emitter wiring equal per device in total, the base risers mirrored
      - DRC, LVS and the layout fault in ``signoff run signoff/mixer_core.toml``; ``make netcaps`` (tests/test_netcaps.py)
-     - done: DRC and LVS pass, the fault is caught by lvs, area unchanged at 18786 um2. Extracted capacitance before and after (fF): bp 45.60 and 51.01, bn 44.15 and 51.08, e3 113.67 and 119.23, e4 109.65 and 114.82, bp-bn 6.44 and 6.04, e3-e4 10.57 and 12.37. The same rework found two M1.e spaces of 0.2 um that ``make rules`` had missed (docs/notes.md); both the check and the layout are mended. The mismatch offset has not been rerun on the new quad outside the sign-off run
+     - done: DRC and LVS pass, the fault is caught by lvs, area unchanged at 18786 um2. Extracted capacitance before and after (fF): bp 45.60 and 51.01, bn 44.15 and 51.08, e3 113.67 and 119.23, e4 109.65 and 114.82, bp-bn 6.44 and 6.04, e3-e4 10.57 and 12.37. The same rework found two M1.e spaces of 0.2 um that ``make rules`` had missed (docs/notes.md); both the check and the layout are mended. In the clean-clone sign-off run of the final design (2026-12-24) the untrimmed IF offset's sigma over 20 samples read 1.85 mV against 2.26 mV in the last run before D2, and the worst LO leakage -100.4 dBm against -97.9 dBm; samples and seeds are the same, but one run each is no measure of the gradient alone
    * - D3
      - the RF-path noise at 3 f_LO and 5 f_LO was read as a voltage at the IF pins, where the IF capacitance leaves 21 and 12.7 ohm against 62 ohm at f_LO (tt), so those bands counted 8.7 and 24 times low
      - NF estimate low by 0.03 dB

@@ -33,36 +33,39 @@ The coils and the transformer are the project's lumped models, since the kit has
 
 ## Results
 
-From `signoff run signoff/mote_quad.toml` in .ci/run on a clean clone on 2026-12-24 (spec/table.md
-of that run; its last line read SIGNOFF PASS). The mixer core in every bench is the extraction of
-its drawn layout (Magic, capacitance only); pad_rf, lna, xfmr and bias are their schematics, which
-is why signoff writes "on the schematic" in the status column. The rows iip3 and model_gain come
-from the model bench: iip3 is the two-tone of the Verilog-A model (model/mote_quad.va) whose
-parameters the bench takes from block two-tone runs on transistors at the same corner, and
-model_gain compares that model's conversion gain with the whole chain on transistors. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -20 C,
+From `signoff run signoff/mote_quad.toml` in .ci/run on a clean clone with an empty HOME on
+2026-12-24 (spec/table.md of that run; its last line read SIGNOFF PASS). The mixer core in every bench
+is the extraction of its drawn layout (Magic, capacitance only); pad_rf, lna, xfmr and bias are their
+schematics, which is why signoff writes "on the schematic" in the status column. The rows iip3,
+model_gain and the last row (model_gain_large, the project's own) come from the model bench: iip3 is
+the two-tone of the Verilog-A model (model/mote_quad.va) whose parameters the bench takes from block
+two-tone runs on transistors at the same corner, model_gain compares that model's conversion gain
+with the whole chain on transistors at -60 dBm, and model_gain_large does so at -20 dBm available.
+The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -20 C,
 resistors, capacitors and HBTs wcs) and ff_hot (ff, 1.26 V, 85 C, bcs). The power-down row runs at
 85 C at each corner. Mismatch rows take 20 fixed-seed samples at tt.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| receive after wake-up, 2 MHz IF, typical | at least 20, at most 26 | 23.156 | dB | tt | 23.156 | 23.156 | met on the schematic |
-| receive after wake-up, 2 MHz IF | at least 20, at most 26 | 23.316 | dB | ff_hot | 22.834 | 23.316 | met on the schematic |
-| conversion voltage gain, RF input to differential IF, two periods of a 10 MHz test IF | at least 20, at most 26 | 23.382 | dB | ff_hot | 22.905 | 23.382 | met on the schematic |
-| DSB noise figure estimate at 1 MHz IF | at most 8 | 2.0917 | dB | ff_hot | 1.793 | 2.0917 | met on the schematic |
-| input reflection, worst over 2.400 to 2.4835 GHz | at most -10 | -18.014 | dB | ss_cold | -19.526 | -18.014 | met on the schematic |
-| two-tone IIP3 at 2 MHz IF, model cascade of block two-tone runs | at least -20 | -12.002 | dBm | ss_cold | -12.002 | -6.055 | met on the schematic |
-| model conversion gain against the transistors, magnitude of the difference | at most 1 | 0.022997 | dB | ff_hot | 0.015414 | 0.022997 | met on the schematic |
+| receive after wake-up, 2 MHz IF, typical | at least 20, at most 26 | 23.143 | dB | tt | 23.143 | 23.143 | met on the schematic |
+| receive after wake-up, 2 MHz IF | at least 20, at most 26 | 23.302 | dB | ff_hot | 22.82 | 23.302 | met on the schematic |
+| conversion voltage gain, RF input to differential IF, two periods of a 10 MHz test IF | at least 20, at most 26 | 23.367 | dB | ff_hot | 22.891 | 23.367 | met on the schematic |
+| DSB noise figure estimate at 1 MHz IF | at most 8 | 2.1298 | dB | ff_hot | 1.8247 | 2.1298 | met on the schematic |
+| input reflection, worst over 2.400 to 2.4835 GHz | at most -10 | -18.014 | dB | ss_cold | -19.527 | -18.014 | met on the schematic |
+| two-tone IIP3 at 2 MHz IF, model cascade of block two-tone runs | at least -20 | -12.053 | dBm | ss_cold | -12.053 | -6.0949 | met on the schematic |
+| model conversion gain against the transistors, magnitude of the difference | at most 1 | 0.01784 | dB | ff_hot | 0.010319 | 0.01784 | met on the schematic |
 | enable to every branch current within 1% of final, LO static | at most 1 | 0.45606 | us | ss_cold | 0.41051 | 0.45606 | met on the schematic |
-| active power, LO running | at most 10 | 7.7267 | mW | tt | 7.7267 | 7.7267 | met on the schematic |
+| active power, LO running | at most 10 | 7.7234 | mW | tt | 7.7234 | 7.7234 | met on the schematic |
 | supply current with enable low and the reference off, 85 C | at most 5 | 1.4987 | uA | ff_hot temp=85 | 0.035335 | 1.4987 | met on the schematic |
-| quad base bias, highest mean base voltage | at most 1.05 | 0.9843 | V | ss_cold | 0.95185 | 0.9843 | met on the schematic |
-| largest base-collector forward bias of any quad transistor, LO running | at most 0.3 | 0.13739 | V | ss_cold | 0.13739 | 0.13739 | met on the schematic |
-| ring-down 20 ns after a current kick into the LNA load and the mixer input, LO static | at most -40 | -106.18 | dB | ff_hot | -116.38 | -106.18 | met on the schematic |
-| phase margin of the bias feedback loops (vg_cg replica loop, vbq shunt loop), the smaller, from a loop-breaking AC run | at least 45 | 91.078 | deg | ss_cold | 91.078 | 92.049 | met on the schematic |
-| nf_stretch | at most 6.5 | 2.0917 | dB | ff_hot | 1.793 | 2.0917 | met on the schematic (stretch) |
-| iip3_stretch | at least -16 | -12.002 | dBm | ss_cold | -12.002 | -6.055 | met on the schematic (stretch) |
-| untrimmed IF DC offset, sigma of 20 mismatch samples | no limit | 2.2597 | mV | tt, sigma of 20 samples | 2.2597 | 2.2597 | measured on the schematic (stretch) |
-| LO leakage to the RF input, worst of 20 mismatch samples | no limit | -112.92 | dBm | tt sample 1 | -120.37 | -97.901 | measured on the schematic (stretch) |
+| quad base bias, highest mean base voltage | at most 1.05 | 0.98431 | V | ss_cold | 0.95185 | 0.98431 | met on the schematic |
+| largest base-collector forward bias of any quad transistor, LO running | at most 0.3 | 0.136 | V | ss_cold | 0.136 | 0.136 | met on the schematic |
+| ring-down 20 ns after a current kick into the LNA load and the mixer input, LO static | at most -40 | -106.18 | dB | ff_hot | -116.4 | -106.18 | met on the schematic |
+| phase margin of the bias feedback loops (vg_cg replica loop, vbq shunt loop), the smaller, from a loop-breaking AC run | at least 45 | 91.124 | deg | ss_cold | 91.124 | 92.11 | met on the schematic |
+| nf_stretch | at most 6.5 | 2.1298 | dB | ff_hot | 1.8247 | 2.1298 | met on the schematic (stretch) |
+| iip3_stretch | at least -16 | -12.053 | dBm | ss_cold | -12.053 | -6.0949 | met on the schematic (stretch) |
+| untrimmed IF DC offset, sigma of 20 mismatch samples | no limit | 1.8513 | mV | tt, sigma of 20 samples | 1.8513 | 1.8513 | measured on the schematic (stretch) |
+| LO leakage to the RF input, worst of 20 mismatch samples | no limit | -105.31 | dBm | tt sample 1 | -126.45 | -100.43 | measured on the schematic (stretch) |
+| model conversion gain against the transistors at -20 dBm available, 10 MHz test IF, magnitude of the difference | at most 1 | 0.020727 | dB | ff_hot | 0.010964 | 0.020727 | met on the schematic |
 
 The noise figure is an estimate from .noise, as ngspice has no periodic noise analysis. It leaves out
 the LO buffer's noise near the LO harmonics, which the quad converts during its crossings; the
@@ -70,10 +73,14 @@ design review bounded that at about +0.05 dB by its own runs (doc/design_review.
 not rerun here. docs/model.md gives the model's equations, how the bench takes its parameters
 (the block runs cut at the cascode drain current, the cascade, the mapping) and every figure of the
 bench at the three corners; the IM3 slopes read within 3 +- 0.3 except the mixer block's at ff_hot
-(2.57 and 3.42), where its products at -50 dBm lie near the transient's own error. Three planted
-faults are caught in that run: the IF-load header's polarity (vbc), the folding PMOS of the CG
-replica loop drawn long (bias_loops) and the CG replica's current source typed 40u for 140u
-(iip3: -21.5 dBm at ss_cold). Everything that is not met or not built is listed in
+(2.57 and 3.42), where its products at -50 dBm lie near the transient's own error. Four planted faults are caught in that
+clean-clone run: in mote_quad the IF-load header's polarity (vbc), the folding PMOS of the CG replica
+loop drawn long (bias_loops) and the CG replica's current source typed 40u for 140u (iip3), and in
+mixer_core the left base coupling capacitor drawn onto the wrong base line (lvs). The model's third
+order is complex: its in-phase part takes the transistors' sign and size, and its quadrature part,
+a term in d(x^3)/dt, takes the phase of the cascade's IM3 (docs/model.md); a tanh limit fitted to the
+whole chain's gain at -30, -25 and -20 dBm and the LO switching width fitted to a run at a quarter of
+the LO drive carry it to -20 dBm, where it reads within 0.021 dB of the transistors (last row). Everything that is not met or not built is listed in
 `signoff/pending`, which CI prints.
 
 The design has no logic: the enable path is transistors inside bias (inverters and an RC timer), so
@@ -89,7 +96,7 @@ the block decks and the quiescent, gain, wakeup, nf and loops benches at five cr
 specification's ranges, outside CI; docs/crossings.md records that run. The benches that run at
 corners alone (receive, gain, nf, stability and model) read the extracted core with its parallel
 fingers merged into one instance each (exact where no mismatch is drawn; the gain bench reads the
-same 23.2231 dB at tt either way), which keeps CI under 30 minutes; quiescent, which also runs the
+same 23.2231 dB at tt either way), which shortens CI; quiescent, which also runs the
 mismatch samples, reads the extraction whole.
 
 The datasheet, docs/datasheet.md, gives the pins, the operating conditions, the results table and
@@ -148,7 +155,11 @@ compiles the Verilog-A model with OpenVAF (`make test` and `make signoff` do so 
 The benches and sign-off need
 `signoff`, the project's sign-off command, with ngspice, OpenVAF, KLayout and the IHP SG13G2 kit
 under $PDK_ROOT. `make signoff` runs it whole on each configuration in signoff/, side by side, and
-prints each run's log, exit code and time when all have ended, as CI does (.ci/run). Only a run
+prints each run's log, exit code and time when all have ended, as CI does (.ci/run). In the
+clean-clone run of the Results section, .ci/run took 37.6 min in all on 8 cores: the tests 2.1 min,
+then the two configurations side by side, signoff/mote_quad.toml 2105 s (35.1 min; its spec rows
+1235 s, its three faults 869 s) and signoff/mixer_core.toml 89 s. Other simulations ran at a lower
+priority on the same machine during that run, so these times may read somewhat high. Only a run
 whose last line reads SIGNOFF PASS is signed off: signoff/mote_quad.toml and
 signoff/mixer_core.toml both end so.
 

@@ -93,24 +93,24 @@ each named under its figure.
 
 | Row | Limit | tt | ss_cold | ff_hot | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|
-| receive after wake-up, 2 MHz IF, typical | 20 to 26 | 23.16 | n/a | n/a | dB | schematic blocks, extracted core | met |
-| receive after wake-up, 2 MHz IF | 20 to 26 | 23.16 | 22.83 | 23.32 | dB | schematic blocks, extracted core | met |
-| conversion voltage gain, RF input to differential IF, two periods of a 10 MHz test IF | 20 to 26 | 23.22 | 22.9 | 23.38 | dB | schematic blocks, extracted core | met |
-| DSB noise figure estimate at 1 MHz IF | at most 8 | 1.914 | 1.793 | 2.092 | dB | schematic blocks, extracted core | met |
+| receive after wake-up, 2 MHz IF, typical | 20 to 26 | 23.14 | n/a | n/a | dB | schematic blocks, extracted core | met |
+| receive after wake-up, 2 MHz IF | 20 to 26 | 23.14 | 22.82 | 23.3 | dB | schematic blocks, extracted core | met |
+| conversion voltage gain, RF input to differential IF, two periods of a 10 MHz test IF | 20 to 26 | 23.21 | 22.89 | 23.37 | dB | schematic blocks, extracted core | met |
+| DSB noise figure estimate at 1 MHz IF | at most 8 | 1.951 | 1.825 | 2.13 | dB | schematic blocks, extracted core | met |
 | input reflection, worst over 2.400 to 2.4835 GHz | at most -10 | -18.8 | -18.01 | -19.53 | dB | schematic blocks, extracted core | met |
-| two-tone IIP3 at 2 MHz IF, model cascade of block two-tone runs | at least -20 | -9.467 | -12 | -6.055 | dBm | model | met |
-| model conversion gain against the transistors, magnitude of the difference | at most 1 | 0.0185 | 0.01541 | 0.023 | dB | model | met |
+| two-tone IIP3 at 2 MHz IF, model cascade of block two-tone runs | at least -20 | -9.475 | -12.05 | -6.095 | dBm | model | met |
+| model conversion gain against the transistors, magnitude of the difference | at most 1 | 0.01334 | 0.01032 | 0.01784 | dB | model | met |
 | enable to every branch current within 1% of final, LO static | at most 1 | 0.4321 | 0.4561 | 0.4105 | us | schematic blocks, extracted core | met |
-| active power, LO running | at most 10 | 7.727 | n/a | n/a | mW | schematic blocks, extracted core | met |
+| active power, LO running | at most 10 | 7.723 | n/a | n/a | mW | schematic blocks, extracted core | met |
 | supply current with enable low and the reference off, 85 C | at most 5 | 0.2764 | 0.03533 | 1.499 | uA | schematic blocks, extracted core | met |
 | quad base bias, highest mean base voltage | at most 1.05 | 0.9705 | 0.9843 | 0.9518 | V | schematic blocks, extracted core | met |
-| largest base-collector forward bias of any quad transistor, LO running | at most 0.3 | n/a | 0.1374 | n/a | V | schematic blocks, extracted core | met |
+| largest base-collector forward bias of any quad transistor, LO running | at most 0.3 | n/a | 0.136 | n/a | V | schematic blocks, extracted core | met |
 | ring-down 20 ns after a current kick into the LNA load and the mixer input, LO static | at most -40 | -116.4 | -112.2 | -106.2 | dB | schematic blocks, extracted core | met |
-| phase margin of the bias feedback loops (vg_cg replica loop, vbq shunt loop), the smaller, from a loop-breaking AC run | at least 45 | 91.15 | 91.08 | 92.05 | deg | schematic blocks, extracted core | met |
-| DSB noise figure estimate at 1 MHz IF | at most 6.5 (stretch) | 1.914 | 1.793 | 2.092 | dB | schematic blocks, extracted core | met (stretch) |
-| two-tone IIP3 at 2 MHz IF, model cascade of block two-tone runs | at least -16 (stretch) | -9.467 | -12 | -6.055 | dBm | model | met (stretch) |
-| untrimmed IF DC offset, sigma of 20 mismatch samples | no limit (stretch) | 2.26 (sigma of 20 samples) | n/a | n/a | mV | schematic blocks, extracted core | measured (stretch) |
-| LO leakage to the RF input, worst of 20 mismatch samples | no limit (stretch) | -120.4 to -97.9 (20 samples) | n/a | n/a | dBm | schematic blocks, extracted core | measured (stretch) |
+| phase margin of the bias feedback loops (vg_cg replica loop, vbq shunt loop), the smaller, from a loop-breaking AC run | at least 45 | 91.2 | 91.12 | 92.11 | deg | schematic blocks, extracted core | met |
+| DSB noise figure estimate at 1 MHz IF | at most 6.5 (stretch) | 1.951 | 1.825 | 2.13 | dB | schematic blocks, extracted core | met (stretch) |
+| two-tone IIP3 at 2 MHz IF, model cascade of block two-tone runs | at least -16 (stretch) | -9.475 | -12.05 | -6.095 | dBm | model | met (stretch) |
+| untrimmed IF DC offset, sigma of 20 mismatch samples | no limit (stretch) | 1.851 (sigma of 20 samples) | n/a | n/a | mV | schematic blocks, extracted core | measured (stretch) |
+| LO leakage to the RF input, worst of 20 mismatch samples | no limit (stretch) | -126.5 to -100.4 (20 samples) | n/a | n/a | dBm | schematic blocks, extracted core | measured (stretch) |
 
 Run: `signoff run signoff/mote_quad.toml (in .ci/run on a clean clone)` on 2026-12-24, configuration mote_quad, verdict PASS. n/a marks a corner at which the specification does not set the row.
 

@@ -289,3 +289,11 @@ on a clean clone, even with the gain, receive, nf and stability benches on the m
 core's 188 finger instances cost more than the rest of the chain in every Newton step; merged
 where no mismatch is drawn (18 instances), the gain bench read the same 23.2231 dB at tt, and the
 receive bench 23.156 against 23.164 dB (its reltol is 1e-3) in 263 s against about 750 s.
+
+**CI time after the large-signal model.** The model bench's gain runs at -30, -25 and -20 dBm, its
+reduced-LO run and its held-out two-tone lengthen each corner, and its fault reruns all of it: on
+a clean clone with an empty HOME (2026-12-24) signoff/mote_quad.toml took 2105 s (spec rows 1235 s,
+faults 869 s) beside signoff/mixer_core.toml at 89 s, and .ci/run 37.6 min in all, against 29 min
+before. Other simulations ran at a lower priority on the machine during that run. Not done: the
+gain runs of the chain at three levels share one woken operating point per corner already; a
+shorter settling window for them was not tried, and stays the place to look for the time.
