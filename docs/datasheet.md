@@ -32,7 +32,7 @@ datasheet` run below.
 - S11 below -18 dB across the band at every sign-off corner
 - Two-tone IIP3 at 2 MHz IF of -12.0 dBm or better (-9.5 dBm at tt) from the Verilog-A model,
   whose parameters come from block runs on transistors at each corner and whose conversion gain
-  agrees with the transistors within 0.03 dB
+  agrees with the transistors within 0.03 dB from -60 to -20 dBm available
 - 7.7 mW from 1.2 V with the LO running
 - Wake-up from power-down to every branch current within 1 % in at most 0.46 us at the sign-off
   corners
@@ -128,7 +128,9 @@ the series input network's Q lifts the pad voltage above the source's available 
 
 Every curve below comes from `make datasheet` on 2026-12-24 (`signoff run benches/datasheet.toml
 -j 1`, then measure/datasheet_plots.py), at tt, with pad_rf, lna, xfmr and bias as their schematics
-around the extracted mixer core. Each bench takes its operating point as the sign-off benches do,
+around the extracted mixer core as drawn now (common-centroid quad). In that run the receive bench,
+which draws no curve, ran out of its 30 minute time-out on a machine loaded by other simulations,
+so the run ended SIGNOFF FAIL; every bench that draws a curve below gave its figures. Each bench takes its operating point as the sign-off benches do,
 by waking its own circuit from the power-down point.
 
 ### Conversion gain over the band
@@ -137,8 +139,8 @@ by waking its own circuit from the power-down point.
 
 Each channel is run with the LO 2 MHz below it and a tone at the LO plus the 10 MHz test IF, by the
 gain bench's method: two IF periods from the operating point, the second projected. The gain is
-23.16 to 23.25 dB over the five channels and falls by 0.09 dB from 2405 to 2480 MHz. At 2440 MHz the
-curve is the gain bench itself (23.22 dB). gain_pad_db rises from 12.0 to 12.2 dB across the band.
+23.15 to 23.23 dB over the five channels and falls by 0.09 dB from 2405 to 2480 MHz. At 2440 MHz the
+curve is the gain bench itself (23.21 dB). gain_pad_db rises from 12.0 to 12.2 dB across the band.
 
 ### Input reflection and the S1P file
 
@@ -158,13 +160,16 @@ names itself and the run in the file's comment lines.
 
 The noise figure is an estimate from .noise, by the nf bench's method at each IF (0.5, 1, 2, 3 and
 5 MHz). ngspice has no periodic noise analysis. The RF path's noise is taken at the RF sidebands
-and at those of the third and fifth LO harmonics with the quad frozen on. The quad, loads and LO
+and at those of the third and fifth LO harmonics with the quad frozen on, each band read as the
+current into a shorted IF (the band's noise voltage over the IF impedance at that sideband, which a
+test current at each sideband measures), so that the 2 pF load does not weight the harmonic bands
+low. The quad, loads and LO
 buffer are taken at the IF output with the quad frozen at 32 LO phases, weighted by dwell time.
 The estimate leaves out the LO buffer's noise near the LO harmonics, which the quad converts during
 its crossings; the design review bounded that at about +0.05 dB by its own runs
 (doc/design_review.rst), which were not rerun here. The CG pair's own low-frequency noise is left out too,
-as commutation moves it away from the IF. The estimate moves from 1.94 dB at 0.5 MHz to 1.89 dB at
-5 MHz, so the flicker noise of the quad, loads and LO buffer adds little even at 0.5 MHz. The
+as commutation moves it away from the IF. The estimate moves from 1.98 dB at 0.5 MHz to 1.93 dB at
+5 MHz (1.95 dB at 1 MHz, as the sign-off row at tt), so the flicker noise of the quad, loads and LO buffer adds little even at 0.5 MHz. The
 conversion gain in the IF term is the 10 MHz test IF's gain at every IF.
 
 ### Wake-up
@@ -203,23 +208,31 @@ the layout script's GDS. The other blocks are not drawn.
 Two equal tones at 2.444 and 2.448 GHz with the LO at 2.438 GHz: IF tones at 6 and 10 MHz, whose
 lower IM3 product falls in the channel at the 2 MHz IF. The line is the Verilog-A model
 (model/mote_quad.va) with the parameters that the model bench took from block runs on transistors
-at tt; the points are the whole chain on transistors (schematic blocks, extracted core) with the
-same tones at -50 and -45 dBm a tone. Run: `make model_record`, 2026-12-24 (benches/model_record.toml,
-SIGNOFF PASS).
+at tt, drawn solid only over the levels where the bench compared it with the whole chain (up to
+-25 dBm a tone); the points are the whole chain on transistors (schematic blocks, extracted core)
+with the same tones from -50 to -25 dBm a tone. Run: `make model_record`, 2026-12-24
+(benches/model_record.toml, SIGNOFF PASS).
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| IIP3 of the model, the row iip3 (dBm) | -9.47 | -12.00 | -6.06 |
-| IIP3 of the whole chain on transistors at -45 dBm (dBm) | -8.37 | -11.06 | -3.64 |
-| IM3 slope of the whole chain, -50 to -45 dBm | 2.93 | 2.89 | 2.42 |
-| the cascade's IIP3 moved by halving the step (dB) | +0.03 | +0.24 | -0.36 |
-| model's conversion gain against the transistors (dB) | 0.019 | 0.015 | 0.023 |
+| IIP3 of the model, the row iip3 (dBm) | -9.47 | -12.05 | -6.09 |
+| IIP3 of the whole chain on transistors at -45 dBm (dBm) | -8.41 | -11.19 | -3.96 |
+| IM3 slope of the whole chain, -50 to -45 dBm | 2.82 | 2.88 | 2.44 |
+| the cascade's IIP3 moved by halving the step (dB) | +0.03 | +0.22 | -0.35 |
+| model's conversion gain against the transistors at -60 dBm (dB) | 0.013 | 0.010 | 0.018 |
+| the same at -20 dBm available, the row model_gain_large (dB) | 0.014 | 0.011 | 0.021 |
+| whole chain's gain at -20 dBm available (dB) | 23.53 | 23.31 | 23.51 |
+| model's IM3 against the chain at -25 dBm a tone, held out of every fit (dB) | +4.83 | +5.82 | -0.56 |
 
-The model's IIP3, from the worst-case cascade of the two blocks (their IM3 added in phase), lies
-1.0 to 2.4 dB below the whole chain's own two-tone, so the row is the conservative figure. At
-ff_hot the chain's products at -50 dBm come near the transient's own error (slope 2.42), as the
-mixer block's do (docs/model.md). The gain is referred to the available amplitude of the 50 ohm
-source; the IF amplitude is differential, into 20 kohm and 2 pF per side.
+The model's IIP3, from the worst-case cascade of the two blocks, lies 0.9 to 2.1 dB below the whole
+chain's own two-tone, so the row is the conservative figure. The chain expands slightly up to
+-20 dBm (gain +0.15 to +0.42 dB against -60 dBm), and the model follows it within 0.03 dB; its
+IM3 near -25 dBm a tone reads up to 5.8 dB high. Neither was compared above -20 dBm; at
+-20 dBm the quad's base-collector junction already reaches 0.52 V forward at ss_cold
+(docs/overload.md). At ff_hot the
+chain's products at -50 dBm come near the transient's own error (slope 2.44), as the mixer block's
+do (docs/model.md). The gain is referred to the available amplitude of the 50 ohm source; the IF
+amplitude is differential, into 20 kohm and 2 pF per side.
 
 ## Not characterised
 

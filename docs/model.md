@@ -221,20 +221,43 @@ between -45 and -25 dBm and which one vlim fitted to single-tone gain does not t
 IM3 reads high, so a system simulation with it overstates the intermodulation. At ss_cold the
 chain's gain needs no limit within -20 dBm (vlim 2.6 V, far above the tones).
 
-### Record outside CI: step check and the whole chain
+### Record outside CI: step check, the whole chain and the large-signal comparison
 
-`make model_record` (benches/model_record.toml, 2026-12-24, SIGNOFF PASS) reran the bench at the
-three corners with each block's higher level again at half the step (2.5 ps), the whole chain on
-transistors with the same tones at -45 and -50 dBm, and the model over a sweep of levels.
+`make model_record` (benches/model_record.toml, 2026-12-24, SIGNOFF PASS, 2605 s for its rows on a
+shared machine) reran the bench at the three corners with each block's higher level again at half
+the step (2.5 ps), the whole chain on transistors with the same tones from -50 to -25 dBm a tone,
+the model over a sweep of levels, and the bench's own comparison of the model with the whole chain
+at -30, -25 and -20 dBm available (10 MHz test IF) and at a quarter of the LO drive. Every figure
+below is from that run: "chain" is pad_rf, lna, xfmr and bias as schematics with the extracted core,
+"model" is model/mote_quad.va with the parameters the same run fitted.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| front end: IM3 change at half the step (dB) | +0.03 | +0.06 | +0.04 |
-| mixer: IM3 change at half the step (dB) | -0.06 | -0.54 | +0.97 |
-| cascade IIP3 change at half the step (dB) | +0.03 | +0.24 | -0.36 |
-| whole chain on transistors: IIP3 at -45 dBm (dBm) | -8.37 | -11.06 | -3.64 |
-| whole chain: IM3 slope, -50 to -45 dBm | 2.93 | 2.89 | 2.42 |
-| model: iip3_dbm (dBm) | -9.47 | -12.00 | -6.06 |
+| chain gain at -60 dBm (dB) | 23.210 | 22.891 | 23.367 |
+| model gain at -60 dBm (dB) | 23.196 | 22.880 | 23.349 |
+| chain gain at -30 dBm (dB) | 23.245 | 22.929 | 23.386 |
+| model gain at -30 dBm (dB) | 23.231 | 22.914 | 23.380 |
+| chain gain at -25 dBm (dB) | 23.317 | 23.018 | 23.425 |
+| model gain at -25 dBm (dB) | 23.304 | 22.995 | 23.433 |
+| chain gain at -20 dBm (dB) | 23.528 | 23.313 | 23.512 |
+| model gain at -20 dBm (dB) | 23.514 | 23.302 | 23.492 |
+| model against chain at -20 dBm, the row model_gain_large (dB) | 0.014 | 0.011 | 0.021 |
+| gain change at a quarter of the LO drive, chain (dB) | -1.498 | -0.858 | -2.585 |
+| gain change at a quarter of the LO drive, model (dB) | -1.498 | -0.858 | -2.585 |
+| held-out two-tone at -25 dBm a tone: model IM3 against chain (dB) | +4.83 | +5.82 | -0.56 |
+| held-out two-tone: model fundamental against chain (dB) | -0.03 | -0.03 | -0.04 |
+| front end: IM3 change at half the step (dB) | +0.03 | +0.06 | -0.16 |
+| mixer: IM3 change at half the step (dB) | -0.05 | -0.49 | +0.99 |
+| cascade IIP3 change at half the step (dB) | +0.03 | +0.22 | -0.35 |
+| whole chain on transistors: IIP3 at -45 dBm (dBm) | -8.41 | -11.19 | -3.96 |
+| whole chain: IM3 slope, -50 to -45 dBm | 2.82 | 2.88 | 2.44 |
+| model: iip3_dbm (dBm) | -9.47 | -12.05 | -6.09 |
+| fitted vlim (mV) | 323 | 2597 | 183 |
+| fitted lo_width (mV) | 79.7 | 64.6 | 102.9 |
 
-The step moves the cascade's IIP3 by at most 0.36 dB, against a margin of 8 dB to the row's
--20 dBm. The whole chain reads 1.0 to 2.4 dB above the model, which adds the blocks' IM3 in phase.
+The model follows the chain's expansion from -30 to -20 dBm within 0.03 dB and its loss at a
+quarter of the LO within 0.001 dB at every corner. The held-out IM3 at -25 dBm a tone reads up to
+5.8 dB high: the cascade adds the blocks' IM3 at their worst-case phase, and the chain's own fifth
+order, which the model does not hold, is not small there. The step moves the cascade's IIP3 by at
+most 0.35 dB, against a margin of 8 dB to the row's -20 dBm. The whole chain's IIP3 reads 0.9 to
+2.1 dB above the model's.
