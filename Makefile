@@ -4,7 +4,7 @@ CONFIG := signoff/mote_quad.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := receive gain s11 quiescent wakeup powerdown stability nf loops
 
-.PHONY: setup model test signoff pending blocks core crossings headroom overload layout layout_png rules netcaps datasheet datasheet_table model_record $(BENCHES) clean
+.PHONY: setup model test signoff pending blocks bias_iq_loops core crossings headroom overload layout layout_png rules netcaps datasheet datasheet_table model_record $(BENCHES) clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -85,6 +85,11 @@ blocks:
 	      && ! grep -qi '^error\|aborted\|timestep too small' build/blocks/$$corner/$$name.log \
 	      && echo "ran $$corner $$name" || { echo "FAILED $$corner $$name"; status=1; }; \
 	  done; done; exit $$status
+
+# phase margins of bias_iq's vg_cg and vbq loops with the quadrature variant's loads, Tian probes
+# in an .ac run at tt, ss_cold and ff_hot, outside CI; the committed loop-gain plot
+bias_iq_loops: setup
+	$(PYTHON) -m measure.bias_iq_loops --plot docs/img/bias_iq_loops.png
 
 # block decks and the crossings configuration at the crossing points, outside CI
 # make -n runs a line that holds $(MAKE), so the sub-make stands on a line of its own
