@@ -1,5 +1,7 @@
 * Bias generator of the quadrature variant: bias with the CG replica at half current (both CG
 * pairs on vg_cg at 0.5 mA a side), a second LO buffer reference and the divider's tail reference.
+* A file of its own, not a parameter of bias: ib_lo2 and ib_div are extra pins, which a subcircuit
+* parameter cannot add, and mote_quad's bias stays exactly as signed off.
 .subckt bias_iq iref en ib_lna vg_cg vbq ib_lo ib_lo2 ib_div en_mix vdd vss
 
 * ENABLE BUFFERS

@@ -9,6 +9,7 @@ then runs the operating point (which must start from that nodeset) and the four 
 python3 -m measure.bias_iq_loops [--plot PNG] [CORNER ...]   (run from the project root)
 """
 import argparse
+import math
 import os
 import re
 import sys
@@ -22,20 +23,19 @@ from .ngspice import BenchError, finish, spice_environment, start
 CELL = "ip/bias_iq.sp"
 LOAD = "benches/blocks/bias_iq_load.inc"
 CORNERS = ("tt", "ss_cold", "ff_hot")
-PROBED = "bias_iq_probed"
+PROBED = loops.PROBED_BIAS
 FOLDER = "build/bias_iq_loops"
 WAKE_STOP = 3e-6
 WAKE_STEP = 1e-9
+OPERATING_POINT = ("op_vg_cg_v", "op_vbq_v", "op_idd_ua")
 
 
 def probed_cell(root):
+    """bias_iq with the probes that the loops bench puts in it on the variant's top level."""
     cells = netlist.subckts((root / CELL).read_text())
     if "bias_iq" not in cells:
         raise BenchError(f"{CELL} lacks .subckt bias_iq")
-    cell = cells["bias_iq"]
-    if cell.ports[loops.VG_CG_PORT] != "vg_cg" or cell.ports[loops.VBQ_PORT] != "vbq":
-        raise BenchError("bias_iq's ports 4 and 5 are not vg_cg and vbq, where the probes look for the loops")
-    return loops.insert_probes(cell, PROBED, loops.LOOPS)
+    return loops.probed_bias(cells["bias_iq"], variant=loops.TOPS["mote_quad_iq"])
 
 
 def corner_lines(root, corner):
@@ -89,17 +89,37 @@ def run_corner(root, corner, cell_text, base):
     nodesets = enabled.nodesets(ic_path.read_text())
     log = finish(start(ac_deck(circuit(root, corner, cell_text, "Ven en 0 {vdd}"), nodesets), loops.DECK, folder, env), folder)
     enabled.check_direct(log, f"{corner} loops")
-    figures = {name: float(value) for name, value in re.findall(r"(?m)^(op_\w+)\s*=\s*(\S+)", log)}
-    curves = {}
+    figures = operating_point(log)
+    curves, results = {}, {}
     for loop in loops.LOOPS:
         frequency, gain = loops.loop_gain(folder, loop, "xa")
-        result = loops.margins(frequency, gain)
+        results[loop.name] = loops.margins(frequency, gain)
         curves[loop.name] = (frequency, gain)
-        figures[f"{loop.name}_phase_margin_deg"] = result["phase_margin_deg"]
-        figures[f"{loop.name}_unity_mhz"] = result["unity_hz"] / 1e6
-        figures[f"{loop.name}_low_gain_db"] = result["low_gain_db"]
-    figures["phase_margin_deg"] = min(figures[f"{loop.name}_phase_margin_deg"] for loop in loops.LOOPS)
-    return figures, curves
+    return figures | block_figures(results), curves
+
+
+def operating_point(log):
+    """The enabled point's figures as the deck printed them, each once."""
+    figures = {}
+    for name in OPERATING_POINT:
+        found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
+        if len(found) != 1:
+            raise BenchError(f"the log holds {len(found)} values of {name}, not 1")
+        figures[name] = float(found[0])
+        if not math.isfinite(figures[name]):
+            raise BenchError(f"{name} is not a finite number")
+    return figures
+
+
+def block_figures(results):
+    """Each loop's margin, crossing and low-frequency gain, and the smaller margin."""
+    figures = {}
+    for name, result in results.items():
+        figures[f"{name}_phase_margin_deg"] = result["phase_margin_deg"]
+        figures[f"{name}_unity_mhz"] = result["unity_hz"] / 1e6
+        figures[f"{name}_low_gain_db"] = result["low_gain_db"]
+    figures["phase_margin_deg"] = loops.smaller_margin(results)
+    return figures
 
 
 def plot(path, all_curves):
@@ -140,6 +160,8 @@ def main(argv=None):
         cell_text = probed_cell(root)
         all_curves = {}
         for corner in args.corners:
+            if corner not in CORNERS:
+                raise BenchError(f"no block corner {corner!r}; known: {', '.join(CORNERS)}")
             figures, all_curves[corner] = run_corner(root, corner, cell_text, base)
             for name, value in figures.items():
                 print(f"{corner} {name} = {value:.4g}")

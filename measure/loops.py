@@ -17,9 +17,36 @@ PROBED_TOP = "loops_top"
 DECK = "loops"
 OPERATING_POINT = ("op_vg_cg_v", "op_vbq_v", "op_supply_ma")
 
-# bias ports of the interface
+# bias ports of the interface, the same in bias and bias_iq
 VG_CG_PORT = 3
 VBQ_PORT = 4
+
+
+@dataclasses.dataclass
+class Top:
+    """A top level that the bench can drive: its interface, its bias cell, and the bench's sources
+    and loads on its pins (LO static, reference on, enable high)."""
+    name: str
+    ports: list
+    bias: str
+    bias_ports: int
+    sources: list
+
+    def dut(self, cell):
+        """The instance line of the top, its pins on the bench's nets of the same names."""
+        return f"xdut {' '.join('0' if port == 'vss' else port for port in self.ports)} {cell}"
+
+
+IQ_TOP_PORTS = ["rfin", "lo2p", "lo2n", "ifip", "ifin", "ifqp", "ifqn", "iref", "en", "vdd_lna", "vdd_mix", "vdd_lo",
+                "vdd_bias", "vss"]
+TOPS = {
+    "mote_quad": Top("mote_quad", netlist.TOP_PORTS, "bias", 9,
+                     ["Xlo lop lon 0 lo_static", "Xiref iref 0 iref_src", "Ven en 0 {vdd}", "Xload ifp ifn 0 if_load"]),
+    # the quadrature variant: the 2 f_LO static at the divider's clock pins, both paths' IF loads
+    "mote_quad_iq": Top("mote_quad_iq", IQ_TOP_PORTS, "bias_iq", 11,
+                        ["Xlo lo2p lo2n 0 lo_static", "Xiref iref 0 iref_src", "Ven en 0 {vdd}",
+                         "Xloadi ifip ifin 0 if_load", "Xloadq ifqp ifqn 0 if_load"]),
+}
 
 
 @dataclasses.dataclass
@@ -99,20 +126,22 @@ def insert_probes(circuit, name, loops):
     return "\n".join([f".subckt {name} {' '.join(circuit.ports)}", *body, "* TIAN PROBES", *probes, f".ends {name}"])
 
 
-def probed_bias(bias, loops=LOOPS):
+def probed_bias(bias, loops=LOOPS, variant=TOPS["mote_quad"]):
     """The bias subcircuit as the netlist gives it, renamed, with a Tian probe in each loop."""
-    if len(bias.ports) != 9:
-        raise BenchError(f"the bias subcircuit has {len(bias.ports)} ports, the interface 9")
+    if len(bias.ports) != variant.bias_ports:
+        raise BenchError(f"the {variant.bias} subcircuit has {len(bias.ports)} ports, the interface {variant.bias_ports}")
+    if bias.ports[VG_CG_PORT] != "vg_cg" or bias.ports[VBQ_PORT] != "vbq":
+        raise BenchError(f"the {variant.bias} ports {VG_CG_PORT + 1} and {VBQ_PORT + 1} are not vg_cg and vbq, where the probes look for the loops")
     return insert_probes(bias, PROBED_BIAS, loops)
 
 
-def probed_top(top):
+def probed_top(top, variant=TOPS["mote_quad"]):
     """The top's body as a new subcircuit whose bias instance is the probed copy."""
-    if len(top.ports) != len(netlist.TOP_PORTS):
-        raise BenchError(f"the top has {len(top.ports)} ports, the interface {len(netlist.TOP_PORTS)}")
-    biases = [item for item in top.instances() if item.model == "bias"]
+    if top.ports != variant.ports:
+        raise BenchError(f"the top {top.name} has the ports {' '.join(top.ports)}, the interface {' '.join(variant.ports)}")
+    biases = [item for item in top.instances() if item.model == variant.bias]
     if len(biases) != 1:
-        raise BenchError(f"the top holds {len(biases)} bias instances, not 1")
+        raise BenchError(f"the top holds {len(biases)} {variant.bias} instances, not 1")
     bias = biases[0]
     body = []
     for line in top.body:
@@ -122,13 +151,13 @@ def probed_top(top):
     return "\n".join([f".subckt {PROBED_TOP} {' '.join(top.ports)}", *body, f".ends {PROBED_TOP}"]), bias.name
 
 
-def load_design(cells_path, root):
+def load_design(cells_path, root, variant=TOPS["mote_quad"]):
     cells = netlist.subckts(cells_path.read_text())
-    if "bias" not in cells:
-        raise BenchError("the netlist lacks .subckt bias")
-    top = top_subckt(root)
-    top_text, bias_instance = probed_top(top)
-    return probed_bias(cells["bias"]), top_text, bias_instance
+    if variant.bias not in cells:
+        raise BenchError(f"the netlist lacks .subckt {variant.bias}")
+    top = top_subckt(root, variant.name)
+    top_text, bias_instance = probed_top(top, variant)
+    return probed_bias(cells[variant.bias], variant=variant), top_text, bias_instance
 
 
 # DECK
@@ -153,7 +182,7 @@ def ac_lines(path, loops):
     return lines
 
 
-def circuit(header, cells, board, bias_text, top_text):
+def circuit(header, cells, board, bias_text, top_text, variant=TOPS["mote_quad"]):
     return "\n".join([
         f'.include "{header}"',
         f'.include "{cells}"',
@@ -166,12 +195,9 @@ def circuit(header, cells, board, bias_text, top_text):
         "* SOURCES AND LOADS",
         "Rs rf_b 0 50",
         "Xlg rf_b rfin board_lg",
-        "Xlo lop lon 0 lo_static",
-        "Xiref iref 0 iref_src",
-        "Ven en 0 {vdd}",
-        "Xload ifp ifn 0 if_load",
+        *variant.sources,
         "",
-        f"xdut rfin lop lon ifp ifn iref en vdd_lna vdd_mix vdd_lo vdd_bias 0 {PROBED_TOP}",
+        variant.dut(PROBED_TOP),
     ])
 
 
@@ -282,14 +308,14 @@ def operating_point(log):
     return figures
 
 
-def run():
+def run(variant=TOPS["mote_quad"]):
     header, cells_path, folder = environment()
     root = Path.cwd()
     board = board_parts(root)
-    bias_text, top_text, bias_instance = load_design(cells_path, root)
+    bias_text, top_text, bias_instance = load_design(cells_path, root, variant)
     bias_path = f"xdut.{bias_instance.lower()}"
     env = spice_environment(folder)
-    circuit_text = circuit(header, cells_path, board, bias_text, top_text)
+    circuit_text = circuit(header, cells_path, board, bias_text, top_text, variant)
     nodesets = enabled.enabled_nodesets(circuit_text, folder, env, f"{DECK}_wake")
     log = finish(start(deck(circuit_text, bias_instance, nodesets), DECK, folder, env), folder)
     enabled.check_direct(log, DECK)
@@ -303,9 +329,20 @@ def run():
     print_figures(figures)
 
 
-def main():
+def main(argv=()):
+    """python3 -m measure.loops [--top TOP]: the top level in ip/TOP.sp, mote_quad unless named."""
+    argv = list(argv)
+    top = "mote_quad"
+    if argv[:1] == ["--top"] and len(argv) == 2:
+        top = argv[1]
+    elif argv:
+        print(f"usage: python3 -m measure.loops [--top {' | '.join(TOPS)}]", file=sys.stderr)
+        return 2
+    if top not in TOPS:
+        print(f"loops: no bench for the top {top!r}; known: {', '.join(TOPS)}", file=sys.stderr)
+        return 2
     try:
-        run()
+        run(TOPS[top])
     except (BenchError, netlist.NetlistError, rawfile.RawFormatError, ValueError, KeyError, OSError) as problem:
         print(f"loops: {problem}", file=sys.stderr)
         return 1
@@ -313,4 +350,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

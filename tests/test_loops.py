@@ -122,6 +122,98 @@ def test_taken_node_name_fails():
         loops.probed_bias(circuit)
 
 
+# THE QUADRATURE VARIANT'S TOP (--top mote_quad_iq)
+
+IQ = loops.TOPS["mote_quad_iq"]
+
+
+def bias_iq():
+    return netlist.subckt((ROOT / "ip" / "bias_iq.sp").read_text(), "bias_iq")
+
+
+def iq_top(text=None):
+    return netlist.subckt(text or (CASES / "top_iq_small.sp").read_text(), "mote_quad_iq")
+
+
+def test_probes_break_bias_iq_at_the_same_devices():
+    lines = loops.probed_bias(bias_iq(), variant=IQ).split("\n")
+    assert lines[0] == f".subckt {loops.PROBED_BIAS} iref en ib_lna vg_cg vbq ib_lo ib_lo2 ib_div en_mix vdd vss"
+    assert any(line.lower().startswith("xmfo cg_loop_forward vpf nc nc ") for line in lines)
+    assert any(line.lower().startswith("xqr vbq vbq_loop_forward vss vss ") for line in lines)
+    assert "vloop_cg cg_loop_forward vg_cg dc 0 ac 0" in lines
+    assert "vloop_vbq vbq_loop_forward nb dc 0 ac 0" in lines
+
+
+def test_bias_with_nine_ports_is_not_bias_iq():
+    with pytest.raises(BenchError, match="11"):
+        loops.probed_bias(bias(), variant=IQ)
+    with pytest.raises(BenchError, match="9"):
+        loops.probed_bias(bias_iq())
+
+
+def test_variant_top_gets_the_probed_bias_in_place_of_xbias():
+    text, instance = loops.probed_top(iq_top(), IQ)
+    lines = text.split("\n")
+    assert instance == "xbias"
+    assert lines[0] == f".subckt {loops.PROBED_TOP} " + " ".join(loops.IQ_TOP_PORTS)
+    assert f"xbias iref en ib_lna vg_cg vbq ib_lo ib_lo2 ib_div en_mix vdd_bias vss {loops.PROBED_BIAS}" in lines
+    assert not any(line.lower().endswith(" bias_iq") for line in lines)
+    kept = [line for line in lines if line.lower().startswith(("xcorei ", "xcoreq ", "xdiv ", "cvg "))]
+    assert len(kept) == 4
+
+
+def test_variant_top_with_two_bias_iq_fails():
+    text = (CASES / "top_iq_small.sp").read_text().replace(
+        "Cvg vg_cg vss 50f", "Xbias2 iref en ib_lna vg_cg vbq ib_lo ib_lo2 ib_div en_mix vdd_bias vss bias_iq")
+    with pytest.raises(BenchError, match="2 bias_iq instances"):
+        loops.probed_top(iq_top(text), IQ)
+
+
+def test_each_top_refuses_the_other():
+    with pytest.raises(BenchError, match="interface"):
+        loops.probed_top(iq_top(), loops.TOPS["mote_quad"])
+    mote_quad = netlist.subckt((CASES / "top_small.sp").read_text(), "mote_quad")
+    with pytest.raises(BenchError, match="interface"):
+        loops.probed_top(mote_quad, IQ)
+
+
+def test_variant_bench_drives_both_paths_and_the_divider_clock():
+    lines = loops.circuit("h.spice", "c.spice", "b.sp", "* bias", "* top", IQ).split("\n")
+    assert "Xlo lo2p lo2n 0 lo_static" in lines
+    assert "Xloadi ifip ifin 0 if_load" in lines and "Xloadq ifqp ifqn 0 if_load" in lines
+    assert f"xdut rfin lo2p lo2n ifip ifin ifqp ifqn iref en vdd_lna vdd_mix vdd_lo vdd_bias 0 {loops.PROBED_TOP}" in lines
+    assert sum(line.startswith("Ven en 0 ") for line in lines) == 1
+    assert not any(line.startswith("Xlo lop ") or line.startswith("Xload ") for line in lines)
+
+
+def test_mote_quad_bench_is_unchanged_by_the_variant():
+    lines = loops.circuit("h.spice", "c.spice", "b.sp", "* bias", "* top").split("\n")
+    assert "Xlo lop lon 0 lo_static" in lines and "Xload ifp ifn 0 if_load" in lines
+    assert f"xdut rfin lop lon ifp ifn iref en vdd_lna vdd_mix vdd_lo vdd_bias 0 {loops.PROBED_TOP}" in lines
+
+
+def test_netlist_without_bias_iq_fails(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text((ROOT / "ip" / "bias.sp").read_text())
+    (tmp_path / "ip").mkdir()
+    (tmp_path / "ip" / "mote_quad_iq.sp").write_text((CASES / "top_iq_small.sp").read_text())
+    with pytest.raises(BenchError, match="lacks .subckt bias_iq"):
+        loops.load_design(cells, tmp_path, IQ)
+
+
+def test_missing_variant_top_fails(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text((ROOT / "ip" / "bias_iq.sp").read_text())
+    with pytest.raises(BenchError, match="cannot read the top"):
+        loops.load_design(cells, tmp_path, IQ)
+
+
+@pytest.mark.parametrize("argv", [["--top"], ["--top", "mote_quad_iq", "extra"], ["mote_quad_iq"], ["--top", "mote_quad_qi"]])
+def test_bad_arguments_exit_non_zero(argv, capsys):
+    assert loops.main(argv) == 2
+    assert "phase_margin_deg" not in capsys.readouterr().out
+
+
 # TIAN PROBE IN NGSPICE
 
 def run_two_pole(folder, parameters=""):
@@ -167,6 +259,8 @@ def test_missing_environment_exits_non_zero(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert loops.main() == 1
     assert "missing environment" in capsys.readouterr().err
+    assert loops.main(["--top", "mote_quad_iq"]) == 1
+    assert "missing environment" in capsys.readouterr().err
 
 
 @needs_ngspice
@@ -179,6 +273,25 @@ def test_failed_simulation_exits_non_zero(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
     assert loops.main() == 1
+    captured = capsys.readouterr()
+    assert "ngspice failed" in captured.err
+    assert "phase_margin_deg" not in captured.out
+
+
+@needs_ngspice
+def test_failed_simulation_of_the_variant_exits_non_zero(tmp_path, monkeypatch, capsys):
+    (tmp_path / "ip").mkdir()
+    (tmp_path / "ip" / "mote_quad_iq.sp").write_text((CASES / "top_iq_small.sp").read_text())
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "board.sp").write_text((ROOT / "benches" / "board.sp").read_text())
+    header = tmp_path / "header.spice"
+    header.write_text(f".include {tmp_path / 'absent.lib'}\n.temp 27\n.param vdd=1.2\n")
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(ROOT / "ip" / "bias_iq.sp"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    assert loops.main(["--top", "mote_quad_iq"]) == 1
     captured = capsys.readouterr()
     assert "ngspice failed" in captured.err
     assert "phase_margin_deg" not in captured.out
