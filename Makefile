@@ -4,7 +4,7 @@ CONFIG := signoff/mote_quad.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := receive gain s11 quiescent wakeup powerdown stability nf loops
 
-.PHONY: setup model test signoff pending blocks bias_iq_loops core crossings headroom overload layout layout_png rules netcaps datasheet datasheet_table model_record $(BENCHES) clean
+.PHONY: setup model test signoff pending blocks bias_iq_blocks bias_iq_loops core crossings headroom overload layout layout_png rules netcaps datasheet datasheet_table model_record $(BENCHES) clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -85,6 +85,11 @@ blocks:
 	      && ! grep -qi '^error\|aborted\|timestep too small' build/blocks/$$corner/$$name.log \
 	      && echo "ran $$corner $$name" || { echo "FAILED $$corner $$name"; status=1; }; \
 	  done; done; exit $$status
+
+# bias_iq's own block decks (operating point with the variant's loads, power-down) at the three
+# corners, outside CI: build/blocks/CORNER/bias_iq_*.log
+bias_iq_blocks:
+	@$(MAKE) --no-print-directory blocks BLOCK_DECKS="$(wildcard benches/blocks/bias_iq_*.sp)"
 
 # phase margins of bias_iq's vg_cg and vbq loops with the quadrature variant's loads, Tian probes
 # in an .ac run at tt, ss_cold and ff_hot, outside CI; the committed loop-gain plot

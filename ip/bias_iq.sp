@@ -89,10 +89,10 @@ Cw7 vbq vss 30f  ; wire estimate
 XMPB vpf vpf vbq vbq sg13_lv_pmos w=0.5u l=1u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  ; dense, so MFO holds nc below vbq
 XMNPF vpf ngp vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  ; half unit, 2.5 uA
 XMPC nc pgf vdd vdd sg13_lv_pmos w=80u l=1u ng=16 as=16.2p ad=15.2p ps=96.48u pd=86.08u  ; 8 units, I1 = 40 uA
-XQC nc vbq nd vss npn13G2 Nx=1 selft=0  ; Nx=1 at 31.25 uA: the quads' density at 0.25 mA a device
-XMR nd vg_cg vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=2.9p ad=1.9p ps=21.16u pd=10.76u  ; 1/16 of the CG device, same fingers, 31.25 uA
+XQC nc vbq nd vss npn13G2 Nx=1 selft=0  ; Nx=1 at 32.5 uA: about the quads' density at 0.25 mA a device
+XMR nd vg_cg vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=2.9p ad=1.9p ps=21.16u pd=10.76u  ; 1/16 of the CG device, same fingers, 32.5 uA
 XMFO vg_cg vpf nc nc sg13_lv_pmos w=20u l=0.5u ng=4 as=4.8p ad=3.8p ps=31.92u pd=21.52u  ; sparse, low VSG; holds nc
-XMN2 vg_cg ngp vss vss sg13_lv_nmos w=1.75u l=2u ng=1 as=0.5075p ad=0.5075p ps=4.08u pd=4.08u  ; 1.75 units, I2 = 8.75 uA; QC gets I1 - I2 = 31.25 uA
+XMN2 vg_cg ngp vss vss sg13_lv_nmos w=1.5u l=2u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u  ; 1.5 units, I2 = 7.5 uA; QC gets I1 - I2 = 32.5 uA, 4 % over 1/16 of 0.5 mA: both cores' CG sources lift the secondary's 1.5 ohm halves 1.5 mV
 XCV vg_cg vss cap_cmim w=41u l=41u  ; 2.5 pF, dominant pole of the loop with the four gate loads
 XMCV vg_cg enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  ; output clamp, minimum size
 Cw8 vg_cg vss 30f  ; wire estimate

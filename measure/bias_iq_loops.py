@@ -2,9 +2,10 @@
 
 The Tian probes go where measure.loops puts them in bias (the folding PMOS drain on vg_cg, the
 shunt npn's base on vbq), into a copy of ip/bias_iq.sp's subcircuit; the loads are the variant's
-(benches/blocks/bias_iq_load.inc: two cores' CG pairs on vg_cg, two quads on vbq). Each corner
-wakes the block by an enable step from power-down, takes a .nodeset of every node from its end,
-then runs the operating point (which must start from that nodeset) and the four .ac runs.
+(benches/blocks/bias_iq_load.inc: the two mixer_core schematics on vg_cg, vbq and the LO
+references, the LNA's and the divider's bias inputs). Each corner wakes the block by an enable
+step from power-down, takes a .nodeset of every node from its end, then runs the operating point
+(which must start from that nodeset) and the four .ac runs.
 
 python3 -m measure.bias_iq_loops [--plot PNG] [CORNER ...]   (run from the project root)
 """
@@ -22,6 +23,7 @@ from .ngspice import BenchError, finish, spice_environment, start
 
 CELL = "ip/bias_iq.sp"
 LOAD = "benches/blocks/bias_iq_load.inc"
+CORE = "ip/mixer_core.sp"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 PROBED = loops.PROBED_BIAS
 FOLDER = "build/bias_iq_loops"
@@ -47,18 +49,20 @@ def circuit(root, corner, cell_text, enable):
     return "\n".join([
         corner_lines(root, corner),
         ".option method=gear reltol=1e-4",
+        f'.include "{root / CORE}"',
         f'.include "{root / LOAD}"',
         cell_text,
         "Vsup vs 0 {vdd}",
         "Rsup vs vsl 0.5",
         "Lsup vsl vdda 1n",
         "Vmix vm 0 {vdd}",
+        "Vlo vl 0 {vdd}",
         enable,
         "Iref 0 iref 10u",
         "Rref iref 0 10meg",
         "Cref iref 0 2p",
         f"Xa iref en ib_lna vg_cg vbq ib_lo ib_lo2 ib_div en_mix vdda 0 {PROBED}",
-        "Xla ib_lna vg_cg vbq ib_lo ib_lo2 ib_div vm 0 bias_iq_load",
+        "Xla ib_lna vg_cg vbq ib_lo ib_lo2 ib_div en_mix vm vl 0 bias_iq_load",
     ])
 
 
@@ -143,7 +147,7 @@ def plot(path, all_curves):
     top.set_xlim(1e3, 1e10)
     top.set_ylim(-60, 100)
     top.legend(fontsize=7, ncol=2)
-    top.set_title("bias_iq loop gains, Tian probe, variant's loads")
+    top.set_title("bias_iq loop gains: make bias_iq_loops, schematic, variant's loads", fontsize=10)
     figure.tight_layout()
     figure.savefig(path, dpi=80)
 

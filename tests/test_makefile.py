@@ -52,3 +52,11 @@ def test_the_check_sees_a_target_that_forgets_the_layout(tmp_path):
     lines = done.stdout.splitlines()
     assert first_line(lines, r"signoff sim") is not None
     assert first_line(lines, re.escape(LAYOUT)) is None
+
+
+def test_bias_iq_blocks_runs_its_two_decks_at_the_three_corners():
+    text = "\n".join(dry_run("bias_iq_blocks"))
+    assert re.search(r"for corner in tt ss_cold ff_hot;", text)
+    decks = re.search(r"for deck in ([^;]*);", text).group(1).split()
+    assert sorted(decks) == ["benches/blocks/bias_iq_op.sp", "benches/blocks/bias_iq_pd.sp"]
+    assert "ngspice -b" in text and "timestep too small" in text

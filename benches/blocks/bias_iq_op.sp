@@ -1,5 +1,6 @@
 * bias_iq block: output currents with the variant's loads, CG device currents, loop step, wake-up from enable, supply ramp
 .include ip/bias_iq.sp
+.include ip/mixer_core.sp
 .include benches/blocks/bias_iq_load.inc
 .option method=gear reltol=1e-4
 
@@ -8,12 +9,13 @@ Vsup vs 0 {vdd}
 Rsup vs vsl 0.5
 Lsup vsl vdda 1n
 Vmix vm 0 {vdd}
+Vlo vl 0 {vdd}
 Ven en 0 DC {vdd} PWL(0 0 100n 0 101n {vdd})
 Iref 0 iref 10u
 Rref iref 0 10meg
 Cref iref 0 2p
 Xa iref en ib_lna vg_cg vbq ib_lo ib_lo2 ib_div en_mix vdda 0 bias_iq
-Xla ib_lna vg_cg vbq ib_lo ib_lo2 ib_div vm 0 bias_iq_load
+Xla ib_lna vg_cg vbq ib_lo ib_lo2 ib_div en_mix vm vl 0 bias_iq_load
 Istep 0 xa.nc PWL(0 0 3.5u 0 3.501u 1u 4.5u 1u 4.501u 0)  ; loop step, 3% of I1 - I2
 Iload vbq 0 PWL(0 0 5u 0 5.001u 8u)  ; vbq load step, 8 x 1 uA of base current
 
@@ -26,11 +28,11 @@ Irefr 0 irefr 10u
 Rrefr irefr 0 10meg
 Crefr irefr 0 2p
 Xr irefr enr ib_lna_r vg_cg_r vbq_r ib_lo_r ib_lo2_r ib_div_r en_mix_r vddr 0 bias_iq
-Xlr ib_lna_r vg_cg_r vbq_r ib_lo_r ib_lo2_r ib_div_r vsr 0 bias_iq_load
+Xlr ib_lna_r vg_cg_r vbq_r ib_lo_r ib_lo2_r ib_div_r en_mix_r vsr vsr 0 bias_iq_load
 
 .control
 set num_threads=1
-save all @n.xa.xmni.nsg13_lv_nmos[ids] @n.xa.xmpi.nsg13_lv_pmos[ids] @n.xa.xmplo.nsg13_lv_pmos[ids] @n.xa.xmplo2.nsg13_lv_pmos[ids] @n.xa.xmpdv.nsg13_lv_pmos[ids] @n.xa.xmp3.nsg13_lv_pmos[ids] @q.xa.xq2.qnpn13g2[ic] @n.xa.xmsn.nsg13_lv_nmos[ids] @n.xa.xmpl.nsg13_lv_pmos[ids] @n.xa.xmpn.nsg13_lv_pmos[ids] @n.xa.xmpt.nsg13_lv_pmos[ids] @q.xa.xqr.qnpn13g2[ic] @n.xa.xmnof.nsg13_lv_nmos[ids] @n.xa.xmpb.nsg13_lv_pmos[ids] @n.xa.xmpc.nsg13_lv_pmos[ids] @q.xa.xqc.qnpn13g2[ic] @n.xa.xmr.nsg13_lv_nmos[ids] @n.xa.xmfo.nsg13_lv_pmos[ids] @n.xa.xmn2.nsg13_lv_nmos[ids] @n.xla.xi.xm3.nsg13_lv_nmos[ids] @n.xla.xi.xm4.nsg13_lv_nmos[ids] @n.xla.xq.xm3.nsg13_lv_nmos[ids] @n.xla.xq.xm4.nsg13_lv_nmos[ids] @n.xla.xi.xm3.nsg13_lv_nmos[vds] @n.xla.xi.xm3.nsg13_lv_nmos[vdss] @n.xla.xq.xm3.nsg13_lv_nmos[vds] @n.xla.xq.xm3.nsg13_lv_nmos[vdss] @n.xa.xmr.nsg13_lv_nmos[vds] @n.xa.xmr.nsg13_lv_nmos[vdss] @n.xr.xmp3.nsg13_lv_pmos[ids]
+save all @n.xa.xmni.nsg13_lv_nmos[ids] @n.xa.xmpi.nsg13_lv_pmos[ids] @n.xa.xmplo.nsg13_lv_pmos[ids] @n.xa.xmplo2.nsg13_lv_pmos[ids] @n.xa.xmpdv.nsg13_lv_pmos[ids] @n.xa.xmp3.nsg13_lv_pmos[ids] @q.xa.xq2.qnpn13g2[ic] @n.xa.xmsn.nsg13_lv_nmos[ids] @n.xa.xmpl.nsg13_lv_pmos[ids] @n.xa.xmpn.nsg13_lv_pmos[ids] @n.xa.xmpt.nsg13_lv_pmos[ids] @q.xa.xqr.qnpn13g2[ic] @n.xa.xmnof.nsg13_lv_nmos[ids] @n.xa.xmpb.nsg13_lv_pmos[ids] @n.xa.xmpc.nsg13_lv_pmos[ids] @q.xa.xqc.qnpn13g2[ic] @n.xa.xmr.nsg13_lv_nmos[ids] @n.xa.xmfo.nsg13_lv_pmos[ids] @n.xa.xmn2.nsg13_lv_nmos[ids] @n.xla.xi.xm3.nsg13_lv_nmos[ids] @n.xla.xi.xm4.nsg13_lv_nmos[ids] @n.xla.xq.xm3.nsg13_lv_nmos[ids] @n.xla.xq.xm4.nsg13_lv_nmos[ids] @n.xla.xi.xm3.nsg13_lv_nmos[vds] @n.xla.xi.xm3.nsg13_lv_nmos[vdss] @n.xla.xq.xm3.nsg13_lv_nmos[vds] @n.xla.xq.xm3.nsg13_lv_nmos[vdss] @n.xa.xmr.nsg13_lv_nmos[vds] @n.xa.xmr.nsg13_lv_nmos[vdss] @n.xr.xmp3.nsg13_lv_pmos[ids] @n.xa.xmplo.nsg13_lv_pmos[vds] @n.xa.xmplo.nsg13_lv_pmos[vdss] @n.xa.xmplo2.nsg13_lv_pmos[vds] @n.xa.xmplo2.nsg13_lv_pmos[vdss] @n.xa.xmpdv.nsg13_lv_pmos[vds] @n.xa.xmpdv.nsg13_lv_pmos[vdss] @n.xa.xmpl.nsg13_lv_pmos[vds] @n.xa.xmpl.nsg13_lv_pmos[vdss]
 
 * enabled operating point
 op
@@ -38,8 +40,8 @@ let halfv = 0.5*v(vs)
 set halfv = "$&halfv"
 let idd_ua = -i(vsup)*1e6
 let ib_lna_ua = i(v.xla.vml)*1e6
-let ib_lo_ua = i(v.xla.xi.vmo)*1e6
-let ib_lo2_ua = i(v.xla.xq.vmo)*1e6
+let ib_lo_ua = i(v.xla.vmoi)*1e6
+let ib_lo2_ua = i(v.xla.vmoq)*1e6
 let ib_div_ua = i(v.xla.vmd)*1e6
 let vbq_v = v(vbq)
 let vg_cg_v = v(vg_cg)
@@ -71,6 +73,13 @@ print idd_ua ib_lna_ua ib_lo_ua ib_lo2_ua ib_div_ua vbq_v vg_cg_v en_mix_v ptat_
 print cg_drain_v cg_i3_ma cg_i4_ma cg_q3_ma cg_q4_ma cg_total_ma cg_margin_mv cg_q_margin_mv
 print rep_vds_v rep_margin_mv rep_current_ua rep_x16_ma qr_current_ua qc_current_ua
 print mpt_vsd_v mpc_vsd_v mplo_vsd_v mpdv_vsd_v iref_pin_on_v core_ua op_enabled op_ramp_enabled
+* output headroom: |VDS| - |VDSsat| of each output mirror
+let mplo_margin_mv = (abs(@n.xa.xmplo.nsg13_lv_pmos[vds]) - abs(@n.xa.xmplo.nsg13_lv_pmos[vdss]))*1e3
+let mplo2_margin_mv = (abs(@n.xa.xmplo2.nsg13_lv_pmos[vds]) - abs(@n.xa.xmplo2.nsg13_lv_pmos[vdss]))*1e3
+let mpdv_margin_mv = (abs(@n.xa.xmpdv.nsg13_lv_pmos[vds]) - abs(@n.xa.xmpdv.nsg13_lv_pmos[vdss]))*1e3
+let mpl_margin_mv = (abs(@n.xa.xmpl.nsg13_lv_pmos[vds]) - abs(@n.xa.xmpl.nsg13_lv_pmos[vdss]))*1e3
+let ib_div_pin_v = v(ib_div)
+print mplo_margin_mv mplo2_margin_mv mpdv_margin_mv mpl_margin_mv ib_div_pin_v
 let b_mni = @n.xa.xmni.nsg13_lv_nmos[ids]
 let b_mpi = @n.xa.xmpi.nsg13_lv_pmos[ids]
 let b_mplo = @n.xa.xmplo.nsg13_lv_pmos[ids]
@@ -106,8 +115,8 @@ let settle_idd_us = stl(-i(vsup), -op1.i(vsup))*1e6
 let settle_vbq_us = stl(v(vbq), op1.vbq_v)*1e6
 let settle_vg_cg_us = stl(v(vg_cg), op1.vg_cg_v)*1e6
 let settle_ib_lna_us = stl(i(v.xla.vml), op1.i(v.xla.vml))*1e6
-let settle_ib_lo_us = stl(i(v.xla.xi.vmo), op1.i(v.xla.xi.vmo))*1e6
-let settle_ib_lo2_us = stl(i(v.xla.xq.vmo), op1.i(v.xla.xq.vmo))*1e6
+let settle_ib_lo_us = stl(i(v.xla.vmoi), op1.i(v.xla.vmoi))*1e6
+let settle_ib_lo2_us = stl(i(v.xla.vmoq), op1.i(v.xla.vmoq))*1e6
 let settle_ib_div_us = stl(i(v.xla.vmd), op1.i(v.xla.vmd))*1e6
 let settle_en_mix_us = stl(v(en_mix), op1.en_mix_v)*1e6
 print settle_idd_us settle_vbq_us settle_vg_cg_us settle_ib_lna_us settle_ib_lo_us settle_ib_lo2_us settle_ib_div_us settle_en_mix_us
@@ -182,7 +191,7 @@ let ramp_idd_us = stlr(-i(vsr), -op1.i(vsr))*1e6
 let ramp_vbq_us = stlr(v(vbq_r), op1.v(vbq_r))*1e6
 let ramp_vg_cg_us = stlr(v(vg_cg_r), op1.v(vg_cg_r))*1e6
 let ramp_ib_lna_us = stlr(i(v.xlr.vml), op1.i(v.xlr.vml))*1e6
-let ramp_ib_lo_us = stlr(i(v.xlr.xi.vmo), op1.i(v.xlr.xi.vmo))*1e6
+let ramp_ib_lo_us = stlr(i(v.xlr.vmoi), op1.i(v.xlr.vmoi))*1e6
 let ramp_ib_div_us = stlr(i(v.xlr.vmd), op1.i(v.xlr.vmd))*1e6
 let ramp_core_us = stlr(@n.xr.xmp3.nsg13_lv_pmos[ids], op1.@n.xr.xmp3.nsg13_lv_pmos[ids])*1e6
 print ramp_idd_us ramp_vbq_us ramp_vg_cg_us ramp_ib_lna_us ramp_ib_lo_us ramp_ib_div_us ramp_core_us

@@ -1,29 +1,12 @@
 * bias_iq block: power-down current with enable low, read at 85 C in ff_hot
 .include ip/bias_iq.sp
+.include ip/mixer_core.sp
+.include benches/blocks/bias_iq_load.inc
 .option method=gear reltol=1e-4
 
-* what bias_iq sees of the variant with enable low: the LNA replica, both LO tail mirrors, the
-* divider's tail mirror, four quad bases and four CG gates behind their feeds
-.subckt bias_iq_pdload ib_lna vg_cg vbq ib_lo ib_lo2 ib_div vss
-XML ib_lna ib_lna vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  ; LNA replica diode
-XMO ib_lo ib_lo vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; I core's LO tail diode
-XMO2 ib_lo2 ib_lo2 vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; Q core's LO tail diode
-XMDV ib_div ib_div vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; divider tail mirror stand-in
-XRBI vbq bi vss rppd w=0.5u l=3.6u b=0  ; I core base feed, 2 kohm
-XRBQ vbq bq vss rppd w=0.5u l=3.6u b=0  ; Q core base feed, 2 kohm
-XQ1 vss bi vss vss npn13G2 Nx=8 selft=0  ; quad bases
-XQ2 vss bi vss vss npn13G2 Nx=8 selft=0
-XQ3 vss bq vss vss npn13G2 Nx=8 selft=0
-XQ4 vss bq vss vss npn13G2 Nx=8 selft=0
-XRGI vg_cg gi vss rppd w=0.5u l=9.3u b=0  ; I core gate feed
-XRGQ vg_cg gq vss rppd w=0.5u l=9.3u b=0  ; Q core gate feed
-XM3 vss gi vss vss sg13_lv_nmos w=160u l=0.13u ng=32 as=31.9p ad=30.4p ps=182.8u pd=172.2u  ; CG gates
-XM4 vss gi vss vss sg13_lv_nmos w=160u l=0.13u ng=32 as=31.9p ad=30.4p ps=182.8u pd=172.2u
-XM5 vss gq vss vss sg13_lv_nmos w=160u l=0.13u ng=32 as=31.9p ad=30.4p ps=182.8u pd=172.2u
-XM6 vss gq vss vss sg13_lv_nmos w=160u l=0.13u ng=32 as=31.9p ad=30.4p ps=182.8u pd=172.2u
-.ends bias_iq_pdload
-
-* en low, iref off
+* en low, iref off; the cores' supplies on, so their header and mirror leakage reach bias's pins
+Vmix vm 0 {vdd}
+Vlo vl 0 {vdd}
 Vsup vs 0 {vdd}
 Rsup vs vsl 0.5
 Lsup vsl vdda 1n
@@ -31,7 +14,7 @@ Ven en 0 0
 Rref iref 0 10meg
 Cref iref 0 2p
 Xa iref en ib_lna vg_cg vbq ib_lo ib_lo2 ib_div en_mix vdda 0 bias_iq
-Xla ib_lna vg_cg vbq ib_lo ib_lo2 ib_div 0 bias_iq_pdload
+Xla ib_lna vg_cg vbq ib_lo ib_lo2 ib_div en_mix vm vl 0 bias_iq_load
 
 * en low, iref running into the dummy diode
 Vsu vsu 0 {vdd}
@@ -42,7 +25,7 @@ Irefu 0 irefu 10u
 Rrefu irefu 0 10meg
 Crefu irefu 0 2p
 Xu irefu enu ib_lna_u vg_cg_u vbq_u ib_lo_u ib_lo2_u ib_div_u en_mix_u vddu 0 bias_iq
-Xlu ib_lna_u vg_cg_u vbq_u ib_lo_u ib_lo2_u ib_div_u 0 bias_iq_pdload
+Xlu ib_lna_u vg_cg_u vbq_u ib_lo_u ib_lo2_u ib_div_u en_mix_u vm vl 0 bias_iq_load
 
 .control
 set num_threads=1
