@@ -289,3 +289,23 @@ on a clean clone, even with the gain, receive, nf and stability benches on the m
 core's 188 finger instances cost more than the rest of the chain in every Newton step; merged
 where no mismatch is drawn (18 instances), the gain bench read the same 23.2231 dB at tt, and the
 receive bench 23.156 against 23.164 dB (its reltol is 1e-3) in 263 s against about 750 s.
+
+## Bias of the quadrature variant (bias_iq)
+
+**CG pairs 5 % under 0.5 mA a side.** With the replica at exactly 1/16 of 0.5 mA (31.25 uA) the
+block deck read 0.491 mA a side at tt with copied core loads whose CG sources sat at vss, and 0.476
+mA once the loads became the mixer_core schematic on the secondary's two 1.51 ohm halves. Both
+cores' CG sources share those halves, so each source sits about 1.5 mV above the replica's, which
+at the device's gm/ID costs 3 %. Fix: MN2 at 1.5 units (7.5 uA, as in bias), so the replica runs
+32.5 uA; the CG devices read 0.497 mA a side at tt (`make bias_iq_blocks`).
+
+**The divider's reference looked roomier than it is.** The first load for ib_div was a bare diode,
+which held the pin at about 0.45 V and gave MPDV 0.74 V of VSD at tt. lo_div's ib pin goes through a
+lift resistor into its tail mirror's diode, and the lift is not sized yet. Fix: the load carries a
+17.5 kohm lift (0.35 V at 20 uA, as the core's LO lift) and the deck prints each output mirror's
+VSD - VSDsat: 147 mV for ib_div at ss_cold.
+
+**bias's loop fault hardly moves bias_iq.** The planted fault of mote_quad (MFO 5 um long in place
+of 0.5 um) takes bias's CG loop to 31 to 44 deg, but bias_iq's only to 71, 75 and 66 deg (tt,
+ss_cold, ff_hot, block runs): the four CG gates with their boost capacitors on vg_cg load the loop
+more than two do. A fault caught by the variant's bias_loops row has to be planted afresh.
