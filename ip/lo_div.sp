@@ -20,7 +20,7 @@ XMST vtg st vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 
 * CLOCK DETECTOR
 * Followers of both clock phases share r; with a clock of amplitude a the upper one carries all of
-* the sink, so r rises by about a - nUT ln 2. RTH puts r a threshold (4 uA x 7 kohm) below the
+* the sink, so r rises by about a - nUT ln 2. RTH puts r a threshold (4 uA x 5.5 kohm) below the
 * follower of the bias alone (rf) while the clock is static.
 XCDP clkp dp cap_cmim w=11.5u l=11.5u  ; 0.2 pF against 2u x 0.5u of gate: the whole clock
 XCDN clkn dn cap_cmim w=11.5u l=11.5u
@@ -28,7 +28,7 @@ XRDP ib dp vss rppd w=0.5u l=38u b=0  ; 20 kohm to the clock bias: 4 ns
 XRDN ib dn vss rppd w=0.5u l=38u b=0
 XMR1 vdd dp r0 vss sg13_lv_nmos w=8u l=0.5u ng=2 as=1.9p ad=1.5p ps=10.4u pd=8.8u  ; rectifier, weak inversion at 2 uA
 XMR2 vdd dn r0 vss sg13_lv_nmos w=8u l=0.5u ng=2 as=1.9p ad=1.5p ps=10.4u pd=8.8u  ; rectifier
-XRTH r0 r vss rppd w=0.5u l=13.4u b=0  ; threshold, 7 kohm
+XRTH r0 r vss rppd w=0.5u l=10.5u b=0  ; threshold, 5.5 kohm
 XMRS r vm vss vss sg13_lv_nmos w=0.4u l=0.5u ng=1 as=0.14p ad=0.14p ps=1.5u pd=1.5u  ; 4 uA
 XCR r0 vss cap_cmim w=8u l=8u  ; holds the peak over the clock edges
 XMF vdd ib rf vss sg13_lv_nmos w=16u l=0.5u ng=4 as=3.8p ad=3.0p ps=20.8u pd=17.6u  ; reference follower, the density of the rectifiers at rest
@@ -42,7 +42,7 @@ XMC1 co r ct vdd sg13_lv_pmos w=8u l=1u ng=2 as=1.9p ad=1.5p ps=10.4u pd=8.8u  ;
 XMC2 cm rf ct vdd sg13_lv_pmos w=8u l=1u ng=2 as=1.9p ad=1.5p ps=10.4u pd=8.8u  ; pair
 XMM1 cm cm vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; mirror load, long for gain
 XMM2 co cm vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; mirror load
-XMPU co en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; co high with en low
+XMPD co enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; co defined low with en low (vm is 0 then, so are the tails)
 XMIN pr co vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; pr: clock present
 XMIP pr co vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSN st pr vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; st: no clock
