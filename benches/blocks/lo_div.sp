@@ -26,13 +26,17 @@ Rcn cn clkn 50
 * SUPPLIES AND BIAS
 * The divider on a source of its own, so that its current is read alone; the cores' vdd_lo and
 * vdd_mix on others. en is high from the start (ken = 1) or steps up at 20 ns (ken = 0); the
-* 20 uA reference follows en, as bias_iq's ib_div does, with 10 Mohm of output resistance.
+* 20 uA reference follows en, as bias_iq's ib_div does, with 10 Mohm of output resistance. The
+* cores stay enabled (encore), so that their LO inputs load the divider as they do in operation and
+* the static run does not start from their cold power-down point, which stalls the transient
+* ('timestep too small', xq1) at ss_cold.
 Vdiv vdd_div 0 {vdd}
 Vlo vdd_lo 0 {vdd}
 Vmix vdd_mix 0 {vdd}
 Vken ken 0 1
 Ves es 0 pwl(0 0 20n 0 20.1n 1)
 Ben en 0 V={vdd}*max(v(ken), v(es))
+Vencore encore 0 {vdd}
 Bib 0 ib I=20u*v(en)/{vdd}
 Rib ib 0 10meg
 * a 50 ps kick of 20 uA into ip at 1 ns, in place of the noise that starts a real divider
@@ -50,8 +54,8 @@ Iibi 0 ibi 30u
 Ribi ibi 0 10meg
 Iibq 0 ibq 30u
 Ribq ibq 0 10meg
-XcI spi sni ifpi ifni ip in vg vbq vbq ibi en vdd_mix vdd_lo 0 mixer_core
-XcQ spq snq ifpq ifnq qp qn vg vbq vbq ibq en vdd_mix vdd_lo 0 mixer_core
+XcI spi sni ifpi ifni ip in vg vbq vbq ibi encore vdd_mix vdd_lo 0 mixer_core
+XcQ spq snq ifpq ifnq qp qn vg vbq vbq ibq encore vdd_mix vdd_lo 0 mixer_core
 Ispi spi 0 0.5m
 Isni sni 0 0.5m
 Ispq spq 0 0.5m

@@ -77,6 +77,57 @@ resistor was cut from 19.4 to 12 kohm.
 **LNA current 5 % low at tt.** The coil model's 2.3 ohm drop at M1's source was not in the replica. A
 115 ohm resistor in the replica's source restores it.
 
+## LO divider
+
+Figures below come from transients of ip/lo_div.sp driving two mixer_core instances' LO inputs
+(the load of benches/blocks/lo_div.sp), clocked at 4.963 GHz, unless a line says otherwise.
+
+**No division at 0.2 V p-p (first cut).** With a 16 um track pair, an 8 um hold pair, the track
+clock device twice the hold one and 436 ohm loads, a kick into the outputs decayed within three
+clock periods. The mixer core's LO input (1 pF in series with the LO pair's gate and its Miller
+capacitance) loads each output with about 90 fF, more than the 0.15 pF of the whole budget
+estimate: the output pole sat at 82 ps with a track gain of 1.95, and the hold pair took only
+73 % of the tail in its phase. Fix: a 16 um hold pair, a 12 um track pair, 80/60 um clock
+devices, 5 um loads (683 ohm at tt, 624 ohm at ff_hot).
+
+**Swing and headroom pull apart.** ff_hot (bcs loads) gave the least swing: 0.26 V p-p a side
+with 3.8 um loads, 0.36 with 5 um. ss_cold (wcs loads, 1.14 V) sets the ceiling: with 5.3 um
+loads, or an 8 um track pair, the track pair's sources sat at 0.13 to 0.15 V, the clock devices
+in triode, and the divider counted 39 or 29 output periods in 48. The loads stay at 5 um.
+
+**The ring runs free with the clock static, worst at ss_cold.** With the sizes above and the
+clock static, the latches oscillated at 2.0 GHz at ss_cold and 2.5 GHz at tt; ff_hot settled.
+The hold gain at half tail is highest at ss_cold (wcs loads, cold devices), not at ff_hot. Tried,
+each at the three corners:
+- an 8 um hold pair (4.4 um loads): settles at ss_cold, by half every 2 ns, and too weak for the
+  swing at ff_hot;
+- the tail split toward the track side (3:1 clock devices): the two transparent latches still
+  form a ring (2.75 GHz at ss_cold), since each stage's phase exceeds 90 deg at unity gain by the
+  20 to 27 deg of its secondary poles (AC run of one latch);
+- the split toward the hold side, by width (2.5:1) or with the hold clock gates 50 to 90 mV above
+  the track gates: a relaxation oscillation at 1 to 1.5 GHz, because at ss_cold the clock devices
+  sit in triode (20 to 40 mV of VDS) and the tail divides by the pairs' source voltages, not by
+  the clock; 240 um clock devices with 90 mV held a DC state, but then a 0.2 V p-p clock reached
+  the gates at 0.7 of its amplitude and no longer divided;
+- a 100 mV offset between the clock gates: still oscillates at tt and ss_cold (the same triode
+  split), and an offset shifts the two latches' sampling edges apart, a phase error of about
+  1 deg per 5 mV at 0.2 V p-p;
+- AC coupling between the latches: gives the track pair headroom, but the ring at GHz stays.
+Fix: a clock detector holds the tails off while the clock is static, and releases them within
+a few ns of a clock above about 0.1 V p-p a side; the divider itself is left sized for swing.
+
+**Detector margin.** The first detector rectified the clock gates (80 % of the clock after the
+coupling), set its threshold by a width ratio (nUT ln k, which grows hot), and held r on a
+capacitor behind the threshold resistor, where it averaged the followers' dips at each clock edge
+instead of holding the peak. With a 0.2 V p-p clock, r led rf by 12 mV at ff_hot. Fix: the
+followers take the clock from the pins through 0.2 pF of their own, the peak is held at the
+followers' source, the threshold is 4 uA through 5.5 kohm, the sinks are equal devices, and the
+comparator's pair and mirror are long for gain.
+
+**Power-down current through the detector.** With en low a PMOS pulled the comparator output up;
+the comparator's pair then conducted backwards into its mirror: 62 uA at ff_hot, 85 C. The output
+is now pulled down by an NMOS on enb (the tails are off then anyway, since vm is clamped).
+
 ## Benches and measurement
 
 **Noise decks lost their operating point at ss_cold.** With the bases driven apart, gmin and source
