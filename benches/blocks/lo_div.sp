@@ -73,7 +73,7 @@ Rifnq ifnq 0 20k
 Vri ri 0 sin(0 0.2 {fhi/2} 0 0 0)
 Vrq rq 0 sin(0 0.2 {fhi/2} 0 0 -90)
 
-.save v(ip) v(in) v(qp) v(qn) v(clkp) v(clkn) i(vdiv) v(ri) v(rq) v(en) v(xdiv.co)
+.save v(ip) v(in) v(qp) v(qn) v(clkp) v(clkn) i(vdiv) v(ri) v(rq) v(en) v(xdiv.co) v(xdiv.r) v(xdiv.rf)
 
 .control
 set num_threads=1
@@ -170,12 +170,13 @@ foreach c 1 2 3 4 5 6 7 8
     let pp_min = pp_qn
   end
   let idd_ma = mean(-i(vdiv)*m)/mean(m)*1e3
+  let det_mv = mean((v(xdiv.r)-v(xdiv.rf))*m)/mean(m)*1e3
   let divides = (rise_i eq 48)*(rise_q eq 48)*(rise_clk eq 96)*(pp_min gt 0.05)
   let err_deg = lag - 90
   let clk_pp = 2*$a1 + 2*$a2
   echo "case $c: clock $&clk_pp V p-p a side at 2 x $fr Hz"
   print rise_i rise_q rise_clk divides pp_ip pp_in pp_qp pp_qn pp_min
-  print lag err_deg lag_ref idd_ma
+  print lag err_deg lag_ref idd_ma det_mv
   if cc = 1
     let nom_pp_min_v = pp_min
     let nom_iq_phase_err_deg = err_deg
@@ -194,6 +195,8 @@ foreach c 1 2 3 4 5 6 7 8
     echo "lo_div_half_pp_min_v = $&half_pp_min_v"
     echo "lo_div_half_divides = $&half_divides"
     echo "lo_div_half_iq_phase_err_deg = $&half_iq_phase_err_deg"
+    let half_det_mv = det_mv
+    echo "lo_div_half_detector_margin_mv = $&half_det_mv"
   end
   if cc = 3
     let low_pp_min_v = pp_min
@@ -230,6 +233,8 @@ let vq = v(qp)-v(qn)
 let drift_i_mv = (vecmax(vi*w - 10*(1-w)) + vecmax(-vi*w - 10*(1-w)))*1e3
 let drift_q_mv = (vecmax(vq*w - 10*(1-w)) + vecmax(-vq*w - 10*(1-w)))*1e3
 let idd_static_ua = mean(-i(vdiv)*w)/mean(w)*1e6
+let static_det_mv = mean((v(xdiv.r)-v(xdiv.rf))*w)/mean(w)*1e3
+echo "lo_div_static_detector_margin_mv = $&static_det_mv"
 echo "lo_div_static_drift_i_mv = $&drift_i_mv"
 echo "lo_div_static_drift_q_mv = $&drift_q_mv"
 echo "lo_div_idd_static_ua = $&idd_static_ua"
