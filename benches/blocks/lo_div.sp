@@ -132,19 +132,19 @@ foreach c 1 2 3 4 5 6 7 8
   let phi_i = ph(mean(vi*wc*m) - j(mean(vi*ws*m)))*180/pi
   let phi_q = ph(mean(vq*wc*m) - j(mean(vq*ws*m)))*180/pi
   let lag = phi_i - phi_q
-  if lag > 180
+  if lag gt 180
     let lag = lag - 360
   end
-  if lag < -180
+  if lag lt -180
     let lag = lag + 360
   end
   let phi_ri = ph(mean(v(ri)*wc*m) - j(mean(v(ri)*ws*m)))*180/pi
   let phi_rq = ph(mean(v(rq)*wc*m) - j(mean(v(rq)*ws*m)))*180/pi
   let lag_ref = phi_ri - phi_rq
-  if lag_ref > 180
+  if lag_ref gt 180
     let lag_ref = lag_ref - 360
   end
-  if lag_ref < -180
+  if lag_ref lt -180
     let lag_ref = lag_ref + 360
   end
   let n = length(vi)
@@ -160,13 +160,13 @@ foreach c 1 2 3 4 5 6 7 8
   let pp_qp = vecmax(v(qp)*m - 10*(1-m)) + vecmax(-v(qp)*m - 10*(1-m))
   let pp_qn = vecmax(v(qn)*m - 10*(1-m)) + vecmax(-v(qn)*m - 10*(1-m))
   let pp_min = pp_ip
-  if pp_in < pp_min
+  if pp_in lt pp_min
     let pp_min = pp_in
   end
-  if pp_qp < pp_min
+  if pp_qp lt pp_min
     let pp_min = pp_qp
   end
-  if pp_qn < pp_min
+  if pp_qn lt pp_min
     let pp_min = pp_qn
   end
   let idd_ma = mean(-i(vdiv)*m)/mean(m)*1e3
@@ -204,8 +204,8 @@ foreach c 1 2 3 4 5 6 7 8
     echo "lo_div_halflow_pp_min_v = $&low_pp_min_v"
     echo "lo_div_halflow_divides = $&low_divides"
   end
-  if cc > 1
-    if cc <> 3
+  if cc gt 1
+    if cc ne 3
       if divides = 1
         if $stillok = 1
           set amin = "$&clk_pp"
