@@ -4,7 +4,7 @@ CONFIG := signoff/mote_quad.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := receive gain s11 quiescent wakeup powerdown stability nf loops
 
-.PHONY: setup model test signoff pending blocks core crossings headroom overload layout layout_png rules netcaps datasheet datasheet_table model_record $(BENCHES) clean
+.PHONY: setup model test signoff pending blocks core iq crossings headroom overload layout layout_png rules netcaps datasheet datasheet_table model_record $(BENCHES) clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -23,6 +23,14 @@ $(MODEL): model/mote_quad.va
 # every bench reads the drawn core's extraction, so each builds the layout first
 $(BENCHES): setup layout
 	signoff sim $(CONFIG) $@ --corner tt
+
+# the quadrature variant's iq bench at tt, extracted cores (IQ_PARTS: where lo_div.sp and
+# bias_iq.sp are read from, ip by default)
+IQ_CONFIG := signoff/mote_quad_iq.toml
+IQ_PARTS ?= ip
+
+iq: setup layout
+	signoff sim $(IQ_CONFIG) iq --corner tt --samples 0 -D iq_parts=$(IQ_PARTS)
 
 # the mixer core's own bench, behind the lumped transformer
 core: setup layout

@@ -13,7 +13,7 @@ WAKE_STOP = 3e-6            # six times the slowest wake-up seen (0.46 us at ss_
 WAKE_STEP = 1e-9
 ENABLE_LINE = re.compile(r"^Ven en 0 .*$", re.M)
 SUPPLIES = ("vlna", "vmix", "vlo", "vbias")
-LO_LINE = re.compile(r"^Xlo lop lon 0 lo_\w+.*$", re.M)
+LO_LINE = re.compile(r"^Xlo (\S+) (\S+) 0 lo_\w+.*$", re.M)
 RF_LINE = re.compile(r"^Vrf (\S+) (\S+) .*$", re.M)
 IC_LINE = re.compile(r"^\.ic v\(([\w.]+)\) = (\S+)$")
 FALLBACK = re.compile(r"gmin stepping|source stepping|transient op", re.I)
@@ -30,7 +30,7 @@ def wake_circuit(circuit, ramp=False):
         raise BenchError("the bench has more than one LO or RF source")
     enable = "Ven en 0 {vdd}\n.csparam wake_vdd={vdd}" if ramp else "Ven en 0 pwl(0 0 10n 0 10.1n {vdd})"
     circuit = ENABLE_LINE.sub(enable, circuit)
-    circuit = LO_LINE.sub("Xlo lop lon 0 lo_static", circuit)
+    circuit = LO_LINE.sub(r"Xlo \1 \2 0 lo_static", circuit)
     return RF_LINE.sub(r"Vrf \1 \2 dc 0", circuit)
 
 
@@ -95,14 +95,14 @@ def check_direct(log_text, name, first_only=False):
 
 # DECK BENCHES
 
-def inline(deck_text, root, top_text):
-    """The deck's circuit, its includes resolved: the top from ip/mote_quad.sp without the cells it includes."""
+def inline(deck_text, root, top_text, top="mote_quad"):
+    """The deck's circuit, its includes resolved: the top from ip/TOP.sp without the cells it includes."""
     lines = []
     for line in deck_text.splitlines()[1:]:
         match = re.match(r"^\.include\s+(\S+)\s*$", line, re.I)
         if not match:
             lines.append(line)
-        elif match.group(1) == "ip/mote_quad.sp":
+        elif match.group(1) == f"ip/{top}.sp":
             lines.append(top_text)
         else:
             path = root / match.group(1)
@@ -129,18 +129,23 @@ def merged_cells(cells, folder):
     return path
 
 
-def bench_parts(bench, merge=False):
+def deck_path(root, bench, top="mote_quad"):
+    """benches/BENCH.sp for mote_quad; benches/TOP/BENCH.sp for a variant's own top."""
+    return root / "benches" / f"{bench}.sp" if top == "mote_quad" else root / "benches" / top / f"{bench}.sp"
+
+
+def bench_parts(bench, merge=False, top="mote_quad"):
     """A bench deck of benches/ as (title, circuit with the signoff header and cells, control block, run folder)."""
     header, cells, folder = environment()
     if merge:
         cells = merged_cells(cells, folder)
     root = Path.cwd()
-    deck_path = root / "benches" / f"{bench}.sp"
-    if not deck_path.is_file():
-        raise BenchError(f"cannot read {deck_path}")
-    top_text = top_subckt(root).text()
-    deck_text = deck_path.read_text()
-    circuit, control = split_control(inline(deck_text, root, top_text))
+    path = deck_path(root, bench, top)
+    if not path.is_file():
+        raise BenchError(f"cannot read {path}")
+    top_text = top_subckt(root, top).text()
+    deck_text = path.read_text()
+    circuit, control = split_control(inline(deck_text, root, top_text, top))
     circuit = f'.include "{header}"\n.include "{cells}"\n{circuit}'
     return deck_text.splitlines()[0], circuit, control, folder
 
@@ -153,10 +158,11 @@ def add_control(control, lines):
     return "\n".join([parts[0].rstrip("\n"), *lines, ".endc" + parts[1]])
 
 
-def run(bench, ramp=False, extra_control=(), merge=False, plain=False):
+def run(bench, ramp=False, extra_control=(), merge=False, plain=False, top="mote_quad"):
     """Run a bench deck from the enabled point (or, plain, as it stands: a bench that starts from
-    power-down itself); merge: with the mixer core's fingers merged, at corners only."""
-    title, circuit, control, folder = bench_parts(bench, merge)
+    power-down itself); merge: with the mixer core's fingers merged, at corners only; top: the
+    top level in ip/TOP.sp, its decks in benches/TOP/."""
+    title, circuit, control, folder = bench_parts(bench, merge, top)
     env = spice_environment(folder)
     if extra_control:
         control = add_control(control, extra_control)
@@ -178,14 +184,22 @@ def run(bench, ramp=False, extra_control=(), merge=False, plain=False):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
+    argv = list(sys.argv[1:] if argv is None else argv)
+    top = "mote_quad"
+    if "--top" in argv:
+        at = argv.index("--top")
+        if at + 1 >= len(argv) or not re.fullmatch(r"\w+", argv[at + 1]):
+            print("enabled: --top needs the name of a top level in ip/", file=sys.stderr)
+            return 2
+        top = argv[at + 1]
+        del argv[at:at + 2]
     options = {"--from-ramp", "--merged", "--plain"}
     names = [word for word in argv if word not in options]
     if len(names) != 1 or names[0].startswith("-") or ("--plain" in argv and "--from-ramp" in argv):
-        print("usage: python3 -m measure.enabled BENCH [--from-ramp | --plain] [--merged]", file=sys.stderr)
+        print("usage: python3 -m measure.enabled BENCH [--from-ramp | --plain] [--merged] [--top TOP]", file=sys.stderr)
         return 2
     try:
-        run(names[0], "--from-ramp" in argv, merge="--merged" in argv, plain="--plain" in argv)
+        run(names[0], "--from-ramp" in argv, merge="--merged" in argv, plain="--plain" in argv, top=top)
     except (BenchError, netlist.NetlistError, OSError, ValueError, KeyError) as problem:
         print(f"enabled: {problem}", file=sys.stderr)
         return 1

@@ -66,12 +66,12 @@ def finish(run, folder):
     return text
 
 
-def top_subckt(root):
-    """The top level from ip/mote_quad.sp, which benches include beside the listed cells."""
-    path = root / "ip" / "mote_quad.sp"
+def top_subckt(root, name="mote_quad"):
+    """The top level from ip/NAME.sp, which benches include beside the listed cells."""
+    path = root / "ip" / f"{name}.sp"
     if not path.is_file():
         raise BenchError(f"cannot read the top {path}")
-    return netlist.subckt(path.read_text(), "mote_quad")
+    return netlist.subckt(path.read_text(), name)
 
 
 def board_parts(root):

@@ -1,0 +1,239 @@
+"""The quadrature variant's iq bench: both paths' gain, their gain and phase error, the ideal I/Q
+combination's image rejection, at the nominal and at half the 2 f_LO amplitude; the divider's
+swing at the cores' LO pins; the static-clock check of the wake-up run; active power.
+
+Sign convention: the tone sits above the LO and Q's LO lags I's by 90 deg, so the Q path's IF
+leads the I path's by 90 deg. phase_error_deg = phase(Q) - phase(I) - 90 deg, wrapped into
+(-180, 180]; positive means Q leads by more than 90 deg. With the Q pair swapped it reads near
++-180 deg and the image rejection turns into its reciprocal.
+
+At corners: a 10 MHz test IF, two periods, the second projected. Mismatch samples (SIGNOFF_SEED
+set): a 50 MHz test IF over 40 ns, nominal amplitude only.
+"""
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import benchpost, enabled, fourier, netlist
+from .ngspice import BenchError, environment, finish, spice_environment, start, top_subckt
+
+TOP = "mote_quad_iq"
+DECK = "benches/iq.sp"
+IF_CORNER = 10e6
+IF_SAMPLE = 50e6
+STEP = 5e-12
+PARAM_LINE = re.compile(r"^\.param flo=\S+ fif=\S+ pav_dbm=\S+ vamp2=\S+ tstop=\S+ tmax=\S+$", re.M)
+NOMINAL_VAMP = 0.2          # 0.4 V p-p a side, board.sp's lo_src
+SUPPLIES = ("vlna", "vmix", "vlo", "vbias")
+STATIC_FROM = 1e-6          # the static-clock window opens at the wake-up row's limit
+PATHS = {"i": ("v(ifip)", "v(ifin)"), "q": ("v(ifqp)", "v(ifqn)")}
+LO_PINS = ("v(xdut.loip)", "v(xdut.loin)", "v(xdut.loqp)", "v(xdut.loqn)")
+
+
+# ARITHMETIC
+
+def wrap_deg(angle):
+    """An angle in degrees wrapped into (-180, 180]."""
+    if not math.isfinite(angle):
+        raise ValueError(f"not a finite angle: {angle}")
+    wrapped = math.fmod(angle, 360.0)
+    if wrapped <= -180.0:
+        wrapped += 360.0
+    elif wrapped > 180.0:
+        wrapped -= 360.0
+    return wrapped
+
+
+def gain_error_db(amplitude_i, amplitude_q):
+    """20 log(A_Q / A_I)."""
+    for name, value in (("I", amplitude_i), ("Q", amplitude_q)):
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"the {name} amplitude must be a positive number, not {value}")
+    return 20.0 * math.log10(amplitude_q / amplitude_i)
+
+
+def phase_error_deg(phasor_i, phasor_q):
+    """Phase of Q less phase of I less 90 deg, wrapped into (-180, 180]."""
+    if phasor_i == 0 or phasor_q == 0:
+        raise ValueError("a path with no IF has no phase")
+    return wrap_deg(math.degrees(np.angle(phasor_q) - np.angle(phasor_i)) - 90.0)
+
+
+def image_rejection_db(gain_ratio, phase_error):
+    """Ideal I/Q combination: IRR = (1 + 2 g cos e + g^2) / (1 - 2 g cos e + g^2), in dB; g the
+    amplitude ratio A_Q/A_I, e the phase error in degrees."""
+    if not (math.isfinite(gain_ratio) and gain_ratio > 0 and math.isfinite(phase_error)):
+        raise ValueError(f"bad gain ratio {gain_ratio} or phase error {phase_error}")
+    c = math.cos(math.radians(phase_error))
+    wanted = 1.0 + 2.0 * gain_ratio * c + gain_ratio ** 2
+    image = 1.0 - 2.0 * gain_ratio * c + gain_ratio ** 2
+    if wanted <= 0 or image <= 0:
+        raise ValueError(f"perfect cancellation: g {gain_ratio}, e {phase_error} deg")
+    return 10.0 * math.log10(wanted / image)
+
+
+def quadrature(phasor_i, phasor_q):
+    """gain error (dB), phase error (deg) and image rejection (dB) of two IF phasors."""
+    error_db = gain_error_db(abs(phasor_i), abs(phasor_q))
+    error_deg = phase_error_deg(phasor_i, phasor_q)
+    return error_db, error_deg, image_rejection_db(abs(phasor_q) / abs(phasor_i), error_deg)
+
+
+def swing_pp(t, y, t_start, t_stop):
+    """Peak-to-peak of y inside [t_start, t_stop]."""
+    _, yw = fourier.window(t, y, t_start, t_stop)
+    return float(np.max(yw) - np.min(yw))
+
+
+# RECORDS
+
+def path_figures(params, table, suffix=""):
+    """The figures of one run's record (its params and table)."""
+    fif, vemf = benchpost._need(params, "fif", "vemf")
+    if not (fif > 0 and vemf > 0):
+        raise ValueError(f"bad record: fif {fif}, vemf {vemf}")
+    t = benchpost.column(table, "time")
+    period = 1.0 / fif
+    if t[-1] < 2 * period * (1 - 1e-6):
+        raise ValueError(f"the run ends at {t[-1]:g} s, before two IF periods of {fif:g} Hz")
+    reference = vemf / 2.0
+    phasors, figures = {}, {}
+    for path, (plus, minus) in PATHS.items():
+        vif = benchpost.column(table, plus) - benchpost.column(table, minus)
+        phasors[path] = fourier.phasor(t, vif, fif, period, 2 * period)
+        first = fourier.phasor(t, vif, fif, 0.0, period)
+        figures[f"gain_{path}{suffix}_db"] = fourier.gain_db(abs(phasors[path]), reference)
+        figures[f"gain_{path}_first{suffix}_db"] = fourier.gain_db(abs(first), reference)
+    error_db, error_deg, irr = quadrature(phasors["i"], phasors["q"])
+    figures[f"gain_error{suffix}_db"] = error_db
+    figures[f"gain_error_abs{suffix}_db"] = abs(error_db)
+    figures[f"phase_error{suffix}_deg"] = error_deg
+    figures[f"phase_error_abs{suffix}_deg"] = abs(error_deg)
+    figures[f"irr{suffix}_db"] = irr
+    swings = [swing_pp(t, benchpost.column(table, pin), period, 2 * period) for pin in LO_PINS]
+    figures[f"lo_swing{suffix}_v"] = min(swings)
+    return figures
+
+
+def run_figures(folder, name, suffix=""):
+    return path_figures(benchpost.read_params(folder / f"{name}.params"), benchpost.read_table(folder / f"{name}.dat"), suffix)
+
+
+def static_clock_mv(table, t_from=STATIC_FROM):
+    """Largest peak-to-peak, in mV, of the divider's differential outputs and the two IFs from
+    t_from to the end of the wake-up run with the 2 f_LO static: a divider that runs free shows here."""
+    t = benchpost.column(table, "time")
+    if t[-1] <= t_from:
+        raise ValueError(f"the wake-up run ends at {t[-1]:g} s, before {t_from:g} s")
+    pairs = [("v(xdut.loip)", "v(xdut.loin)"), ("v(xdut.loqp)", "v(xdut.loqn)"), *PATHS.values()]
+    worst = 0.0
+    for plus, minus in pairs:
+        difference = benchpost.column(table, plus) - benchpost.column(table, minus)
+        worst = max(worst, swing_pp(t, difference, t_from, t[-1]))
+    return 1e3 * worst
+
+
+def power_mw(table, vdd, t_start, t_stop):
+    """Mean power of the four supply pins over the window."""
+    t = benchpost.column(table, "time")
+    total = 0.0
+    for supply in SUPPLIES:
+        total += -fourier.mean(t, benchpost.column(table, f"i(v.xsup.{supply})"), t_start, t_stop)
+    return 1e3 * vdd * total
+
+
+# BENCH
+
+def deck_text(template, fif, vamp2, tstop):
+    if len(PARAM_LINE.findall(template)) != 1:
+        raise BenchError(f"{DECK} needs one line '.param flo=... fif=... pav_dbm=... vamp2=... tstop=... tmax=...'")
+    line = f".param flo=2.438e9 fif={fif:g} pav_dbm=-60 vamp2={vamp2:g} tstop={tstop:g} tmax={STEP:g}"
+    return PARAM_LINE.sub(line, template)
+
+
+def parts(merge=False):
+    header, cells, folder = environment()
+    if merge:
+        cells = enabled.merged_cells(cells, folder)
+    root = Path.cwd()
+    path = root / DECK
+    if not path.is_file():
+        raise BenchError(f"cannot read {path}")
+    template = path.read_text()
+    top_text = top_subckt(root, TOP).text()
+    circuit, control = enabled.split_control(enabled.inline(template, root, top_text, TOP))
+    circuit = f'.include "{header}"\n.include "{cells}"\n{circuit}'
+    return template.splitlines()[0], circuit, control, folder
+
+
+def wake(circuit, folder, env):
+    """The enable step from power-down with the 2 f_LO static; its node voltages as .nodesets, and
+    the divider outputs and IFs written for the static-clock figure."""
+    ic_path = folder / "wake.ic"
+    if ic_path.exists():
+        ic_path.unlink()
+    nodes = " ".join([*LO_PINS, *(node for pair in PATHS.values() for node in pair)])
+    text = "\n".join(["enabled point: enable step from power-down, 2 f_LO static", enabled.wake_circuit(circuit),
+                      ".control", f"tran {enabled.WAKE_STEP:g} {enabled.WAKE_STOP:g}", f"wrnodev {ic_path}",
+                      "set wr_singlescale", "set wr_vecnames", f"wrdata wake.dat {nodes}", ".endc", ".end"]) + "\n"
+    finish(start(text, "wake", folder, env), folder)
+    if not ic_path.is_file():
+        raise BenchError("the enable step wrote no wake.ic")
+    return enabled.nodesets(ic_path.read_text())
+
+
+def simulate(title, circuit, control, nodesets, folder, env, name, fif, vamp2, tstop):
+    control = control.replace(" iq.", f" {name}.")
+    text = "\n".join([title, deck_text(circuit, fif, vamp2, tstop), *nodesets, control])
+    log = finish(start(text + "\n", name, folder, env), folder)
+    enabled.check_direct(log, name)
+    return log
+
+
+def run(merge=False):
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not math.isfinite(vdd):
+        raise BenchError("SIGNOFF_VDD is not set")
+    if merge and sample:
+        print("note: a mismatch sample reads the extracted cores whole, each finger with its own draw")
+    title, circuit, control, folder = parts(merge and not sample)
+    env = spice_environment(folder)
+    lines = wake(circuit, folder, env)
+    figures = {"static_clock_mv": static_clock_mv(benchpost.read_table(folder / "wake.dat"))}
+    fif = IF_SAMPLE if sample else IF_CORNER
+    tstop = 2.0 / fif
+    simulate(title, circuit, control, lines, folder, env, "iq", fif, NOMINAL_VAMP, tstop)
+    figures |= run_figures(folder, "iq")
+    figures["power_mw"] = power_mw(benchpost.read_table(folder / "iq.sup"), vdd, 1.0 / fif, 2.0 / fif)
+    if not sample:
+        simulate(title, circuit, control, lines, folder, env, "iq_half", fif, NOMINAL_VAMP / 2, tstop)
+        figures |= run_figures(folder, "iq_half", "_half")
+    figures["fif_mhz"] = fif / 1e6
+    return figures
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv not in ([], ["--merged"]):
+        print("usage: python3 -m measure.iq [--merged]", file=sys.stderr)
+        return 2
+    try:
+        figures = run(merge="--merged" in argv)
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise ValueError(f"{name} is not a finite number")
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+    except (BenchError, netlist.NetlistError, OSError, ValueError, KeyError) as problem:
+        print(f"iq: {problem}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
