@@ -189,7 +189,37 @@ def wakeup(folder):
     return figures
 
 
+# STATIC CLOCK (the quadrature variant's wake-up, 2 f_LO static)
+STATIC_FROM = 1e-6          # the window opens at the wake-up row's limit after enable
+STATIC_PAIRS = (("v(xdut.loip)", "v(xdut.loin)"), ("v(xdut.loqp)", "v(xdut.loqn)"),
+                ("v(ifip)", "v(ifin)"), ("v(ifqp)", "v(ifqn)"))
+
+
+def static_clock_mv(table, t_from=STATIC_FROM):
+    """Largest peak-to-peak, in mV, of the divider's differential outputs and of both IFs from
+    t_from to the end of a run with the 2 f_LO static: a divider that runs free shows here."""
+    t = column(table, "time")
+    if t[-1] <= t_from:
+        raise ValueError(f"the run ends at {t[-1]:g} s, before {t_from:g} s")
+    worst = 0.0
+    for plus, minus in STATIC_PAIRS:
+        _, difference = fourier.window(t, column(table, plus) - column(table, minus), t_from, t[-1])
+        worst = max(worst, float(np.max(difference) - np.min(difference)))
+    return 1e3 * worst
+
+
+def wakeup_iq(folder):
+    """The variant's wake-up: every branch as in mote_quad, and the static-clock figure from the
+    enable step, whose run lasts to 3 us."""
+    figures = wakeup(folder)
+    table = read_table(folder / "wakeup_enable.dat")
+    figures["static_clock_mv"] = static_clock_mv(table)
+    return figures
+
+
 BENCHES = {"gain": gain, "core": core, "receive": receive, "quiescent": quiescent, "wakeup": wakeup}
+# a variant's own top: (top, bench) -> its figures, in place of BENCHES[bench]
+TOP_BENCHES = {("mote_quad_iq", "wakeup"): wakeup_iq}
 
 
 def main(argv):

@@ -174,8 +174,9 @@ def run(bench, ramp=False, extra_control=(), merge=False, plain=False, top="mote
     if not plain:
         check_direct(log, bench, first_only=ramp)
     figures = dict(FIGURE.findall(log))
-    if bench in benchpost.BENCHES:
-        figures |= {name: f"{value:.6g}" for name, value in benchpost.BENCHES[bench](folder).items()}
+    post = benchpost.TOP_BENCHES.get((top, bench), benchpost.BENCHES.get(bench))
+    if post:
+        figures |= {name: f"{value:.6g}" for name, value in post(folder).items()}
     if not figures:
         raise BenchError(f"{bench} printed no figure")
     for name, value in figures.items():

@@ -1,6 +1,7 @@
 """The quadrature variant's iq bench: both paths' gain, their gain and phase error, the ideal I/Q
 combination's image rejection, at the nominal and at half the 2 f_LO amplitude; the divider's
-swing at the cores' LO pins; the static-clock check of the wake-up run; active power.
+swing at the cores' LO pins; active power, each supply pin's beside the sum. Its own wake with the
+2 f_LO static prints wake_static_mv (the row static_clock reads the wake-up bench's).
 
 Sign convention: the tone sits above the LO and Q's LO lags I's by 90 deg, so the Q path's IF
 leads the I path's by 90 deg. phase_error_deg = phase(Q) - phase(I) - 90 deg, wrapped into
@@ -124,26 +125,24 @@ def run_figures(folder, name, suffix=""):
 
 
 def static_clock_mv(table, t_from=STATIC_FROM):
-    """Largest peak-to-peak, in mV, of the divider's differential outputs and the two IFs from
-    t_from to the end of the wake-up run with the 2 f_LO static: a divider that runs free shows here."""
+    """As benchpost.static_clock_mv: the row's figure comes from the wake-up bench; the iq bench
+    prints the same measure of its own wake (wake_static_mv, unbinding), since a divider that runs
+    free there would leave an RF snapshot for the nodesets."""
+    return benchpost.static_clock_mv(table, t_from)
+
+
+def power_pins_mw(table, vdd, t_start, t_stop):
+    """Mean power of each supply pin over the window, {pin: mW}; current out of the source is drawn."""
     t = benchpost.column(table, "time")
-    if t[-1] <= t_from:
-        raise ValueError(f"the wake-up run ends at {t[-1]:g} s, before {t_from:g} s")
-    pairs = [("v(xdut.loip)", "v(xdut.loin)"), ("v(xdut.loqp)", "v(xdut.loqn)"), *PATHS.values()]
-    worst = 0.0
-    for plus, minus in pairs:
-        difference = benchpost.column(table, plus) - benchpost.column(table, minus)
-        worst = max(worst, swing_pp(t, difference, t_from, t[-1]))
-    return 1e3 * worst
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise ValueError(f"bad supply voltage {vdd}")
+    return {supply: -1e3 * vdd * fourier.mean(t, benchpost.column(table, f"i(v.xsup.{supply})"), t_start, t_stop)
+            for supply in SUPPLIES}
 
 
 def power_mw(table, vdd, t_start, t_stop):
     """Mean power of the four supply pins over the window."""
-    t = benchpost.column(table, "time")
-    total = 0.0
-    for supply in SUPPLIES:
-        total += -fourier.mean(t, benchpost.column(table, f"i(v.xsup.{supply})"), t_start, t_stop)
-    return 1e3 * vdd * total
+    return sum(power_pins_mw(table, vdd, t_start, t_stop).values())
 
 
 # BENCH
@@ -204,12 +203,14 @@ def run(merge=False):
     title, circuit, control, folder = parts(merge and not sample)
     env = spice_environment(folder)
     lines = wake(circuit, folder, env)
-    figures = {"static_clock_mv": static_clock_mv(benchpost.read_table(folder / "wake.dat"))}
+    figures = {"wake_static_mv": static_clock_mv(benchpost.read_table(folder / "wake.dat"))}
     fif = IF_SAMPLE if sample else IF_CORNER
     tstop = 2.0 / fif
     simulate(title, circuit, control, lines, folder, env, "iq", fif, NOMINAL_VAMP, tstop)
     figures |= run_figures(folder, "iq")
-    figures["power_mw"] = power_mw(benchpost.read_table(folder / "iq.sup"), vdd, 1.0 / fif, 2.0 / fif)
+    pins = power_pins_mw(benchpost.read_table(folder / "iq.sup"), vdd, 1.0 / fif, 2.0 / fif)
+    figures["power_mw"] = sum(pins.values())
+    figures |= {f"power_{supply[1:]}_mw": value for supply, value in pins.items()}
     if not sample:
         simulate(title, circuit, control, lines, folder, env, "iq_half", fif, NOMINAL_VAMP / 2, tstop)
         figures |= run_figures(folder, "iq_half", "_half")

@@ -121,10 +121,47 @@ def test_static_clock_sees_a_free_running_divider():
     assert iq.static_clock_mv(still) == pytest.approx(0.0, abs=1e-9)
     running = dict(still)
     running["v(xdut.loqp)"] = 1.0 + 0.1 * np.sin(2 * np.pi * 1.1e9 * t)
-    assert iq.static_clock_mv(running) > 100
+    assert iq.static_clock_mv(running) == pytest.approx(200.0, rel=1e-3)
+
+
+def test_static_clock_reads_the_if_too_and_only_after_one_microsecond():
+    t = np.linspace(0, 3e-6, 30001)
+    table = {"time": t, **{name: np.full_like(t, 1.0) for name in
+                           ("v(xdut.loip)", "v(xdut.loin)", "v(xdut.loqp)", "v(xdut.loqn)", "v(ifip)", "v(ifin)", "v(ifqp)", "v(ifqn)")}}
+    # a wake-up transient before 1 us is not judged
+    table["v(xdut.loip)"] = 1.0 + 0.3 * (t < 0.9e-6)
+    assert iq.static_clock_mv(table) == pytest.approx(0.0, abs=1e-9)
+    # 2 mV of drift on the Q IF's negative side after 1 us
+    table["v(ifqn)"] = 1.0 + 2e-3 * (t - 1e-6).clip(0) / 2e-6
+    assert iq.static_clock_mv(table) == pytest.approx(2.0, rel=1e-6)
+
+
+def test_static_clock_fails_on_a_short_run_or_a_missing_output():
+    t = np.linspace(0, 0.9e-6, 901)
+    names = ("v(xdut.loip)", "v(xdut.loin)", "v(xdut.loqp)", "v(xdut.loqn)", "v(ifip)", "v(ifin)", "v(ifqp)", "v(ifqn)")
+    with pytest.raises(ValueError):
+        iq.static_clock_mv({"time": t, **{name: np.ones_like(t) for name in names}})
+    t = np.linspace(0, 3e-6, 3001)
+    with pytest.raises(KeyError):
+        iq.static_clock_mv({"time": t, **{name: np.ones_like(t) for name in names if name != "v(xdut.loqn)"}})
 
 
 def test_power_sums_the_four_pins():
     t = np.linspace(0, 2e-7, 101)
     table = {"time": t, **{f"i(v.xsup.{name})": np.full_like(t, -2e-3) for name in iq.SUPPLIES}}
     assert iq.power_mw(table, 1.2, 1e-7, 2e-7) == pytest.approx(9.6)
+
+
+def test_power_by_pin_keeps_each_pin_and_its_sign():
+    t = np.linspace(0, 2e-7, 101)
+    drawn = {"vlna": -2.5e-3, "vmix": -2.1e-3, "vlo": -5.0e-3, "vbias": -0.4e-3}
+    table = {"time": t, **{f"i(v.xsup.{name})": np.full_like(t, value) for name, value in drawn.items()}}
+    # the LNA pin draws its 2.5 mA only from just before the window: what came before is not averaged
+    table["i(v.xsup.vlna)"] = np.where(t >= 0.97e-7, -2.5e-3, 0.0)
+    pins = iq.power_pins_mw(table, 1.2, 1e-7, 2e-7)
+    assert pins == pytest.approx({"vlna": 3.0, "vmix": 2.52, "vlo": 6.0, "vbias": 0.48}, rel=1e-3)
+    table["i(v.xsup.vmix)"] = np.full_like(t, +2.1e-3)
+    assert iq.power_pins_mw(table, 1.2, 1e-7, 2e-7)["vmix"] == pytest.approx(-2.52, rel=1e-6)
+    del table["i(v.xsup.vbias)"]
+    with pytest.raises(KeyError):
+        iq.power_pins_mw(table, 1.2, 1e-7, 2e-7)

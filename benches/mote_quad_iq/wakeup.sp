@@ -1,4 +1,5 @@
-* wakeup: the quadrature variant, enable steps at t = 0 from power-down, 2 f_LO static, iref running
+* wakeup: the quadrature variant, enable steps at t = 0 from power-down, 2 f_LO static, iref running;
+* the divider's outputs and the IFs after wake-up (static clock)
 .include ip/mote_quad_iq.sp
 .include benches/board.sp
 .csparam vsup={vdd}
@@ -15,6 +16,10 @@ Xloadi ifip ifin 0 if_load
 Xloadq ifqp ifqn 0 if_load
 
 xdut rfin lo2p lo2n ifip ifin ifqp ifqn iref en vdd_lna vdd_mix vdd_lo vdd_bias 0 mote_quad_iq
+
+* STATIC CLOCK
+* the divider's outputs and both IFs: with the 2 f_LO static they must stay still after wake-up
+.save v(xdut.loip) v(xdut.loin) v(xdut.loqp) v(xdut.loqn) v(ifip) v(ifin) v(ifqp) v(ifqn)
 
 * BRANCHES
 * every device of bias_iq, each judged on its own, and the supply pins
@@ -60,8 +65,8 @@ set wr_vecnames
 wrdata wakeup_final.dat all
 alter @ven[pwl] = step
 
-* enable step from power-down
-tran 1n 2u 0 1n
+* enable step from power-down, to 3 us: the static-clock window is 1 to 3 us
+tran 1n 3u 0 1n
 wrdata wakeup_enable.dat all
 let fs_mid = vsup/2
 meas tran t_timer when v(xdut.xbias.fs)=$&fs_mid fall=1
