@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import fourier
+from measure import fourier, quadrature
 from measure.settle import worst_settle
 
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -217,9 +217,32 @@ def wakeup_iq(folder):
     return figures
 
 
+IQ_PATHS = {"i": ("v(ifip)", "v(ifin)"), "q": ("v(ifqp)", "v(ifqn)")}
+
+
+def receive_iq(folder):
+    """The variant's receive: each path's gain over one IF period from 1.0 to 1.5 us after enable
+    (the period before it beside), and the quadrature of the two in that window."""
+    params = read_params(folder / "receive.params")
+    fif, vemf = _need(params, "fif", "vemf")
+    table = read_table(folder / "receive.dat")
+    t = column(table, "time")
+    start, stop = 1.0e-6, 1.5e-6
+    figures, phasors = {}, {}
+    for path, (plus, minus) in IQ_PATHS.items():
+        vif = column(table, plus) - column(table, minus)
+        phasors[path] = fourier.phasor(t, vif, fif, start, stop)
+        earlier = fourier.phasor(t, vif, fif, start - (stop - start), start)
+        figures[f"gain_{path}_db"] = fourier.gain_db(abs(phasors[path]), vemf / 2.0)
+        figures[f"gain_{path}_window_before_db"] = fourier.gain_db(abs(earlier), vemf / 2.0)
+        figures[f"if_{path}_mean_drift_mv"] = 1e3 * fourier.window_drift(t, vif, start, stop)
+    error_db, error_deg, irr = quadrature.quadrature(phasors["i"], phasors["q"])
+    return figures | {"gain_error_db": error_db, "phase_error_deg": error_deg, "irr_db": irr}
+
+
 BENCHES = {"gain": gain, "core": core, "receive": receive, "quiescent": quiescent, "wakeup": wakeup}
 # a variant's own top: (top, bench) -> its figures, in place of BENCHES[bench]
-TOP_BENCHES = {("mote_quad_iq", "wakeup"): wakeup_iq}
+TOP_BENCHES = {("mote_quad_iq", "wakeup"): wakeup_iq, ("mote_quad_iq", "receive"): receive_iq}
 
 
 def main(argv):

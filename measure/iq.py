@@ -9,7 +9,8 @@ leads the I path's by 90 deg. phase_error_deg = phase(Q) - phase(I) - 90 deg, wr
 +-180 deg and the image rejection turns into its reciprocal.
 
 At corners: a 10 MHz test IF, two periods, the second projected. Mismatch samples (SIGNOFF_SEED
-set): a 50 MHz test IF over 40 ns, nominal amplitude only.
+set): a 50 MHz test IF over 40 ns, nominal amplitude only; with --record (make iq_record) the
+samples too run at 10 MHz over 200 ns.
 """
 import math
 import os
@@ -20,6 +21,7 @@ from pathlib import Path
 import numpy as np
 
 from . import benchpost, enabled, fourier, netlist
+from .quadrature import gain_error_db, image_rejection_db, phase_error_deg, quadrature, wrap_deg  # noqa: F401
 from .ngspice import BenchError, environment, finish, spice_environment, start, top_subckt
 
 TOP = "mote_quad_iq"
@@ -33,55 +35,6 @@ SUPPLIES = ("vlna", "vmix", "vlo", "vbias")
 STATIC_FROM = 1e-6          # the static-clock window opens at the wake-up row's limit
 PATHS = {"i": ("v(ifip)", "v(ifin)"), "q": ("v(ifqp)", "v(ifqn)")}
 LO_PINS = ("v(xdut.loip)", "v(xdut.loin)", "v(xdut.loqp)", "v(xdut.loqn)")
-
-
-# ARITHMETIC
-
-def wrap_deg(angle):
-    """An angle in degrees wrapped into (-180, 180]."""
-    if not math.isfinite(angle):
-        raise ValueError(f"not a finite angle: {angle}")
-    wrapped = math.fmod(angle, 360.0)
-    if wrapped <= -180.0:
-        wrapped += 360.0
-    elif wrapped > 180.0:
-        wrapped -= 360.0
-    return wrapped
-
-
-def gain_error_db(amplitude_i, amplitude_q):
-    """20 log(A_Q / A_I)."""
-    for name, value in (("I", amplitude_i), ("Q", amplitude_q)):
-        if not (math.isfinite(value) and value > 0):
-            raise ValueError(f"the {name} amplitude must be a positive number, not {value}")
-    return 20.0 * math.log10(amplitude_q / amplitude_i)
-
-
-def phase_error_deg(phasor_i, phasor_q):
-    """Phase of Q less phase of I less 90 deg, wrapped into (-180, 180]."""
-    if phasor_i == 0 or phasor_q == 0:
-        raise ValueError("a path with no IF has no phase")
-    return wrap_deg(math.degrees(np.angle(phasor_q) - np.angle(phasor_i)) - 90.0)
-
-
-def image_rejection_db(gain_ratio, phase_error):
-    """Ideal I/Q combination: IRR = (1 + 2 g cos e + g^2) / (1 - 2 g cos e + g^2), in dB; g the
-    amplitude ratio A_Q/A_I, e the phase error in degrees."""
-    if not (math.isfinite(gain_ratio) and gain_ratio > 0 and math.isfinite(phase_error)):
-        raise ValueError(f"bad gain ratio {gain_ratio} or phase error {phase_error}")
-    c = math.cos(math.radians(phase_error))
-    wanted = 1.0 + 2.0 * gain_ratio * c + gain_ratio ** 2
-    image = 1.0 - 2.0 * gain_ratio * c + gain_ratio ** 2
-    if wanted <= 0 or image <= 0:
-        raise ValueError(f"perfect cancellation: g {gain_ratio}, e {phase_error} deg")
-    return 10.0 * math.log10(wanted / image)
-
-
-def quadrature(phasor_i, phasor_q):
-    """gain error (dB), phase error (deg) and image rejection (dB) of two IF phasors."""
-    error_db = gain_error_db(abs(phasor_i), abs(phasor_q))
-    error_deg = phase_error_deg(phasor_i, phasor_q)
-    return error_db, error_deg, image_rejection_db(abs(phasor_q) / abs(phasor_i), error_deg)
 
 
 def swing_pp(t, y, t_start, t_stop):
@@ -193,7 +146,8 @@ def simulate(title, circuit, control, nodesets, folder, env, name, fif, vamp2, t
     return log
 
 
-def run(merge=False):
+def run(merge=False, record=False):
+    """record: mismatch samples at the corners' 10 MHz test IF over two periods (make iq_record)."""
     sample = bool(os.environ.get("SIGNOFF_SEED"))
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not math.isfinite(vdd):
@@ -204,7 +158,7 @@ def run(merge=False):
     env = spice_environment(folder)
     lines = wake(circuit, folder, env)
     figures = {"wake_static_mv": static_clock_mv(benchpost.read_table(folder / "wake.dat"))}
-    fif = IF_SAMPLE if sample else IF_CORNER
+    fif = IF_SAMPLE if sample and not record else IF_CORNER
     tstop = 2.0 / fif
     simulate(title, circuit, control, lines, folder, env, "iq", fif, NOMINAL_VAMP, tstop)
     figures |= run_figures(folder, "iq")
@@ -220,11 +174,11 @@ def run(merge=False):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if argv not in ([], ["--merged"]):
-        print("usage: python3 -m measure.iq [--merged]", file=sys.stderr)
+    if len(set(argv)) != len(argv) or not set(argv) <= {"--merged", "--record"}:
+        print("usage: python3 -m measure.iq [--merged] [--record]", file=sys.stderr)
         return 2
     try:
-        figures = run(merge="--merged" in argv)
+        figures = run(merge="--merged" in argv, record="--record" in argv)
         for name, value in figures.items():
             if not math.isfinite(value):
                 raise ValueError(f"{name} is not a finite number")

@@ -93,6 +93,44 @@ def test_variant_wakeup_adds_the_static_clock_and_judges_only_branches(tmp_path)
         benchpost.TOP_BENCHES[("mote_quad_iq", "wakeup")](tmp_path)
 
 
+def receive_iq_record(folder, gain_i=6.0, error_db=0.5, error_deg=4.0, late=False):
+    """Both IFs from enable: gains reached only after 1 us, Q leading I by 90 deg plus the error."""
+    fif, vemf = 2e6, 632.5e-6
+    t = np.linspace(0, 1.5e-6, 30001)
+    w = 2 * np.pi * fif * t
+    ramp = np.where(t < 1.0e-6, 0.5, 1.0) if late else np.ones_like(t)
+    vi = ramp * gain_i * vemf / 2 * np.cos(w + 1.0)
+    vq = ramp * gain_i * 10 ** (error_db / 20) * vemf / 2 * np.cos(w + 1.0 + math.radians(90 + error_deg))
+    write_table(folder / "receive.dat", {"time": t, "v(ifip)": 1.1 + vi / 2, "v(ifin)": 1.1 - vi / 2,
+                                         "v(ifqp)": 1.1 + vq / 2, "v(ifqn)": 1.1 - vq / 2})
+    write_params(folder / "receive.params", fif=fif, vemf=vemf)
+
+
+def test_variant_receive_reads_both_paths_after_one_microsecond(tmp_path):
+    receive_iq_record(tmp_path, late=True)
+    figures = benchpost.TOP_BENCHES[("mote_quad_iq", "receive")](tmp_path)
+    assert figures["gain_i_db"] == pytest.approx(20 * math.log10(6.0), abs=1e-3)
+    assert figures["gain_q_db"] == pytest.approx(20 * math.log10(6.0) + 0.5, abs=1e-3)
+    assert figures["gain_i_window_before_db"] == pytest.approx(20 * math.log10(3.0), abs=1e-3)
+    assert figures["gain_error_db"] == pytest.approx(0.5, abs=1e-3)
+    assert figures["phase_error_deg"] == pytest.approx(4.0, abs=1e-3)
+    g, c = 10 ** (0.5 / 20), math.cos(math.radians(4.0))
+    assert figures["irr_db"] == pytest.approx(10 * math.log10((1 + 2 * g * c + g * g) / (1 - 2 * g * c + g * g)), abs=1e-3)
+    receive_iq_record(tmp_path, error_deg=-4.0)
+    assert benchpost.TOP_BENCHES[("mote_quad_iq", "receive")](tmp_path)["phase_error_deg"] == pytest.approx(-4.0, abs=1e-3)
+
+
+def test_variant_receive_fails_without_a_path(tmp_path):
+    receive_iq_record(tmp_path)
+    lines = (tmp_path / "receive.dat").read_text().splitlines()
+    (tmp_path / "receive.dat").write_text("\n".join(" ".join(line.split()[:4]) for line in lines) + "\n")
+    with pytest.raises(KeyError, match="ifqn"):
+        benchpost.TOP_BENCHES[("mote_quad_iq", "receive")](tmp_path)
+    (tmp_path / "receive.params").unlink()
+    with pytest.raises(FileNotFoundError):
+        benchpost.TOP_BENCHES[("mote_quad_iq", "receive")](tmp_path)
+
+
 def test_missing_and_garbled_inputs_fail(tmp_path):
     with pytest.raises(FileNotFoundError):
         benchpost.gain(tmp_path)

@@ -13,7 +13,7 @@ F_LO, F_IF = 2.438e9, 10e6
 
 
 def top():
-    return netlist.subckt((CASES / "top_iq_small.sp").read_text(), "mote_quad_iq")
+    return netlist.subckt((CASES / "top_iq_nf.sp").read_text(), "mote_quad_iq")
 
 
 def mixer_map():
@@ -44,7 +44,7 @@ def test_split_top_gives_each_core_its_own_base_ports():
     ("Xbias iref", "Xbias2 iref en ib_lna vg_cg vbq ib_lo ib_lo2 ib_div en_mix vdd_bias vss bias\nXbias iref", "outside the leaf list"),
 ])
 def test_split_top_refuses_a_top_it_cannot_split(old, new, match):
-    text = (CASES / "top_iq_small.sp").read_text().replace(old, new)
+    text = (CASES / "top_iq_nf.sp").read_text().replace(old, new)
     with pytest.raises(nf_iq.BenchError, match=match):
         nf_iq.split_top(netlist.subckt(text, "mote_quad_iq"))
 
