@@ -191,8 +191,14 @@ def wakeup(folder):
 
 # STATIC CLOCK (the quadrature variant's wake-up, 2 f_LO static)
 STATIC_FROM = 1e-6          # the window opens at the wake-up row's limit after enable
-STATIC_PAIRS = (("v(xdut.loip)", "v(xdut.loin)"), ("v(xdut.loqp)", "v(xdut.loqn)"),
-                ("v(ifip)", "v(ifin)"), ("v(ifqp)", "v(ifqn)"))
+STATIC_PAIRS = (("xdut.loip", "xdut.loin"), ("xdut.loqp", "xdut.loqn"), ("ifip", "ifin"), ("ifqp", "ifqn"))
+
+
+def voltage(table, node):
+    """A node's column: v(NODE) as wrdata names a listed vector, or NODE as 'wrdata all' names it."""
+    if f"v({node})" in table and node in table:
+        raise ValueError(f"the table holds both v({node}) and {node}")
+    return table[node] if node in table else column(table, f"v({node})")
 
 
 def static_clock_mv(table, t_from=STATIC_FROM):
@@ -203,7 +209,7 @@ def static_clock_mv(table, t_from=STATIC_FROM):
         raise ValueError(f"the run ends at {t[-1]:g} s, before {t_from:g} s")
     worst = 0.0
     for plus, minus in STATIC_PAIRS:
-        _, difference = fourier.window(t, column(table, plus) - column(table, minus), t_from, t[-1])
+        _, difference = fourier.window(t, voltage(table, plus) - voltage(table, minus), t_from, t[-1])
         worst = max(worst, float(np.max(difference) - np.min(difference)))
     return 1e3 * worst
 

@@ -73,10 +73,11 @@ def test_wakeup_judges_every_branch(tmp_path):
 def test_variant_wakeup_adds_the_static_clock_and_judges_only_branches(tmp_path):
     t = np.linspace(0, 3e-6, 6001)
     pin = 1e-3 * (1 - np.exp(-t / 50e-9))
+    # named as 'wrdata all' names them, with no v()
     still = {name: np.full_like(t, 1.0) for name in
-             ("v(xdut.loip)", "v(xdut.loin)", "v(xdut.loqp)", "v(xdut.loqn)", "v(ifip)", "v(ifin)", "v(ifqp)", "v(ifqn)")}
+             ("xdut.loip", "xdut.loin", "xdut.loqp", "xdut.loqn", "ifip", "ifin", "ifqp", "ifqn")}
     # the outputs wake with a step before 1 us: a voltage column is no branch to settle
-    still["v(ifip)"] = np.where(t < 0.5e-6, 0.0, 1.0)
+    still["ifip"] = np.where(t < 0.5e-6, 0.0, 1.0)
     write_table(tmp_path / "wakeup_final.dat", {"i(vbias)": np.array([1e-3])})
     write_table(tmp_path / "wakeup_enable.dat", {"time": t, "i(vbias)": pin, **still})
     figures = benchpost.TOP_BENCHES[("mote_quad_iq", "wakeup")](tmp_path)
@@ -84,9 +85,13 @@ def test_variant_wakeup_adds_the_static_clock_and_judges_only_branches(tmp_path)
     assert figures["branches"] == 1
     assert figures["static_clock_mv"] == pytest.approx(0.0, abs=1e-9)
     # a divider that runs free: 50 mV p-p a side at 1.2 GHz on the master's outputs
-    still["v(xdut.loin)"] = 1.0 - 0.025 * np.sin(2 * np.pi * 1.2e9 * t)
+    still["xdut.loin"] = 1.0 - 0.025 * np.sin(2 * np.pi * 1.2e9 * t)
     write_table(tmp_path / "wakeup_enable.dat", {"time": t, "i(vbias)": pin, **still})
     assert benchpost.TOP_BENCHES[("mote_quad_iq", "wakeup")](tmp_path)["static_clock_mv"] > 40
+    # a column under both names is ambiguous
+    write_table(tmp_path / "wakeup_enable.dat", {"time": t, "i(vbias)": pin, **still, "v(ifqp)": still["ifqp"]})
+    with pytest.raises(ValueError, match="both"):
+        benchpost.TOP_BENCHES[("mote_quad_iq", "wakeup")](tmp_path)
     # a run without the divider's outputs cannot judge the row
     write_table(tmp_path / "wakeup_enable.dat", {"time": t, "i(vbias)": pin})
     with pytest.raises(KeyError):
