@@ -98,6 +98,34 @@ transistors, and the supply currents during wake-up. docs/overload.md records th
 -20 dBm in band at ss_cold (`make overload`): VBC reaches 0.52 V at -20 dBm, beyond the 0.3 V that
 the specification states with no RF.
 
+## Quadrature variant
+
+mote_quad_iq (ip/mote_quad_iq.sp) puts two mixer cores on the one secondary and takes their LO
+from an on-chip divide-by-2 of a 2 f_LO input (lo_div), with its own bias block (bias_iq). Its rows
+are the project's own, in signoff/mote_quad_iq.limits.toml, judged by signoff/mote_quad_iq.toml at
+the specification's three corners. lo_div and bias_iq are not built yet, so every row of the
+variant stands in `signoff/pending`; the configuration's var iq_parts names the folder that holds
+lo_div.sp and bias_iq.sp (ip/ unless `-D iq_parts=...`).
+
+| bench | deck and measurement | figures |
+|---|---|---|
+| iq | benches/iq.sp, measure/iq.py | each path's gain, gain and phase error, image rejection of the ideal I/Q combination, at the nominal and at half the 2 f_LO amplitude; the divider's swing at the cores' LO pins; power, each supply pin beside the sum; 20 mismatch samples at a 50 MHz test IF over 40 ns |
+| wakeup | benches/mote_quad_iq/wakeup.sp | mote_quad's settling of every branch, and static_clock_mv: the divider outputs and both IFs from 1 to 3 us after enable with the 2 f_LO static |
+| s11, powerdown | benches/mote_quad_iq/ | as mote_quad's |
+| nf | measure/nf_iq.py | mote_quad's DSB estimate split by path, both quads frozen together, each path read at its own IF pins |
+| loops | measure/loops.py --top mote_quad_iq | the phase margin of bias_iq's two loops |
+
+The quadrature sense and the combination are stated once, in the datasheet's section on the
+variant: Q's LO lags I's by 90 deg, so for a channel above the LO the Q path's IF leads the I
+path's by 90 deg, and I + (Q delayed by a quarter IF period) keeps the channel and cancels its
+image. `make iq` runs the iq bench at tt. `make iq_record` (benches/iq_record.toml, outside CI)
+runs at tt the 20 mismatch samples at the 10 MHz test IF, the image record (a tone at f_LO + 2 MHz
+and one at f_LO - 2 MHz in two runs, I and Q combined ideally afterwards, measure/iq_record.py;
+it must agree with the iq bench's formula within 1 dB) and the receive-from-enable run of the
+variant (benches/mote_quad_iq/receive.sp). The planted fault tests/faults/iq_q_polarity.patch
+takes the Q core's LO from the divider's slave in the wrong polarity, which the iq row
+image_rejection catches.
+
 ## Layout
 
 ![mixer_core layout](docs/img/mixer_core_layout.png)
@@ -158,9 +186,9 @@ signoff/mixer_core.toml both end so.
 | ip/ | the blocks, one hand-written SPICE subcircuit each |
 | model/ | the Verilog-A model of the whole front end (`make model`) |
 | layout/ | the klayout.db script that draws mixer_core (`make layout`), its picture's renderer (`make layout_png`) and the own rule check (`make rules`) |
-| benches/ | one ngspice deck a bench (core.sp is the mixer core's own), with the board parts in board.sp; block decks in benches/blocks/; the crossings configuration crossings.toml and the datasheet's datasheet.toml, the overload configuration overload.toml and the model's record model_record.toml |
+| benches/ | one ngspice deck a bench (core.sp is the mixer core's own), with the board parts in board.sp; block decks in benches/blocks/; the crossings configuration crossings.toml and the datasheet's datasheet.toml, the overload configuration overload.toml, the model's record model_record.toml and the quadrature variant's record iq_record.toml; the variant's own decks in benches/mote_quad_iq/ |
 | measure/ | the measurement code: Fourier projection, settling, the NF estimate and its bench, the bias loops bench, the enabled operating point, the overload bench, the model bench and its two-tone arithmetic, the datasheet's curve benches, plots and results table, the extraction's net capacitances |
-| signoff/ | the sign-off configurations (mote_quad, and mixer_core for the drawn core alone), the locked limits' copies and the pending list |
+| signoff/ | the sign-off configurations (mote_quad, mixer_core for the drawn core alone, and the quadrature variant mote_quad_iq with its own rows), the locked limits' copies and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | the design review table (design_review.rst) |
 | docs/ | design notes (notes.md), the crossings record (crossings.md), the overload record (overload.md), the model (model.md) and the datasheet (datasheet.md) with its S1P file; docs/img/ holds the layout's picture and the datasheet's curves |

@@ -220,6 +220,25 @@ ff_hot the chain's products at -50 dBm come near the transient's own error (slop
 mixer block's do (docs/model.md). The gain is referred to the available amplitude of the 50 ohm
 source; the IF amplitude is differential, into 20 kohm and 2 pF per side.
 
+## Quadrature variant (mote_quad_iq)
+
+The variant puts a second mixer core on the same secondary and drives both from an on-chip
+divide-by-2 of a differential 2 f_LO input; its pins are those of mote_quad with lo2p lo2n (2 f_LO,
+0.4 V p-p a side, AC-coupled on chip) in place of lop lon, and two IF outputs, ifip ifin (I) and
+ifqp ifqn (Q), each into 20 kohm and 2 pF per side.
+
+Quadrature sense: the divider's master drives the I core and its slave the Q core, so Q's LO lags
+I's by 90 deg. For a channel above the LO (f_RF = f_LO + f_IF) the Q path's IF then leads the I
+path's by 90 deg; for its image below the LO it lags. The combination that keeps the channel is
+I + (Q delayed by a quarter IF period), as phasors P_I - j P_Q, and it cancels the image. With a
+gain ratio g = A_Q/A_I and a phase error e (phase of Q less phase of I less 90 deg, channel
+above the LO), the image rejection of that ideal combination is
+IRR = (1 + 2 g cos e + g^2)/(1 - 2 g cos e + g^2). The divider's start state flips I and Q
+together, which changes neither.
+
+No figure is given here yet: lo_div and bias_iq are not built, and signoff/pending lists every row
+of the variant.
+
 ## Not characterised
 
 - Overload beyond the record in docs/overload.md (ss_cold, -30 and -20 dBm in band, one tone):
@@ -228,7 +247,7 @@ source; the IF amplitude is differential, into 20 kohm and 2 pF per side.
   corners, levels between and out-of-band blockers have not been simulated.
 - The curves at ss_cold and ff_hot. The curves are at tt only, and the other corners appear in
   the results table as single figures.
-- Image rejection, since the polyphase IF stage is not part of this block
+- Image rejection of mote_quad itself, which has one path; the variant above and its polyphase IF stage (not built) hold it
 - Supply rejection, ESD robustness beyond the kit diodes at rfin, and the other pins' ESD
 - The LNA, transformer and bias layouts. Those blocks are schematics with estimated wire loads,
   and every coil and the transformer are lumped models with Q of 8, not field-solved.
