@@ -289,3 +289,22 @@ on a clean clone, even with the gain, receive, nf and stability benches on the m
 core's 188 finger instances cost more than the rest of the chain in every Newton step; merged
 where no mismatch is drawn (18 instances), the gain bench read the same 23.2231 dB at tt, and the
 receive bench 23.156 against 23.164 dB (its reltol is 1e-3) in 263 s against about 750 s.
+
+## Quadrature variant
+
+**The static-clock figure found no divider output.** The variant's wake-up bench writes its runs
+with `wrdata ... all`, which names node vectors without v() (xdut.loip, ifip), while the iq bench's
+own wake writes a list of v(...) vectors; the first static-clock measure looked for v(xdut.loip)
+alone and the bench failed at tt. Fix: measure/benchpost.py reads a node under either name and
+fails if a table holds both.
+
+**The image record at an image rejection far above the row reads the transient, not the circuit.**
+With a behavioural divider of exact quadrature in place of lo_div (outside the project), the image
+record at tt read 132.0 dB from the two runs against 135.8 dB from the formula: at that level the
+image output is 0.4 nV, at the transient's own error, so the agreement row (1 dB) cannot hold
+there. Its comparison is meaningful only near the rows' 33 to 45 dB, which every drawn divider and
+mismatch sample gives; with the same behavioural divider's Q outputs delayed by about a degree the
+two figures agree: 45.725 dB measured against 45.734 dB from the formula (0.009 dB), gain error
+-0.008 dB and phase error 0.590 deg in both runs, where the iq bench at its 10 MHz test IF read
+45.63 dB (`signoff sim benches/iq_record.toml image --corner tt` and `signoff sim
+signoff/mote_quad_iq.toml iq --corner tt --samples 0`, both with -D iq_parts naming that divider).
