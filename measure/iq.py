@@ -70,6 +70,18 @@ def path_figures(params, table, suffix=""):
     figures[f"irr{suffix}_db"] = irr
     swings = [swing_pp(t, benchpost.column(table, pin), period, 2 * period) for pin in LO_PINS]
     figures[f"lo_swing{suffix}_v"] = min(swings)
+    # the settling check of the divider's start: the LO fundamental of each differential output in
+    # the window against the half period before it, in percent, the larger move of the two
+    flo = benchpost._need(params, "flo")[0]
+    moves = []
+    for plus, minus in (LO_PINS[:2], LO_PINS[2:]):
+        wave = benchpost.column(table, plus) - benchpost.column(table, minus)
+        window = abs(benchpost._phasor_near(t, wave, flo, period, 2 * period))
+        earlier = abs(benchpost._phasor_near(t, wave, flo, period / 2, period))
+        if earlier <= 0:
+            raise ValueError("no LO at the cores' pins in the half period before the window")
+        moves.append(100.0 * (window / earlier - 1.0))
+    figures[f"lo_drift{suffix}_pct"] = max(moves, key=abs)
     return figures
 
 

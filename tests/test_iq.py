@@ -54,6 +54,26 @@ def test_known_signal_reads_its_errors(tmp_path):
     assert figures["lo_swing_v"] == pytest.approx(0.4, abs=1e-6)
 
 
+def test_lo_drift_compares_the_window_with_the_half_period_before(tmp_path):
+    record(tmp_path, lo_pp=0.4)
+    table = iq.benchpost.read_table(tmp_path / "iq.dat")
+    t = table["time"]
+    # the Q outputs' swing grows by 10% over the half period before the window, then holds; I holds
+    grow = np.interp(t, [0, 0.5 / FIF, 1 / FIF, 2 / FIF], [0.9, 0.9, 1.0, 1.0])
+    for pin in iq.LO_PINS[2:]:
+        table[pin] = 1.0 + (table[pin] - 1.0) * grow
+    write_table(tmp_path / "iq.dat", table)
+    figures = iq.run_figures(tmp_path, "iq")
+    assert figures["lo_swing_v"] == pytest.approx(0.4, abs=1e-3)
+    # the mean amplitude before is 0.95 of the window's: 5.3% growth
+    assert figures["lo_drift_pct"] == pytest.approx(100 * (1 / 0.95 - 1), abs=0.1)
+    # shrinking reads negative and is still the larger move
+    for pin in iq.LO_PINS[2:]:
+        table[pin] = 1.0 + (table[pin] - 1.0) / grow ** 2
+    write_table(tmp_path / "iq.dat", table)
+    assert iq.run_figures(tmp_path, "iq")["lo_drift_pct"] == pytest.approx(100 * (0.95 / 1.0 - 1), abs=0.3)
+
+
 def test_swapped_i_and_q_give_the_reciprocal(tmp_path):
     straight = iq.run_figures(record(tmp_path), "iq")
     swapped = iq.run_figures(record(tmp_path, swap=True), "iq")
