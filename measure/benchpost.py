@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import fourier
+from measure import fourier, quadrature
 from measure.settle import worst_settle
 
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -189,7 +189,66 @@ def wakeup(folder):
     return figures
 
 
+# STATIC CLOCK (the quadrature variant's wake-up, 2 f_LO static)
+STATIC_FROM = 1e-6          # the window opens at the wake-up row's limit after enable
+STATIC_PAIRS = (("xdut.loip", "xdut.loin"), ("xdut.loqp", "xdut.loqn"), ("ifip", "ifin"), ("ifqp", "ifqn"))
+
+
+def voltage(table, node):
+    """A node's column: v(NODE) as wrdata names a listed vector, or NODE as 'wrdata all' names it."""
+    if f"v({node})" in table and node in table:
+        raise ValueError(f"the table holds both v({node}) and {node}")
+    return table[node] if node in table else column(table, f"v({node})")
+
+
+def static_clock_mv(table, t_from=STATIC_FROM):
+    """Largest peak-to-peak, in mV, of the divider's differential outputs and of both IFs from
+    t_from to the end of a run with the 2 f_LO static: a divider that runs free shows here."""
+    t = column(table, "time")
+    if t[-1] <= t_from:
+        raise ValueError(f"the run ends at {t[-1]:g} s, before {t_from:g} s")
+    worst = 0.0
+    for plus, minus in STATIC_PAIRS:
+        _, difference = fourier.window(t, voltage(table, plus) - voltage(table, minus), t_from, t[-1])
+        worst = max(worst, float(np.max(difference) - np.min(difference)))
+    return 1e3 * worst
+
+
+def wakeup_iq(folder):
+    """The variant's wake-up: every branch as in mote_quad, and the static-clock figure from the
+    enable step, whose run lasts to 3 us."""
+    figures = wakeup(folder)
+    table = read_table(folder / "wakeup_enable.dat")
+    figures["static_clock_mv"] = static_clock_mv(table)
+    return figures
+
+
+IQ_PATHS = {"i": ("v(ifip)", "v(ifin)"), "q": ("v(ifqp)", "v(ifqn)")}
+
+
+def receive_iq(folder):
+    """The variant's receive: each path's gain over one IF period from 1.0 to 1.5 us after enable
+    (the period before it beside), and the quadrature of the two in that window."""
+    params = read_params(folder / "receive.params")
+    fif, vemf = _need(params, "fif", "vemf")
+    table = read_table(folder / "receive.dat")
+    t = column(table, "time")
+    start, stop = 1.0e-6, 1.5e-6
+    figures, phasors = {}, {}
+    for path, (plus, minus) in IQ_PATHS.items():
+        vif = column(table, plus) - column(table, minus)
+        phasors[path] = fourier.phasor(t, vif, fif, start, stop)
+        earlier = fourier.phasor(t, vif, fif, start - (stop - start), start)
+        figures[f"gain_{path}_db"] = fourier.gain_db(abs(phasors[path]), vemf / 2.0)
+        figures[f"gain_{path}_window_before_db"] = fourier.gain_db(abs(earlier), vemf / 2.0)
+        figures[f"if_{path}_mean_drift_mv"] = 1e3 * fourier.window_drift(t, vif, start, stop)
+    error_db, error_deg, irr = quadrature.quadrature(phasors["i"], phasors["q"])
+    return figures | {"gain_error_db": error_db, "phase_error_deg": error_deg, "irr_db": irr}
+
+
 BENCHES = {"gain": gain, "core": core, "receive": receive, "quiescent": quiescent, "wakeup": wakeup}
+# a variant's own top: (top, bench) -> its figures, in place of BENCHES[bench]
+TOP_BENCHES = {("mote_quad_iq", "wakeup"): wakeup_iq, ("mote_quad_iq", "receive"): receive_iq}
 
 
 def main(argv):
