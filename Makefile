@@ -33,10 +33,12 @@ iq: setup layout
 	signoff sim $(IQ_CONFIG) iq --corner tt --samples 0 -D iq_parts=$(IQ_PARTS)
 
 # the variant's record at tt, outside CI (benches/iq_record.toml): the 20 mismatch samples at the
-# 10 MHz test IF, the image record and the receive-from-enable run, one bench at a time (the image
-# record runs its two tones at once)
+# 10 MHz test IF, the image record and the receive-from-enable run, IQ_RECORD_JOBS runs at a time
+# (the image record runs its two tones at once, so it takes two cores)
+IQ_RECORD_JOBS ?= 6
+
 iq_record: setup layout
-	signoff run benches/iq_record.toml -j 1 -D iq_parts=$(IQ_PARTS)
+	signoff run benches/iq_record.toml -j $(IQ_RECORD_JOBS) -D iq_parts=$(IQ_PARTS)
 
 # the mixer core's own bench, behind the lumped transformer
 core: setup layout

@@ -128,6 +128,48 @@ comparator's pair and mirror are long for gain.
 the comparator's pair then conducted backwards into its mirror: 62 uA at ff_hot, 85 C. The output
 is now pulled down by an NMOS on enb (the tails are off then anyway, since vm is clamped).
 
+**The divider's start moved its own bias and the cores' for 200 ns; at ss_cold with half the
+clock it then fell out of lock.** The variant's first sign-off run (`signoff run
+signoff/mote_quad_iq.toml`, 2026-12-24, divider as above) failed two rows: image_rejection_half_lo
+11.9 dB at ss_cold, and image_rejection_samples, 13 of 20 samples under 33 dB (worst 21.6 dB).
+Probing that ss_cold run: the detector switched the tails on about 5 ns after the clock started;
+the tail gates' charge and the clock devices' channel charge came out of ib, a 16 kohm node fed by
+20 uA, which fell 50 mV and took some 200 ns to come back; and the divider's outputs, at the rail
+with the tails off, fell 0.34 V in common mode when they came on, which each core's 1 pF LO
+coupling passed into its own LO reference (ib_lo fell 0.14 V and recovered over 200 ns). The LO
+swing at the cores therefore grew through the corners' window (lo_drift 3 to 7 %), the samples'
+40 ns window sat inside the start, and at ss_cold with 0.2 V p-p, once the tail current had come
+back (130 ns), the track pairs' sources sat at 0.20 V and the latches fell out of lock into a
+1.9 GHz free run. The block deck had missed it, since it reads 90 to 110 ns, before that point.
+Rerunning two failed samples at 10 MHz over 200 ns gave 33.4 and 34.6 dB. Attempts, each probed
+at ss_cold with 0.2 V p-p over 100 to 250 ns (block deck's load, scratch decks not kept):
+1. Tails always on; with no clock, 50 uA from a PMOS mirror into gcp and 50 uA out of gcn through
+   the bias resistors, to hold the master tracking and the slave holding. The PMOS had no headroom
+   at ss_cold, the two currents did not cancel at ib, and ib fell 0.23 V: slower than before.
+2. Tails always on; the clock bias from a stack of its own (100 uA through 2.6 kohm into a diode at
+   the mirror's density, 1 pF on it), with taps 0.125 V above and below that PMOS switches give to
+   gcp and gcn while the clock is static, and 2.5 kohm bias resistors. Current constant from the
+   first ns, output swing and quadrature steady by 50 ns, division held at 0.2 V p-p over 150 ns
+   (the track pairs' sources at 0.21 V instead of 0.20 V, since the stack sits 30 mV lower).
+3. As 2 with 1.5 kohm and 4 um switches: quadrature within 0.5 deg by 30 ns at ss_cold. In the iq
+   bench (`signoff sim ... iq --corner tt,ss_cold,ff_hot --samples 20`): image rejection 81 to
+   83 dB at the corners, 77 to 81 dB at half clock, 35.6 dB at the worst of 18 samples; two samples
+   stopped, one on a singular matrix at the detector's rectifiers in the power-down point (r0 and
+   rf floated with en low), one on gmin stepping from its nodeset. With r0 and rf clamped with en
+   low both ran (36.8 and 43.1 dB), but the whole configuration then stopped three runs: singular
+   matrices at the detector in two power-down points (ff_hot, one sample) and 'timestep too small'
+   in a quad transistor at ss_cold as the wake-up's timer let go. The static state left each core's
+   LO statically steered to one side and the divider bistable, a point the old state (outputs
+   balanced at the rail) never asked of the solver.
+Fix: keepers. With no clock, st lifts four NMOS gates that take each tail's current equally from
+both outputs of its latch and raise the tail node until the clock devices are off: the outputs
+sit balanced at their dividing common mode, the latches carry no current, and there is no loop to
+run free; the clock bias stack of attempt 2 stays, without taps or switches. Quadrature within
+0.5 deg from the first 10 ns, swing steady by 20 ns, static outputs still to 0.1 uV. The loads
+went from 683 to 628 ohm at tt, which lifted the track pairs' sources at ss_cold with 0.2 V p-p
+from 0.20 to 0.22 V (steady from 60 ns, division held over 300 ns) for 5 % of swing.
+The divider now draws its current whenever it is enabled, clock or not (about 2.1 mA at tt).
+
 ## Benches and measurement
 
 **Noise decks lost their operating point at ss_cold.** With the bases driven apart, gmin and source
