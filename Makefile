@@ -4,7 +4,7 @@ CONFIG := signoff/mote_quad.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := receive gain s11 quiescent wakeup powerdown stability nf loops
 
-.PHONY: setup model test signoff pending blocks bias_iq_blocks bias_iq_loops core iq iq_record crossings headroom overload layout layout_png rules netcaps datasheet datasheet_table model_record $(BENCHES) clean
+.PHONY: setup model test signoff pending blocks bias_iq_blocks bias_iq_loops core iq iq_samples iq_record crossings headroom overload layout layout_png rules netcaps datasheet datasheet_table model_record $(BENCHES) clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -31,6 +31,11 @@ IQ_PARTS ?= ip
 
 iq: setup layout
 	signoff sim $(IQ_CONFIG) iq --corner tt --samples 0 -D iq_parts=$(IQ_PARTS)
+
+# the variant's 20 mismatch samples at tt, 50 MHz test IF over 40 ns, outside CI since .ci/run
+# took 46.1 min with them (benches/iq_samples.toml)
+iq_samples: setup layout
+	signoff run benches/iq_samples.toml -D iq_parts=$(IQ_PARTS)
 
 # the variant's record at tt, outside CI (benches/iq_record.toml): the 20 mismatch samples at the
 # 10 MHz test IF, the image record and the receive-from-enable run, IQ_RECORD_JOBS runs at a time

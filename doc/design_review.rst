@@ -187,3 +187,53 @@ double-balanced quad cancels them by symmetry), so that with D3 the estimate is 
 0.1 dB; device stress at -20 dBm stays as in R10 (cascode VDS at most 0.89 V, CG VGS 0.63 V, quad
 VBC 0.47 V); no node floats and no bench depends on a nodeset; the README's and datasheet's figures
 for wake-up, S11, power, power-down and NF matched the sign-off table of that time.
+
+
+Review of the quadrature variant
+--------------------------------
+
+The plan of the quadrature variant (architecture, section "Quadrature variant") was reviewed by
+reading and hand calculation, twice, before any of it was designed; both runs found the same five
+faults. The fixes below are those of the plan, and the runs are those of the variant as built
+(schematic blocks with the extracted mixer cores).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 10 26 20 18
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - Q1
+     - bias reused as it is sets 1 mA a side in every CG pair on vg_cg (4 mA for two cores), lifts the LO pair's gate 0.23 V from a 20 uA reference, and the budget left out the IF loads: 12.4 to 13.0 mW against 12 mW
+     - binding row missed
+     - bias_iq, a file of its own (two more outputs, which a subcircuit parameter cannot add): the CG replica at 1/16 of 0.5 mA, a second 30 uA LO reference, a 20 uA reference for the divider; mote_quad keeps bias unchanged
+     - power row of signoff/mote_quad_iq.toml (every supply pin printed), loops on the variant's top, ``make bias_iq_blocks`` for each CG pair's current
+     - done: active power 12.08 mW at tt (vdd_lna 3.07, vdd_mix 2.85, vdd_lo 5.78, vdd_bias 0.38 mW; row 14 mW met, the 12 mW goal missed by 0.08 mW), bias loops 93.3 to 93.7 deg, in the clean-clone .ci/run of 2026-12-25 (commit 8ecbdc6), where signoff/mote_quad_iq.toml ended SIGNOFF PASS; CG pairs 0.497 mA a side at tt in the block decks (docs/bias_iq.md)
+   * - Q2
+     - a 1.2 mA divider into both cores' LO inputs gives 0.26 V p-p a side at 500 ohm, or 0.30 V at 700 ohm with an RC of 98 ps against a 101 ps half period, failing first at ss_cold with a 0.2 V p-p clock
+     - binding row missed
+     - lo_div at about 2 mA (two 1 mA tails), loads sized for swing against the track pairs' headroom; the divider's swing at the cores' LO pins a row (at least 0.3 V p-p a side)
+     - iq at the nominal and half 2 f_LO amplitude at every corner: divider_swing, image_rejection_half_lo; ``make blocks`` (benches/blocks/lo_div.sp)
+     - done: lo_div draws 2.1 mA (block deck at tt); swing at the cores' LO pins 0.368 to 0.408 V p-p a side at the nominal clock, image rejection 74.5 to 84.3 dB at half clock, in the clean-clone .ci/run of 2026-12-25 (commit 8ecbdc6), where signoff/mote_quad_iq.toml ended SIGNOFF PASS; the block deck at tt divides down to 0.12 V p-p a side
+   * - Q3
+     - with the 2 f_LO static the divider runs free: the quads switch with no LO and every bench that wakes with the LO static ends on an RF snapshot
+     - false readings in every enabled bench
+     - a clock detector: with no clock, keepers take both tails' current equally from the outputs, so the divider sits balanced and still with its current unchanged (docs/notes.md gives the three designs before it)
+     - static_clock row in the variant's wake-up bench (divider outputs and both IFs within 1 mV from 1 to 3 us after enable, every corner); the iq bench prints the same figure for its own wake
+     - done: static_clock at most 0.0001 mV at every corner in the clean-clone .ci/run of 2026-12-25 (commit 8ecbdc6), where signoff/mote_quad_iq.toml ended SIGNOFF PASS. A first detector that held the tails off made the divider's start move its own bias and the cores' for 200 ns and lose lock at ss_cold with half the clock; docs/notes.md records that and the fix
+   * - Q4
+     - twenty iq samples on two whole extracted cores at the corners' 10 MHz test IF take 6 to 15 min each, and the receive-from-enable run about 13 min a corner
+     - CI time
+     - CI samples at a 50 MHz test IF over 40 ns after the woken point; the 10 MHz samples, the image record and the receive run in ``make iq_record``; configurations side by side in ``make signoff``
+     - the row image_rejection_samples (``make iq_samples``); ``make iq_record`` (docs/iq.md); each configuration's CI time in the README
+     - done: with the samples in CI, the clean-clone .ci/run of 2026-12-25 (commit 8ecbdc6), where signoff/mote_quad_iq.toml ended SIGNOFF PASS, .ci/run took 46.1 min (mote_quad 43.5 min, mote_quad_iq 39.2 min side by side), worst sample 36.2 dB; the sweep then moved to ``make iq_samples`` (benches/iq_samples.toml) and the 10 MHz samples are in ``make iq_record`` (docs/iq.md); the README gives each configuration's time in the clean-clone run after the move
+   * - Q5
+     - step 2 as first planned (PMOS IF input, three polyphase stages, 4 kohm) leaves 0.09 to 0.13 V of VSG on the quad loads and 33.2 to 34.4 dB of rejection at the RC extremes
+     - binding row missed in step 2
+     - an NMOS or AC-coupled ifamp; four polyphase stages near 10 kohm behind 16 dB of IF gain; the IF pins' row 30 dB, the mixers' ideal-combination row 33 dB
+     - step 2's image-rejection row at ifp ifn from 1 to 3 MHz at every corner and sample
+     - not built: the polyphase IF stage is step 2, open in signoff/pending (polyphase)

@@ -13,7 +13,7 @@ MODEL = "openvaf"
 TARGETS = {
     "receive": (LAYOUT,), "gain": (LAYOUT,), "s11": (LAYOUT,), "quiescent": (LAYOUT,), "wakeup": (LAYOUT,),
     "powerdown": (LAYOUT,), "stability": (LAYOUT,), "nf": (LAYOUT,), "loops": (LAYOUT,), "headroom": (LAYOUT,),
-    "overload": (LAYOUT,), "core": (LAYOUT,), "iq": (LAYOUT,), "iq_record": (LAYOUT,), "crossings": (LAYOUT,), "datasheet": (LAYOUT,), "model_record": (LAYOUT, MODEL),
+    "overload": (LAYOUT,), "core": (LAYOUT,), "iq": (LAYOUT,), "iq_samples": (LAYOUT,), "iq_record": (LAYOUT,), "crossings": (LAYOUT,), "datasheet": (LAYOUT,), "model_record": (LAYOUT, MODEL),
     "signoff": (LAYOUT, MODEL), "rules": (LAYOUT,), "netcaps": (LAYOUT,), "test": (MODEL,),
 }
 

@@ -111,13 +111,59 @@ the specification states with no RF.
 mote_quad_iq (ip/mote_quad_iq.sp) puts two mixer cores on the one secondary and takes their LO
 from an on-chip divide-by-2 of a 2 f_LO input (lo_div), with its own bias block (bias_iq). Its rows
 are the project's own, in signoff/mote_quad_iq.limits.toml, judged by signoff/mote_quad_iq.toml at
-the specification's three corners. lo_div and bias_iq are not built yet, so every row of the
-variant stands in `signoff/pending`; the configuration's var iq_parts names the folder that holds
-lo_div.sp and bias_iq.sp (ip/ unless `-D iq_parts=...`).
+the specification's three corners; the configuration's var iq_parts names the folder that holds
+lo_div.sp and bias_iq.sp (ip/ unless `-D iq_parts=...`). The polyphase IF stage that turns the
+two paths into one image-rejected IF is not built yet and stands in `signoff/pending`.
+
+```
+ rfin -- pad_rf -- lna -- xfmr --+-- sp sn --+-- mixer_core I -- ifip ifin
+                                             +-- mixer_core Q -- ifqp ifqn
+ lo2p lo2n (2 f_LO) -- lo_div -- 0 deg (master) to I, 90 deg behind (slave) to Q
+ iref, en -- bias_iq: CG replica at half current, two LO references, divider reference
+```
+
+| block | file | what it holds |
+|---|---|---|
+| mote_quad_iq | ip/mote_quad_iq.sp | the top: rfin lo2p lo2n ifip ifin ifqp ifqn iref en vdd_lna vdd_mix vdd_lo vdd_bias vss |
+| lo_div | ip/lo_div.sp | static CML divide-by-2 in lv-MOS, two 1 mA latches clocked in antiphase by the AC-coupled 2 f_LO; a clock detector whose keepers hold it balanced and still while the clock is static |
+| bias_iq | ip/bias_iq.sp | bias with the CG replica at half current (0.5 mA a side in each core), a second 30 uA LO reference and the divider's 20 uA reference (docs/bias_iq.md); mote_quad keeps bias |
+
+Results from `signoff run signoff/mote_quad_iq.toml` in .ci/run on a clean clone with an empty
+HOME on 2026-12-25 (spec/table.md of that run; its last line read SIGNOFF PASS). The mixer cores
+are the extraction of the drawn layout; pad_rf, lna, xfmr, lo_div and bias_iq are schematics,
+which is why signoff writes "on the schematic". Corner runs read the cores with their parallel
+fingers merged; the mismatch samples read them whole.
+
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| gain of the I path, 10 MHz test IF (dB) | 14 to 21 | 18.10 | 17.75 | 18.22 |
+| gain of the Q path (dB) | 14 to 21 | 18.10 | 17.75 | 18.22 |
+| gain error, magnitude (dB) | at most 0.2 | 0.0006 | 0.0016 | 0.0001 |
+| phase error, magnitude (deg) | at most 2.0 | 0.0009 | 0.0093 | 0.0061 |
+| image rejection of the ideal I/Q combination (dB) | at least 33 | 88.5 | 78.1 | 85.4 |
+| the same over 20 mismatch samples at tt, 50 MHz test IF over 40 ns (dB), in CI in this run and `make iq_samples` since | at least 33 | worst 36.2 (sample 2), best 50.2 | | |
+| the same with the 2 f_LO at half amplitude (dB) | at least 33 | 81.5 | 74.5 | 84.3 |
+| divider swing at the cores' LO pins, smallest of four (V p-p a side) | at least 0.3 | 0.408 | 0.368 | 0.402 |
+| static clock: divider outputs and IFs, 1 to 3 us after enable (mV p-p) | at most 1 | 0.00002 | 0.0001 | 0.00002 |
+| active power, 2 f_LO running (mW) | at most 14 | 12.08 | | |
+| wake-up, 2 f_LO static (us) | at most 1 | 0.432 | 0.547 | 0.411 |
+| power-down at 85 C (uA) | at most 5 | 0.82 | 0.12 | 3.95 |
+| S11, worst in band (dB) | at most -10 | -18.9 | -18.0 | -19.5 |
+| DSB NF estimate of the I path at 1 MHz (dB) | at most 8 | 2.69 | 2.54 | 2.94 |
+| DSB NF estimate of the Q path at 1 MHz (dB) | at most 8 | 2.69 | 2.54 | 2.94 |
+| bias loops, the smaller phase margin (deg) | at least 45 | 93.3 | 93.4 | 93.7 |
+
+Power by supply pin at tt in that run's iq bench (2 f_LO running, mean over the second IF period,
+bench IF loads included): vdd_lna 3.07 mW, vdd_mix 2.85 mW, vdd_lo 5.78 mW (both cores' LO buffers
+and the divider), vdd_bias 0.38 mW; 12.08 mW in all, against a budget of 12.1 mW. The gain and
+phase errors at the corners are those of a symmetric schematic with identical extracted cores;
+the mismatch samples show what a real die spreads to. The planted fault
+tests/faults/iq_q_polarity.patch takes the Q core's LO from the divider's slave in the wrong
+polarity; in that run the row image_rejection caught it.
 
 | bench | deck and measurement | figures |
 |---|---|---|
-| iq | benches/iq.sp, measure/iq.py | each path's gain, gain and phase error, image rejection of the ideal I/Q combination, at the nominal and at half the 2 f_LO amplitude; the divider's swing at the cores' LO pins; power, each supply pin beside the sum; 20 mismatch samples at a 50 MHz test IF over 40 ns |
+| iq | benches/iq.sp, measure/iq.py | each path's gain, gain and phase error, image rejection of the ideal I/Q combination, at the nominal and at half the 2 f_LO amplitude; the divider's swing at the cores' LO pins; power, each supply pin beside the sum |
 | wakeup | benches/mote_quad_iq/wakeup.sp | mote_quad's settling of every branch, and static_clock_mv: the divider outputs and both IFs from 1 to 3 us after enable with the 2 f_LO static |
 | s11, powerdown | benches/mote_quad_iq/ | as mote_quad's |
 | nf | measure/nf_iq.py | mote_quad's DSB estimate split by path, both quads frozen together, each path read at its own IF pins |
@@ -126,13 +172,16 @@ lo_div.sp and bias_iq.sp (ip/ unless `-D iq_parts=...`).
 The quadrature sense and the combination are stated once, in the datasheet's section on the
 variant: Q's LO lags I's by 90 deg, so for a channel above the LO the Q path's IF leads the I
 path's by 90 deg, and I + (Q delayed by a quarter IF period) keeps the channel and cancels its
-image. `make iq` runs the iq bench at tt. `make iq_record` (benches/iq_record.toml, outside CI)
+image. `make iq` runs the iq bench at tt. `make iq_samples` (benches/iq_samples.toml, outside
+CI) runs its 20 fixed-seed mismatch samples at tt with a 50 MHz test IF over 40 ns, the row
+image_rejection_samples (at least 33 dB): that sweep stood in signoff/mote_quad_iq.toml until the
+clean-clone .ci/run of the table above took 46.1 min, over the 45 min that CI may take, and it was
+the largest sweep of that configuration (20 runs of 5 to 9 min on the whole extracted cores).
+`make iq_record` (benches/iq_record.toml, outside CI)
 runs at tt the 20 mismatch samples at the 10 MHz test IF, the image record (a tone at f_LO + 2 MHz
 and one at f_LO - 2 MHz in two runs, I and Q combined ideally afterwards, measure/iq_record.py;
 it must agree with the iq bench's formula within 1 dB) and the receive-from-enable run of the
-variant (benches/mote_quad_iq/receive.sp). The planted fault tests/faults/iq_q_polarity.patch
-takes the Q core's LO from the divider's slave in the wrong polarity, which the iq row
-image_rejection catches.
+variant (benches/mote_quad_iq/receive.sp); docs/iq.md records its run.
 
 ## Layout
 

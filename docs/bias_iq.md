@@ -72,7 +72,15 @@ npn's base on vbq), from `make bias_iq_loops` (block with the variant's loads, s
 
 On the variant's top level the loops bench reads bias_iq through `python3 -m measure.loops --top
 mote_quad_iq`, which puts the same probes in the instance Xbias and prints the figure
-phase_margin_deg. Run with `signoff sim` on the schematic, ip/mote_quad_iq.sp as its top and, since
-lo_div has no sized schematic yet, a stand-in for the divider (its ib pin's lift and diode, static
+phase_margin_deg. Run with `signoff sim` on the schematic, ip/mote_quad_iq.sp as its top and a
+stand-in for the divider made before lo_div was sized (its ib pin's lift and diode, static
 outputs), it read 109.4 / 92.8 deg at tt, 109.1 / 92.9 at ss_cold and 110.2 / 93.1 at ff_hot
-(CG / vbq), within 0.5 deg of the block runs.
+(CG / vbq), within 0.5 deg of the block runs. With the sized lo_div and the extracted cores, in the
+configuration's run before the detector's input clamps (`signoff run signoff/mote_quad_iq.toml`,
+2026-12-24), the loops bench read 109.6 / 93.3 deg at tt, 109.2 / 93.4 at ss_cold and 110.4 /
+93.7 at ff_hot; the README gives the clean-clone run's figure, the smaller of the two loops.
+
+The divider's part of benches/blocks/bias_iq_load.inc (lift and diode at its ib pin, the clock
+gates' feeds) follows lo_div as it stood before its clock bias moved to a stack of its own; the
+feeds carry no DC, so ib_div's load and headroom are as in lo_div now (its lift is 13 kohm there,
+17.5 kohm in the load, which leaves the load the harder case).

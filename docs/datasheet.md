@@ -250,8 +250,54 @@ above the LO), the image rejection of that ideal combination is
 IRR = (1 + 2 g cos e + g^2)/(1 - 2 g cos e + g^2). The divider's start state flips I and Q
 together, which changes neither.
 
-No figure is given here yet: lo_div and bias_iq are not built, and signoff/pending lists every row
-of the variant.
+```
+ rfin -- pad_rf -- lna -- xfmr --+-- sp sn --+-- mixer_core I -- ifip ifin
+                                             +-- mixer_core Q -- ifqp ifqn
+ lo2p lo2n (2 f_LO) -- lo_div -- 0 deg (master) to I, 90 deg behind (slave) to Q
+ iref, en -- bias_iq: CG replica at half current, two LO references, divider reference
+```
+
+| Pin | Type | Description |
+|---|---|---|
+| rfin | RF input | as mote_quad's; both cores' CG pairs share the one secondary |
+| lo2p, lo2n | LO input | Differential 2 f_LO, 4.796 to 4.963 GHz, 0.4 V p-p a side nominal from 50 ohm a side; divides down to 0.2 V p-p a side at every corner (0.12 V at tt in the block deck). AC-coupled on chip through 1 pF. With no clock the divider sits still, its outputs balanced. |
+| ifip, ifin | IF output | I path, from the I core's quad loads; drives 20 kohm and 2 pF per side |
+| ifqp, ifqn | IF output | Q path, as I |
+| iref, en | bias, digital | as mote_quad's |
+| vdd_lna | supply | LNA and the primary, 3.07 mW at tt (2.56 mA) |
+| vdd_mix | supply | both cores' CG pairs, quads and loads with the bench IF loads, 2.85 mW at tt (2.38 mA) |
+| vdd_lo | supply | both cores' LO buffers and the divider, 5.78 mW at tt (4.82 mA); the divider draws its 2.1 mA whenever it is enabled |
+| vdd_bias | supply | bias_iq and the enable logic, 0.38 mW at tt (0.32 mA) |
+| vss | ground | common ground |
+
+The supply figures are the iq bench's at tt with the 2 f_LO running (mean over the second IF
+period), from `signoff run signoff/mote_quad_iq.toml` in the clean-clone .ci/run of 2026-12-25
+(SIGNOFF PASS): 12.08 mW in all.
+
+| Figure | tt | ss_cold | ff_hot | Limit (the project's own) |
+|---|---|---|---|---|
+| gain of each path, 10 MHz test IF (dB) | 18.10 | 17.75 | 18.22 | 14 to 21 |
+| gain error, magnitude (dB) | 0.0006 | 0.0016 | 0.0001 | at most 0.2 |
+| phase error, magnitude (deg) | 0.0009 | 0.0093 | 0.0061 | at most 2.0 |
+| image rejection of the ideal combination (dB) | 88.5 | 78.1 | 85.4 | at least 33 |
+| the same, 2 f_LO at half amplitude (dB) | 81.5 | 74.5 | 84.3 | at least 33 |
+| the same, worst of 20 mismatch samples at tt, 50 MHz test IF (dB) | 36.2 | | | at least 33 |
+| divider swing at the cores' LO pins (V p-p a side) | 0.408 | 0.368 | 0.402 | at least 0.3 |
+| divider outputs and IFs with the 2 f_LO static (mV p-p) | 0.00002 | 0.0001 | 0.00002 | at most 1 |
+| active power (mW) | 12.08 | | | at most 14 |
+| wake-up, 2 f_LO static (us) | 0.432 | 0.547 | 0.411 | at most 1 |
+| power-down at 85 C (uA) | 0.82 | 0.12 | 3.95 | at most 5 |
+| S11, worst in band (dB) | -18.9 | -18.0 | -19.5 | at most -10 |
+| DSB NF estimate of each path at 1 MHz (dB) | 2.69 | 2.54 | 2.94 | at most 8 |
+| bias loops, smaller phase margin (deg) | 93.3 | 93.4 | 93.7 | at least 45 |
+
+All from that run, with the extracted cores and the other blocks as schematics. The corners'
+gain and phase errors come from a symmetric schematic and identical cores, so they show the
+divider's own quadrature only; the mismatch samples show the spread of a real die, and docs/iq.md
+records the 10 MHz samples, the image measured with two tones and the variant receiving from
+enable (`make iq_record`). The worst sample was judged in CI in that run; since then the
+sweep runs as `make iq_samples`. The DSB estimate is each path's alone; the noise of the
+combined paths waits for the polyphase IF stage, which is not built.
 
 ## Not characterised
 

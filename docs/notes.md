@@ -170,6 +170,15 @@ went from 683 to 628 ohm at tt, which lifted the track pairs' sources at ss_cold
 from 0.20 to 0.22 V (steady from 60 ns, division held over 300 ns) for 5 % of swing.
 The divider now draws its current whenever it is enabled, clock or not (about 2.1 mA at tt).
 
+**A singular matrix at the detector's inputs at ff_hot.** The configuration's run with the keepers
+(`signoff run signoff/mote_quad_iq.toml`, 2026-12-24) stopped the iq and nf benches at ff_hot: the
+first Newton step of the power-down point reported a singular matrix at dn (dp in the nf bench),
+which the benches take as a failure, before gmin stepping found the point. Every other row was
+met there, and all 20 samples ran (34.5 to 51.1 dB). With en low, dp and dn reach vss only through
+20 kohm and ib, and ib only through clamps whose gates the first step has not yet set. Fix: dp and
+dn clamped with en low, as r0 and rf are. The power-down point of every enabled bench's wake-up
+deck of that run (35 decks: three corners, 20 samples) then solved with no singular matrix.
+
 ## Benches and measurement
 
 **Noise decks lost their operating point at ss_cold.** With the bases driven apart, gmin and source
