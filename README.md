@@ -247,7 +247,7 @@ signoff/mixer_core.toml both end so.
 | ip/ | the blocks, one hand-written SPICE subcircuit each |
 | model/ | the Verilog-A model of the whole front end (`make model`) |
 | layout/ | the klayout.db script that draws mixer_core (`make layout`), its picture's renderer (`make layout_png`) and the own rule check (`make rules`) |
-| benches/ | one ngspice deck a bench (core.sp is the mixer core's own), with the board parts in board.sp; block decks in benches/blocks/; the crossings configuration crossings.toml and the datasheet's datasheet.toml, the overload configuration overload.toml, the model's record model_record.toml and the quadrature variant's record iq_record.toml; the variant's own decks in benches/mote_quad_iq/ |
+| benches/ | one ngspice deck a bench (core.sp is the mixer core's own), with the board parts in board.sp; block decks in benches/blocks/; the crossings configuration crossings.toml and the datasheet's datasheet.toml, the overload configuration overload.toml, the model's record model_record.toml, the quadrature variant's mismatch sweep iq_samples.toml and its record iq_record.toml; the variant's own decks in benches/mote_quad_iq/ |
 | measure/ | the measurement code: Fourier projection, settling, the NF estimate and its bench, the bias loops bench, the enabled operating point, the overload bench, the model bench and its two-tone arithmetic, the datasheet's curve benches, plots and results table, the extraction's net capacitances |
 | signoff/ | the sign-off configurations (mote_quad, mixer_core for the drawn core alone, and the quadrature variant mote_quad_iq with its own rows), the locked limits' copies and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases/, planted faults in tests/faults/ |
