@@ -230,7 +230,7 @@ faults. The fixes below are those of the plan, and the runs are those of the var
      - CI time
      - CI samples at a 50 MHz test IF over 40 ns after the woken point; the 10 MHz samples, the image record and the receive run in ``make iq_record``; configurations side by side in ``make signoff``
      - the row image_rejection_samples (``make iq_samples``); ``make iq_record`` (docs/iq.md); each configuration's CI time in the README
-     - done: with the samples in CI, the clean-clone .ci/run of 2026-12-25 (commit 8ecbdc6), where signoff/mote_quad_iq.toml ended SIGNOFF PASS, .ci/run took 46.1 min (mote_quad 43.5 min, mote_quad_iq 39.2 min side by side), worst sample 36.2 dB; the sweep then moved to ``make iq_samples`` (benches/iq_samples.toml) and the 10 MHz samples are in ``make iq_record`` (docs/iq.md); the README gives each configuration's time in the clean-clone run after the move
+     - done: with the samples in CI, the clean-clone .ci/run of 2026-12-25 (commit 8ecbdc6), where signoff/mote_quad_iq.toml ended SIGNOFF PASS, .ci/run took 46.1 min (mote_quad 43.5 min, mote_quad_iq 39.2 min side by side), worst sample 36.2 dB; the sweep then moved to ``make iq_samples`` (benches/iq_samples.toml) and the 10 MHz samples are in ``make iq_record`` (docs/iq.md); in the clean-clone .ci/run after the move (commit 687f9c1, every configuration SIGNOFF PASS) CI took 37.4 min: mote_quad 35.2 min, mote_quad_iq 25.2 min, mixer_core 2.1 min side by side, as the README gives them
    * - Q5
      - step 2 as first planned (PMOS IF input, three polyphase stages, 4 kohm) leaves 0.09 to 0.13 V of VSG on the quad loads and 33.2 to 34.4 dB of rejection at the RC extremes
      - binding row missed in step 2

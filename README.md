@@ -129,7 +129,9 @@ two paths into one image-rejected IF is not built yet and stands in `signoff/pen
 | bias_iq | ip/bias_iq.sp | bias with the CG replica at half current (0.5 mA a side in each core), a second 30 uA LO reference and the divider's 20 uA reference (docs/bias_iq.md); mote_quad keeps bias |
 
 Results from `signoff run signoff/mote_quad_iq.toml` in .ci/run on a clean clone with an empty
-HOME on 2026-12-25 (spec/table.md of that run; its last line read SIGNOFF PASS). The mixer cores
+HOME on 2026-12-25, commit 8ecbdc6 (spec/table.md of that run; its last line read SIGNOFF PASS).
+The clean-clone run after the mismatch sweep left CI (commit 687f9c1) gave every other figure
+identical and also ended SIGNOFF PASS. The mixer cores
 are the extraction of the drawn layout; pad_rf, lna, xfmr, lo_div and bias_iq are schematics,
 which is why signoff writes "on the schematic". Corner runs read the cores with their parallel
 fingers merged; the mismatch samples read them whole.
@@ -233,12 +235,17 @@ The benches and sign-off need
 `signoff`, the project's sign-off command, with ngspice, OpenVAF, KLayout and the IHP SG13G2 kit
 under $PDK_ROOT. `make signoff` runs it whole on each configuration in signoff/, side by side, and
 prints each run's log, exit code and time when all have ended, as CI does (.ci/run). In the
-clean-clone run of the Results section, .ci/run took 37.6 min in all on 8 cores: the tests 2.1 min,
-then the two configurations side by side, signoff/mote_quad.toml 2105 s (35.1 min; its spec rows
-1235 s, its three faults 869 s) and signoff/mixer_core.toml 89 s. Other simulations ran at a lower
-priority on the same machine during that run, so these times may read somewhat high. Only a run
-whose last line reads SIGNOFF PASS is signed off: signoff/mote_quad.toml and
-signoff/mixer_core.toml both end so.
+clean-clone run of 2026-12-25 at commit 687f9c1 (empty HOME), .ci/run took 37.4 min in all on 8
+cores: the tests 2.0 min, then the three configurations side by side, signoff/mote_quad.toml
+2110 s (35.2 min; spec rows 1397 s, three faults 712 s), signoff/mote_quad_iq.toml 1513 s (25.2
+min; spec rows 990 s, its fault 523 s) and signoff/mixer_core.toml 125 s. The variant's receive
+run of `make iq_record` (one ngspice process) ran beside it for its first 20 min, so these times may
+read a little high. The run before, at commit 8ecbdc6 with the variant's 50 MHz mismatch sweep
+still in CI, took 46.1 min (mote_quad 2610 s, mote_quad_iq 2352 s, mixer_core 129 s, with
+`make iq_record` beside it at a lower priority); that sweep has run as `make iq_samples` since.
+Only a run whose last line reads SIGNOFF PASS is signed off: signoff/mote_quad.toml,
+signoff/mixer_core.toml and signoff/mote_quad_iq.toml all end so; signoff/pending holds only the
+polyphase IF stage, which is not built yet.
 
 ## Layout of the project
 

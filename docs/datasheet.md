@@ -260,7 +260,7 @@ together, which changes neither.
 | Pin | Type | Description |
 |---|---|---|
 | rfin | RF input | as mote_quad's; both cores' CG pairs share the one secondary |
-| lo2p, lo2n | LO input | Differential 2 f_LO, 4.796 to 4.963 GHz, 0.4 V p-p a side nominal from 50 ohm a side; divides down to 0.2 V p-p a side at every corner (0.12 V at tt in the block deck). AC-coupled on chip through 1 pF. With no clock the divider sits still, its outputs balanced. |
+| lo2p, lo2n | LO input | Differential 2 f_LO, 4.796 to 4.963 GHz, 0.4 V p-p a side nominal from 50 ohm a side; divides from 0.2 V p-p a side at every corner in the variant (down to 0.12 V in the block deck at each corner). AC-coupled on chip through 1 pF. With no clock the divider sits still, its outputs balanced. |
 | ifip, ifin | IF output | I path, from the I core's quad loads; drives 20 kohm and 2 pF per side |
 | ifqp, ifqn | IF output | Q path, as I |
 | iref, en | bias, digital | as mote_quad's |
@@ -271,8 +271,8 @@ together, which changes neither.
 | vss | ground | common ground |
 
 The supply figures are the iq bench's at tt with the 2 f_LO running (mean over the second IF
-period), from `signoff run signoff/mote_quad_iq.toml` in the clean-clone .ci/run of 2026-12-25
-(SIGNOFF PASS): 12.08 mW in all.
+period), from `signoff run signoff/mote_quad_iq.toml` in the clean-clone .ci/run of 2026-12-25 at
+commit 8ecbdc6 (SIGNOFF PASS; the run at 687f9c1 gave the same figures): 12.08 mW in all.
 
 | Figure | tt | ss_cold | ff_hot | Limit (the project's own) |
 |---|---|---|---|---|

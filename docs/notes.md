@@ -169,6 +169,19 @@ run free; the clock bias stack of attempt 2 stays, without taps or switches. Qua
 went from 683 to 628 ohm at tt, which lifted the track pairs' sources at ss_cold with 0.2 V p-p
 from 0.20 to 0.22 V (steady from 60 ns, division held over 300 ns) for 5 % of swing.
 The divider now draws its current whenever it is enabled, clock or not (about 2.1 mA at tt).
+Block deck of that design (`make blocks BLOCK_DECKS=benches/blocks/lo_div.sp`, 2026-12-25, the
+mixer_core schematic as load, last 48 f_LO periods of 110 ns runs):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| smallest output p-p a side, 0.4 V p-p clock (V) | 0.484 | 0.464 | 0.456 |
+| the same, 0.2 V p-p clock (V) | 0.399 | 0.392 | 0.351 |
+| lowest clock that divides, 4.963 GHz (V p-p a side) | 0.12 | 0.12 | 0.12 |
+| detector margin at 0.2 V p-p (mV) | 23.4 | 30.6 | 16.4 |
+| supply current, clock running (mA) | 2.10 | 1.96 | 2.18 |
+| output drift with the clock static, 0.92 to 1.02 us (mV p-p) | 2e-9 | 1e-9 | 7e-10 |
+| divides again when a 0.2 V p-p clock starts after the static run | yes | yes | yes |
+| current with en low, 85 C (uA) | 0.38 | 0.07 | 1.45 |
 
 **A singular matrix at the detector's inputs at ff_hot.** The configuration's run with the keepers
 (`signoff run signoff/mote_quad_iq.toml`, 2026-12-24) stopped the iq and nf benches at ff_hot: the
