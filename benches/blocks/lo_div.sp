@@ -79,10 +79,11 @@ Vrq rq 0 sin(0 0.2 {fhi/2} 0 0 -90)
 set num_threads=1
 
 * Each clocked run starts with the divider at its static state and the clock switched on at
-* t = 0: the detector releases the clock gates from their static offset within a few ns, and
-* the quadrature has settled to 0.5 deg by about 30 ns. The figures come from the last 48 periods
-* of f_LO of a 110 ns run: each output's p-p, rising crossings of I, Q and the clock (48, 48 and 96 when the divider divides by 2), the
-* phase of the f_LO fundamental of Q behind I, and the divider's mean supply current.
+* t = 0: the detector lets the keepers go within a few ns, the quadrature is within 0.5 deg from
+* the first 10 ns and the swing steady by about 20 ns. The figures come from the last 48 periods
+* of f_LO of a 110 ns run: each output's p-p, rising crossings of I, Q and the clock (48, 48 and
+* 96 when the divider divides by 2), the phase of the f_LO fundamental of Q behind I, and the
+* divider's mean supply current.
 * cases: 1 nominal 0.4 V p-p a side at 4.963 GHz; 2 half of it, 0.2 V p-p; 3 0.2 V p-p at
 * 4.796 GHz; 4 to 8 the amplitude stepped down at 4.963 GHz to find the lowest that divides.
 set amin = none
