@@ -242,7 +242,9 @@ min; spec rows 990 s, its fault 523 s) and signoff/mixer_core.toml 125 s. The va
 run of `make iq_record` (one ngspice process) ran beside it for its first 20 min, so these times may
 read a little high. The run before, at commit 8ecbdc6 with the variant's 50 MHz mismatch sweep
 still in CI, took 46.1 min (mote_quad 2610 s, mote_quad_iq 2352 s, mixer_core 129 s, with
-`make iq_record` beside it at a lower priority); that sweep has run as `make iq_samples` since.
+`make iq_record` beside it at a lower priority); that sweep has run as `make iq_samples` since:
+on 2026-12-25 at commit de004b9 it ended SIGNOFF PASS in 501 s, every sample's figure as in CI
+(worst 36.18 dB, sample 2).
 Only a run whose last line reads SIGNOFF PASS is signed off: signoff/mote_quad.toml,
 signoff/mixer_core.toml and signoff/mote_quad_iq.toml all end so; signoff/pending holds only the
 polyphase IF stage, which is not built yet.
